@@ -1,0 +1,36 @@
+# Koral
+
+Koral (Kit Of Routed Analog Leaves) is a Python layout library for matched analog structures on
+IHP SG13G2 thick-oxide (3.3 V) devices: sg13_hv_nmos, sg13_hv_pmos and rppd. It draws leaf devices
+with the kit's SG13_dev PCells through klayout.db, tiles them by a placement pattern (ABBA, a
+centroid grid such as `DABBAD/DBAABD`, a ladder with dummies), routes them, wraps them in guard
+rings, and writes the GDS and a SPICE netlist from one placement record. Its first user is the
+comparator and attenuator of a constant-fraction discriminator for MCP readout.
+
+## Commands
+
+    make          # creates .venv, installs koral, builds every cell's GDS and netlist under build/
+    make test     # pytest, then `signoff run signoff/primitives.toml`; prints signoff/pending last
+
+`make primitives` rebuilds the cells every time it is called.
+
+## Sign-off
+
+The project needs the `signoff` command (with ngspice, Magic, netgen, KLayout and the IHP kit under
+`$PDK_ROOT`). It runs DRC, LVS, RC extraction, the benches of `benches/` on the extracted netlists at
+the three corners of the specification, and the planted faults of `tests/faults/`. Its last line is
+the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`; `make test` accepts PASS or OPEN and fails on anything else.
+
+`signoff/pending` is the list of open items: every row, cell and planted fault of the specification
+that is not built or not met yet, a row each with its reason. It starts as the locked list and only
+shrinks as items are met; no release is cut while it holds a row. The specification itself is the
+locked `signoff/*.limits.toml`, never edited here.
+
+## Layout of the project
+
+- `koral/`: the library (kit, leaves, patterns, record, tiler, router, rings, gds, netlist, primitives)
+- `cells/`: one script a cell; `netlists/`: their generated netlists (the LVS schematics)
+- `benches/primitives/`: ngspice decks; each runs by hand from its folder, as its header says
+- `signoff/`: the sign-off configuration, the locked limits, the pending list
+- `docs/`: datasheets and the project's review table
