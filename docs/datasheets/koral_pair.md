@@ -1,0 +1,51 @@
+# koral_pair: common-centroid hv pmos differential pair
+
+Drawn by `cells/koral_pair.py` through `koral.primitives.pair()`; schematic for LVS
+`netlists/koral_pair.spice`, generated from the same placement record.
+
+## Ports
+
+| Port | Meaning |
+|---|---|
+| inp | gate of group A |
+| inn | gate of group B |
+| dp | drain of group A (the inp device) |
+| dn | drain of group B |
+| tail | common source of A and B |
+| vdd | n-well ring, device bulk, and every terminal of the dummies |
+
+## Devices and placement
+
+| Item | Value |
+|---|---|
+| Device | sg13_hv_pmos, one finger a leaf (ng = 1) |
+| Unit | w = 2 um, l = 1 um |
+| Group A, group B | 4 units each: W = 8 um, L = 1 um a side |
+| Dummies | 4 (one at each row end), d g s b on vdd |
+| Pattern | `DABBAD/DBAABD` (first row on top) |
+| Slot pitch | 2.28 um (1.68 um Activ + 0.6 um gap) |
+| Ring | n-well ring (n+ tap in NWell, closed Activ and Metal1 frames, 0.6 um wide), net vdd |
+| Area | 434.45 um2 (signoff's koral_pair.area_um2) |
+
+Routing: Metal2 trunks above each row for the gates and below for sources and drains, Metal1 straps
+with Via1, Metal3 risers joining the two rows, the vdd trunks dropped onto the ring's Metal1.
+
+## Bench (benches/primitives/pair.sp)
+
+Ideal tail current 20 uA from vdd into tail; ideal equal loads, 20 kOhm from dp and from dn to
+ground; inputs at vdd/2 plus and minus half the differential input. The offset `vos_mv` is the
+differential input (inp - inn) at which v(dp) = v(dn), that is at equal drain currents: a coarse DC
+sweep over +-100 mV in 1 mV steps, then a fine sweep of +-2 mV around the crossing in 10 uV steps.
+
+## Figures
+
+Run: `bash .ci/run` on a clean clone of commit 57700c7, which ran `signoff run
+signoff/primitives.toml` (RC-extracted netlist, no mismatch).
+
+| Row | Corner | vos_mv | Limit |
+|---|---|---|---|
+| pair_offset | tt (3.3 V, 27 C) | 5.74e-06 mV | +-0.5 mV |
+| pair_offset | ss (3.0 V, 125 C) | 5.41e-06 mV | +-0.5 mV |
+| pair_offset | ff (3.6 V, -40 C) | 6.18e-06 mV | +-0.5 mV |
+
+In that run DRC, LVS (12 devices, 6 ports) and extraction passed for koral_pair.

@@ -1,0 +1,18 @@
+# The project's review table
+
+One row for each finding of "Design review of the Koral plan", saying which test or run covers it
+now, or that it is still open and which step of the plan ("Koral: architecture and plan", section 3)
+will cover it.
+
+| # | Finding | Covered now by | Status |
+|---|---|---|---|
+| R1 | The proof bench must read `$SIGNOFF_NETLIST` | nothing yet | open: step 2 (the geometric proof) |
+| R2 | A standalone ring cell needs a device for LVS | nothing yet | open: step 3 (koral_ring_p, koral_ring_n) |
+| R3 | Slot pitch from the widest leaf, leaves centred; finger widths on 0.1 um | tests/test_tiler.py (equal centroids for unequal widths, both orders; pitch from the widest leaf); tests/test_patterns.py (finger width off 0.1 um refused). The stage patches and the +-400 mV trip search belong to the CFD | partly open: step 4 (stage patches, trip search) |
+| R4 | `make primitives` must always rebuild | Makefile: `primitives` is phony and rebuilds every cell on each call | open until the faults check catches a planted patch: step 2 |
+| R5 | A cell not drawn yet carries `layout = ""` | signoff/primitives.toml lists only drawn cells; `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN (bash .ci/run on a clean clone, commit 57700c7) | covered for step 1 |
+| R6 | Trunks of a differential pair span both nets' taps | koral/router.py spans a declared pair's trunks over both nets' taps; no test or proof measures it yet | open: step 5 (side_by_side_pct, pair_apart) |
+| R7 | Loads that follow the tail bias, so half_tail can fail the delay | nothing yet | open: step 4 |
+| R8 | One line per finger; 200-sample sizing study | koral_pair's netlist has one X line per drawn finger (ng = 1); the CFD study is not done | open: step 4 |
+| R9 | Gain at ss with inputs at vdd/2 | nothing yet | open: step 4 |
+| R10 | CI budget on 2 cores | bash .ci/run on a clean clone, commit 57700c7, on this 8-core machine: about 1 minute | open: read at each landing; the CFD sign-off is not built |
