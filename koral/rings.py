@@ -61,10 +61,10 @@ def ring(kind, net, hole, thick_oxide=True):
     if r - l < 1000 or t - b < 1000:
         raise RingError(f"ring hole {hole} is under 1 um on a side")
     shapes = []
-    for index, side in enumerate(_frame(hole, WIDTH)):
+    for side in _frame(hole, WIDTH):
         shapes.append(Shape("Activ", _box(side), net))
         shapes.append(Shape("Metal1", _box(side), net))
-        horizontal = index >= 2
+        horizontal = side.width() > side.height()
         # The corners hold the left and right sides' contacts only.
         inner = side if not horizontal else db.Box(side.left + 200, side.bottom, side.right - 200, side.top)
         shapes += [Shape("Cont", _box(c), net) for c in _contacts(inner, horizontal)]
