@@ -5,7 +5,9 @@ Every length here is an integer in database units (1 nm). Each rule carries its 
 """
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -91,7 +93,14 @@ def pcell_library(name=KIT):
             if str(path) not in sys.path:
                 sys.path.append(str(path))
         os.environ.setdefault("KLAYOUT_PATH", str(python.parent))
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # The kit's library writes preprocessed modules under fixed names in the temporary folder;
+        # a private folder keeps builds that run side by side (signoff's faults) apart.
+        saved, tempfile.tempdir = tempfile.tempdir, tempfile.mkdtemp(prefix="koral-pcells-")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = saved
         _LIBRARY = db.Library.library_by_name("SG13_dev")
         if _LIBRARY is None:
             raise KitError("the kit's SG13_dev PCell library did not load")

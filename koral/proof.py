@@ -1,0 +1,384 @@
+"""The geometric proof ("Koral: architecture and plan", section 1.4), read from a cell's GDS alone.
+
+    python -m koral.proof CELL [--gds build/gds/CELL.gds] [--intent cells/CELL.proof.toml] [--netlist FILE]
+
+It extracts devices and nets from the GDS with klayout.db (LayoutToNetlist on the kit's layers, nets
+named by the labels of the top cell) and prints:
+  centroid_nm      for each matched set, the largest distance between its groups' gate-area centroids
+                   (resistors: body-area centroids), snapped to the 5 nm grid
+  missing_dummies  row ends whose outermost device is a member of a matched group, not a dummy
+  open_rings       declared rings that are absent, do not enclose every device, or are not closed
+                   (their diffusion, or their Metal1, merged, has no hole around the devices)
+The intent (TOML) names the matched groups by nets, the rails, and the rings. Every net it names must be
+a labelled net of the GDS and a net of the extracted netlist ($SIGNOFF_NETLIST, or --netlist). Any
+missing or unreadable input, or any error, ends with a message and exit status 2: a check that can't
+run prints no figure.
+"""
+
+import argparse
+import itertools
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+
+
+class ProofError(Exception):
+    """The proof can't run: a missing or unreadable input, or an intent the GDS does not bear out."""
+
+
+# ---------------------------------------------------------------- inputs
+
+def read_intent(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"no intent file {path}")
+    try:
+        intent = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ProofError(f"intent {path} is not readable TOML: {error}") from None
+    known = {"cell", "rails", "matched", "ring"}
+    if unknown := set(intent) - known:
+        raise ProofError(f"intent {path}: unknown keys {sorted(unknown)}")
+    if not isinstance(intent.get("rails"), list) or not intent["rails"]:
+        raise ProofError(f"intent {path}: 'rails' must list the rail nets that dummies tie to")
+    for matched in intent.get("matched", []):
+        groups = matched.get("groups")
+        if not isinstance(groups, list) or len(groups) < 2:
+            raise ProofError(f"intent {path}: matched set {matched.get('name')!r} needs two groups or more")
+        for group in groups:
+            if not (("net" in group and group.get("terminal") in ("g", "sd", "d", "s")) or
+                    (isinstance(group.get("between"), list) and len(group["between"]) == 2)):
+                raise ProofError(f"intent {path}: group {group} needs terminal (g, d, s, sd) and net, or between = [net, net]")
+    for ring in intent.get("ring", []):
+        if ring.get("kind") not in ("ptap", "nwell") or not isinstance(ring.get("net"), str):
+            raise ProofError(f"intent {path}: ring {ring} needs kind 'ptap' or 'nwell' and a net")
+    if not intent.get("matched") and not intent.get("ring"):
+        raise ProofError(f"intent {path} declares neither a matched set nor a ring")
+    return intent
+
+
+def intent_nets(intent):
+    nets = set(intent["rails"])
+    for matched in intent.get("matched", []):
+        for group in matched["groups"]:
+            nets |= set(group.get("between", [])) | ({group["net"]} if "net" in group else set())
+    nets |= {ring["net"] for ring in intent.get("ring", [])}
+    return nets
+
+
+def netlist_nets(path):
+    """The nets of an extracted SPICE netlist: subcircuit ports and every node of its element lines.
+    With R-C extraction a net's pieces are NET__..., which count as NET."""
+    if not path:
+        raise ProofError("no extracted netlist: $SIGNOFF_NETLIST is not set and --netlist was not given")
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"no extracted netlist {path}")
+    text = path.read_text(errors="replace").replace("\n+", " ")
+    nets = set()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            nets |= set(words[2:])
+        elif words[0][0].lower() in "rcxmd":
+            nets |= {w for w in words[1:] if "=" not in w}
+    if not nets:
+        raise ProofError(f"extracted netlist {path} holds no nets")
+    return {n.split("__")[0].lower() for n in nets} | {n.lower() for n in nets}
+
+
+def read_gds(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"no GDS {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ProofError(f"GDS {path} is not readable: {str(error).splitlines()[0][:200]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ProofError(f"GDS {path} has {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+# ---------------------------------------------------------------- extraction
+
+class Extracted:
+    """Devices (gate or body polygons with their terminal nets) and nets of a flattened cell."""
+
+    def __init__(self, layout, top):
+        top.flatten(True)
+        self.l2n = l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        l2n.threads = 1
+
+        def layer(name):
+            return l2n.make_layer(layout.layer(*kit.LAYERS[name]), name)
+
+        def labels(name):
+            number, _ = kit.LAYERS[name]
+            return l2n.make_text_layer(layout.layer(number, kit.LABEL_PURPOSE), name + "_label")
+
+        activ, poly, cont = layer("Activ"), layer("GatPoly"), layer("Cont")
+        psd, nwell = layer("pSD"), layer("NWell")
+        polyres = l2n.make_layer(layout.layer(128, 0), "PolyRes")  # rppd body marker
+        metals = [layer(m) for m in ("Metal1", "Metal2", "Metal3")]
+        vias = [layer("Via1"), layer("Via2")]
+        self.gate = (poly & activ)
+        self.sd = activ - poly
+        self.poly = poly - polyres              # the rppd body is not a conductor here
+        self.body = poly & polyres
+        self.activ, self.psd, self.nwell, self.metal1 = activ, psd, nwell, metals[0]
+        for name, region in (("gate", self.gate), ("sd", self.sd), ("poly_wire", self.poly), ("body", self.body)):
+            l2n.register(region, name)
+        l2n.connect(self.sd)
+        l2n.connect(self.poly)
+        l2n.connect(cont)
+        l2n.connect(self.sd, cont)
+        l2n.connect(self.poly, cont)
+        l2n.connect(cont, metals[0])
+        for lower, via, upper in zip(metals, vias, metals[1:]):
+            l2n.connect(lower)
+            l2n.connect(via)
+            l2n.connect(lower, via)
+            l2n.connect(via, upper)
+        l2n.connect(metals[-1])
+        self.label_nets = set()
+        for name, metal in zip(("Metal1", "Metal2", "Metal3"), metals):
+            text = labels(name)
+            l2n.connect(metal, text)
+            for shape in top.shapes(layout.layer(kit.LAYERS[name][0], kit.LABEL_PURPOSE)).each():
+                if shape.is_text():
+                    self.label_nets.add(shape.text_string)
+        l2n.extract_netlist()
+        self.devices = self._mos() + self._resistors()
+        if not self.devices:
+            raise ProofError("the GDS holds no device that the proof recognises (hv MOS gate or rppd body)")
+
+    def net_at(self, region, polygon):
+        point = _inside(polygon)
+        net = self.l2n.probe_net(region, point)
+        return net.expanded_name() if net is not None else ""
+
+    def _mos(self):
+        found = []
+        for gate in self.gate.merged().each():
+            sds = self.sd.interacting(db.Region(gate)).each()
+            nets = sorted(self.net_at(self.sd, sd) for sd in sds)
+            gate_net = self.net_at(self.poly, gate)
+            kind = "pmos" if not db.Region(gate).inside(self.nwell).is_empty() else "nmos"
+            found.append({"kind": kind, "polygon": gate, "g": gate_net, "sd": nets,
+                          "terminals": [gate_net, *nets]})
+        return found
+
+    def _resistors(self):
+        found = []
+        for body in self.body.merged().each():
+            heads = self.poly.interacting(db.Region(body)).each()
+            nets = sorted(self.net_at(self.poly, head) for head in heads)
+            found.append({"kind": "rppd", "polygon": body, "g": "", "sd": nets, "terminals": nets})
+        return found
+
+
+def _inside(polygon):
+    """A point inside the polygon (its bbox centre if inside, else the centre of a piece of it)."""
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre
+    for piece in db.Region(polygon).decompose_trapezoids_to_region().each():
+        if polygon.inside(piece.bbox().center()):
+            return piece.bbox().center()
+    raise ProofError(f"no point found inside {polygon}")
+
+
+def centroid(polygons):
+    """Area-weighted centroid (x, y) in nm of simple polygons (their hulls)."""
+    area = sx = sy = 0.0
+    for polygon in polygons:
+        points = [(p.x, p.y) for p in polygon.each_point_hull()]
+        a = cx = cy = 0.0
+        for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+            cross = x0 * y1 - x1 * y0
+            a += cross
+            cx += (x0 + x1) * cross
+            cy += (y0 + y1) * cross
+        a /= 2
+        if a == 0:
+            continue
+        area += a
+        sx += cx / 6
+        sy += cy / 6
+    if area == 0:
+        raise ProofError("a group has no gate area")
+    return sx / area, sy / area
+
+
+def snap_nm(distance):
+    return int(math.floor(distance / kit.GRID + 0.5)) * kit.GRID
+
+
+# ---------------------------------------------------------------- the three figures
+
+def members(extracted, group, labelled):
+    if "net" in group:
+        net, terminal = group["net"], group["terminal"]
+        if terminal == "g":
+            return [d for d in extracted.devices if d["g"] == net and d["kind"] != "rppd"]
+        # d, s, sd: a MOS's source and drain are not told apart by its geometry
+        return [d for d in extracted.devices if net in d["sd"]]
+    start, end = group["between"]
+    return _series(extracted.devices, start, end, labelled)
+
+
+def _series(devices, start, end, labelled):
+    """Resistors on a series path from net start to net end that crosses no other labelled net."""
+    resistors = [d for d in devices if d["kind"] == "rppd" and len(d["sd"]) == 2]
+
+    def reach(origin, goal):
+        seen_nets, used, waiting = {origin}, set(), [origin]
+        while waiting:
+            net = waiting.pop()
+            for index, r in enumerate(resistors):
+                if net in r["sd"] and index not in used:
+                    used.add(index)
+                    other = r["sd"][1] if r["sd"][0] == net else r["sd"][0]
+                    if other not in seen_nets and (other == goal or other not in labelled):
+                        seen_nets.add(other)
+                        if other != goal:
+                            waiting.append(other)
+        return used
+    both = reach(start, end) & reach(end, start)
+    return [resistors[i] for i in sorted(both)]
+
+
+def centroid_nm(extracted, intent, labelled):
+    worst = 0
+    for matched in intent.get("matched", []):
+        centres = []
+        for group in matched["groups"]:
+            mine = members(extracted, group, labelled)
+            if not mine:
+                raise ProofError(f"matched set {matched.get('name')!r}: group {group} has no device in the GDS")
+            centres.append(centroid([d["polygon"] for d in mine]))
+        for (x0, y0), (x1, y1) in itertools.combinations(centres, 2):
+            worst = max(worst, snap_nm(math.hypot(x1 - x0, y1 - y0)))
+    return worst
+
+
+def is_dummy(device, rails):
+    if device["kind"] == "rppd":
+        return all(net in rails for net in device["sd"])
+    return device["g"] in rails
+
+
+def missing_dummies(extracted, intent, labelled):
+    rails = set(intent["rails"])
+    matched = set()
+    for one in intent.get("matched", []):
+        for group in one["groups"]:
+            matched |= {id(d) for d in members(extracted, group, labelled)}
+    rows = {}
+    for device in extracted.devices:
+        _, y = centroid([device["polygon"]])
+        rows.setdefault((device["kind"], snap_nm(y)), []).append(device)
+    missing = 0
+    for row in rows.values():
+        row.sort(key=lambda d: d["polygon"].bbox().center().x)
+        for end in (row[0], row[-1]):
+            if id(end) in matched and not is_dummy(end, rails):
+                missing += 1
+    return missing
+
+
+def open_rings(extracted, intent):
+    every = db.Region([d["polygon"] for d in extracted.devices])
+    gates = extracted.gate + extracted.body
+    activ = extracted.activ.merged()
+    psd, nwell = extracted.psd, extracted.nwell
+    taps = activ.not_interacting(gates)             # diffusion that holds no gate
+    metal1 = extracted.metal1.merged()
+    count = 0
+    for ring in intent.get("ring", []):
+        if ring["kind"] == "ptap":
+            candidates = taps.inside(psd).outside(nwell)
+        else:
+            candidates = taps.inside(nwell).outside(psd)
+        closed = False
+        for tap in candidates.each():
+            if extracted.net_at(extracted.sd, tap) != ring["net"]:
+                continue
+            if not _encloses(tap, every):
+                continue
+            if any(_encloses(m1, every) for m1 in metal1.interacting(db.Region(tap)).each()):
+                closed = True
+                break
+        count += not closed
+    return count
+
+
+def _encloses(polygon, region):
+    """Whether one of the polygon's holes holds every shape of region."""
+    for h in range(polygon.holes()):
+        hole = db.Region(db.Polygon(list(polygon.each_point_hole(h))))
+        if (region - hole).is_empty():
+            return True
+    return False
+
+
+# ---------------------------------------------------------------- command
+
+def prove(gds, intent_path, netlist):
+    intent = read_intent(intent_path)
+    wanted = intent_nets(intent)
+    in_netlist = netlist_nets(netlist)
+    layout, top = read_gds(gds)
+    extracted = Extracted(layout, top)
+    missing_gds = sorted(n for n in wanted if n not in extracted.label_nets)
+    if missing_gds:
+        raise ProofError(f"the intent names nets that no label of the GDS's top cell carries: {', '.join(missing_gds)}")
+    missing_netlist = sorted(n for n in wanted if n.lower() not in in_netlist)
+    if missing_netlist:
+        raise ProofError(f"the intent names nets that the extracted netlist {netlist} lacks: {', '.join(missing_netlist)}")
+    labelled = set(extracted.label_nets)
+    return {"centroid_nm": centroid_nm(extracted, intent, labelled),
+            "missing_dummies": missing_dummies(extracted, intent, labelled),
+            "open_rings": open_rings(extracted, intent)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m koral.proof", description=__doc__.split("\n\n")[0])
+    parser.add_argument("cell")
+    parser.add_argument("--gds")
+    parser.add_argument("--intent")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    args = parser.parse_args(argv)
+    if not re.fullmatch(r"\w+", args.cell):
+        print(f"proof: {args.cell!r} is not a cell name", file=sys.stderr)
+        return 2
+    try:
+        figures = prove(args.gds or f"build/gds/{args.cell}.gds", args.intent or f"cells/{args.cell}.proof.toml",
+                        args.netlist)
+    except ProofError as error:
+        print(f"proof: {args.cell}: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:  # noqa: BLE001  an internal error is a failed check, never a zero
+        import traceback
+        traceback.print_exc()
+        print(f"proof: {args.cell}: internal error: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
