@@ -6,10 +6,10 @@ will cover it.
 
 | # | Finding | Covered now by | Status |
 |---|---|---|---|
-| R1 | The proof bench must read `$SIGNOFF_NETLIST` | nothing yet | open: step 2 (the geometric proof) |
+| R1 | The proof bench must read `$SIGNOFF_NETLIST` | koral/proof.py reads `$SIGNOFF_NETLIST` and fails unless every intent net is in it; tests/test_proof.py::test_intent_net_absent_from_netlist_fails and ::test_no_netlist_fails; bench proof_pair gives values for pair_centroid, pair_dummies and pair_ring in `signoff run signoff/primitives.toml` (bash .ci/run on a clean clone, commit 194598d) | covered |
 | R2 | A standalone ring cell needs a device for LVS | nothing yet | open: step 3 (koral_ring_p, koral_ring_n) |
 | R3 | Slot pitch from the widest leaf, leaves centred; finger widths on 0.1 um | tests/test_tiler.py (equal centroids for unequal widths, both orders; pitch from the widest leaf); tests/test_patterns.py (finger width off 0.1 um refused). The stage patches and the +-400 mV trip search belong to the CFD | partly open: step 4 (stage patches, trip search) |
-| R4 | `make primitives` must always rebuild | Makefile: `primitives` is phony and rebuilds every cell on each call | open until the faults check catches a planted patch: step 2 |
+| R4 | `make primitives` must always rebuild | Makefile: `primitives` is phony; the faults check of `signoff run signoff/primitives.toml` caught aabb_tiler, ring_gap and no_dummies, each rebuilt by `make primitives` in signoff's copy (bash .ci/run on a clean clone, commit 194598d) | covered for the primitives; make cfd is not written yet (step 4) |
 | R5 | A cell not drawn yet carries `layout = ""` | signoff/primitives.toml lists only drawn cells; `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN (bash .ci/run on a clean clone, commit 57700c7) | covered for step 1 |
 | R6 | Trunks of a differential pair span both nets' taps | koral/router.py spans a declared pair's trunks over both nets' taps; no test or proof measures it yet | open: step 5 (side_by_side_pct, pair_apart) |
 | R7 | Loads that follow the tail bias, so half_tail can fail the delay | nothing yet | open: step 4 |

@@ -49,3 +49,33 @@ signoff/primitives.toml` (RC-extracted netlist, no mismatch).
 | pair_offset | ff (3.6 V, -40 C) | 6.18e-06 mV | +-0.5 mV |
 
 In that run DRC, LVS (12 devices, 6 ports) and extraction passed for koral_pair.
+
+## Geometric proof (python -m koral.proof koral_pair)
+
+Intent `cells/koral_pair.proof.toml`: the matched set is the devices gated by inp against those gated
+by inn; the rail is vdd; one n-well ring on vdd. Run: `bash .ci/run` on a clean clone of commit
+194598d (bench proof_pair inside `signoff run signoff/primitives.toml`).
+
+| Row | Figure | Value | Limit |
+|---|---|---|---|
+| pair_centroid | proof_pair.centroid_nm | 0 nm | at most 0 |
+| pair_dummies | proof_pair.missing_dummies | 0 | at most 0 |
+| pair_ring | proof_pair.open_rings | 0 | at most 0 |
+
+Planted faults in the same run, each caught by its row: aabb_tiler gave centroid_nm = 4560 nm, which is
+twice the 2280 nm slot pitch, as a hand calculation gives for AABB against ABBA (the group centroids
+move one pitch each way); no_dummies gave missing_dummies = 4 (two rows, two ends each); ring_gap gave
+open_rings = 1.
+
+## Random offset (stretch row pair_offset_sigma)
+
+Run: `bash .ci/run` on a clean clone of commit 194598d: sigma of vos_mv over 40 Monte Carlo samples at
+tt on the extracted netlist = 2.79 mV. With 40 samples the sigma itself is uncertain by about 11 %.
+
+Hand estimate from the kit's mismatch parameters for sg13_hv_pmos (sg13g2_moshv_mismatch.lib: threshold
+4.5 mV um over the root of each instance's area, mobility 0.4 % um likewise, 3 nm of w and of l per
+instance): each 2 um x 1 um finger has sigma(Vt) = 4.5 / sqrt(2) = 3.18 mV; four fingers a side average
+to 1.59 mV, and the difference of two sides is sqrt(2) x 1.59 = 2.25 mV. The current-factor terms
+(mobility 0.2 %, length 0.21 %, width 0.1 % on the difference of the sides) times an assumed overdrive
+of 0.4 V over 2 add about 0.6 mV in quadrature: about 2.3 mV in all. The measured 2.79 mV is 1.2 times
+this estimate; the estimate leaves out how the gate-voltage terms and the overdrive shift at this bias.
