@@ -5,7 +5,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-PRIMITIVES := koral_pair
+PRIMITIVES := koral_pair koral_mirror koral_string koral_ring_p koral_ring_n
 
 .PHONY: all primitives test signoff clean
 

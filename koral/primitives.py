@@ -1,12 +1,13 @@
-"""The public generators of release 0.1: pair() now; mirror(), string(), ring_p(), ring_n() next."""
+"""The public generators of release 0.1: pair(), mirror(), string(), ring_p(), ring_n()."""
 
 import klayout.db as db
 
 from . import kit, patterns, rings, router, tiler
-from .leaves import MosLeaf
+from .leaves import MosLeaf, RppdLeaf
 from .record import Device, Pin, Record, Shape, Slot
 
-GAP_X = 600          # Activ to Activ between slots (Act.b 210; keeps strap pads 400 nm apart)
+GAP_X = 600          # Activ to Activ between MOS slots (Act.b 210; keeps strap pads 400 nm apart)
+GAP_X_RPPD = 1000    # poly to poly between resistor slots: their pSD 640 nm apart (pSD.b 310), SalBlock 600 (Sal.b 420)
 RING_MARGIN = 1000   # from the array's outermost shape to the ring's inner edge
 
 
@@ -14,11 +15,39 @@ def _shape_box(shape):
     return db.Box(*shape.box)
 
 
-def mos_array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, kit_name=kit.KIT):
-    """A matched MOS array in a guard ring.
+def _unit_nets(letters, groups, leaf_of, rail):
+    """Each slot's terminal nets; letters are the slots' groups in placement order, row by row, left
+    to right. A group's nets are one dict for every unit, or a list with one dict a unit in that order.
+    Every terminal of a dummy is on the rail, as is every bulk."""
+    seen, found = {}, []
+    for letter in letters:
+        leaf = leaf_of[letter]
+        if letter == patterns.DUMMY:
+            nets = {t: rail for t in leaf.terminals}
+        else:
+            given = groups[letter][1]
+            k = seen[letter] = seen.get(letter, -1) + 1
+            if isinstance(given, list) and k >= len(given):
+                raise patterns.PatternError(f"group {letter} lists nets for {len(given)} units, the pattern places more")
+            nets = dict(given[k] if isinstance(given, list) else given)
+        nets["b"] = rail
+        missing = [t for t in leaf.terminals if t not in nets]
+        if missing:
+            raise patterns.PatternError(f"group {letter}: no net for terminal {', '.join(missing)}")
+        found.append(nets)
+    for letter, (_, given) in groups.items():
+        if isinstance(given, list) and len(given) != seen.get(letter, -1) + 1:
+            raise patterns.PatternError(f"group {letter} lists nets for {len(given)} units, the pattern places {seen.get(letter, -1) + 1}")
+    return found
 
-    groups: letter -> (MosLeaf, {terminal: net}) for d, g, s; the bulk is the rail.
-    dummy: the leaf drawn for D (default: the first group's); its every terminal is on the rail.
+
+def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, kit_name=kit.KIT,
+          gap_x=GAP_X, thick_oxide=True):
+    """A matched array of one kind of leaf in a guard ring.
+
+    groups: letter -> (leaf, nets): nets maps the leaf's terminals (but the bulk, which is the rail)
+    to nets, for every unit of the group or as a list, one a unit. dummy: the leaf drawn for D
+    (default: the first group's); its every terminal is on the rail.
     """
     kit.check_kit(kit_name)
     rows = patterns.parse(pattern, groups)
@@ -28,20 +57,26 @@ def mos_array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=Non
     dummy = dummy or groups[sorted(groups)[0]][0]
     leaf_of = {letter: leaf for letter, (leaf, _) in groups.items()}
     leaf_of[patterns.DUMMY] = dummy
-    nets_of = {letter: dict(nets, b=rail) for letter, (_, nets) in groups.items()}
-    nets_of[patterns.DUMMY] = {"d": rail, "g": rail, "s": rail, "b": rail}
-
-    rows_nets = [({nets_of[x]["g"] for x in row}, {nets_of[x][t] for x in row for t in "sd"}) for row in rows]
-    _, height = tiler.pitch([leaf_of[x] for row in rows for x in row], GAP_X)
-    placed = tiler.tile(rows, leaf_of, GAP_X, router.row_pitch(height, rows_nets))
+    # Channel heights from the pattern's rows; the nets themselves follow what the tiler placed.
+    pattern_nets = _unit_nets([x for row in rows for x in row], groups, leaf_of, rail)
+    rows_nets, k = [], 0
+    for row in rows:
+        up, down = set(), set()
+        for x in row:
+            for t, tap in leaf_of[x].taps().items():
+                (up if tap.sense > 0 else down).add(pattern_nets[k][t])
+            k += 1
+        rows_nets.append((up, down))
+    _, height = tiler.pitch([leaf_of[x] for row in rows for x in row], gap_x)
+    placed = tiler.tile(rows, leaf_of, gap_x, router.row_pitch(height, rows_nets))
+    unit_nets = _unit_nets([p.letter for p in placed], groups, leaf_of, rail)
 
     record = Record(cell=cell, kit=kit_name, pattern=pattern, ports=list(ports))
     taps, count, drawn, row_box = [], {}, db.Region(), {}
-    for p in placed:
+    for p, nets in zip(placed, unit_nets):
         leaf = leaf_of[p.letter]
         count[p.letter] = count.get(p.letter, 0) + 1
         name = f"X{p.letter}{count[p.letter]}"
-        nets = nets_of[p.letter]
         record.slots.append(Slot(p.row, p.col, p.letter, name, p.x, p.y))
         record.devices.append(Device(name, p.letter, leaf.kind, leaf.model, leaf.pcell, leaf.params,
                                      leaf.spice_params(), {t: nets[t] for t in leaf.terminals}, p.ox, p.oy))
@@ -67,7 +102,7 @@ def mos_array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=Non
     bbox = drawn.bbox()
     hole = [bbox.left - RING_MARGIN, bbox.bottom - RING_MARGIN, bbox.right + RING_MARGIN, bbox.top + RING_MARGIN]
     hole = [kit.snap(v) for v in hole]
-    ring = rings.ring(ring_kind, rail, hole)
+    ring = rings.ring(ring_kind, rail, hole, thick_oxide=thick_oxide)
     record.rings.append(ring)
     record.wires += router.route_rail(trunks, rail, hole[0] - rings.WIDTH // 2, hole[2] + rings.WIDTH // 2)
 
@@ -95,5 +130,69 @@ def pair(cell="koral_pair", pattern="DABBAD/DBAABD", w=2000, l=1000, w_b=None, k
     groups = {"A": (leaf_a, {"d": "dp", "g": "inp", "s": "tail"}),
               "B": (leaf_b, {"d": "dn", "g": "inn", "s": "tail"})}
     ports = ["inp", "inn", "dp", "dn", "tail", rail]
-    return mos_array(cell, pattern, groups, rail, "nwell" if kind == "pmos" else "ptap", ports,
+    return array(cell, pattern, groups, rail, "nwell" if kind == "pmos" else "ptap", ports,
                      pairs=[("inp", "inn"), ("dp", "dn")], dummy=max(leaf_a, leaf_b, key=lambda x: x.w))
+
+
+def mirror(cell="koral_mirror", pattern="DABBAD", w=2000, l=2000, kind="nmos"):
+    """An interdigitated current mirror with end dummies in a guard ring (nmos: p-tap ring).
+
+    A is the diode-connected reference side (drain and gate on ref), B the output (drain out, gate ref).
+    The ratio is B's unit count over A's: "DABBAD" is 1:1, "DABAD" is 1:2 (one output unit, two reference units).
+    """
+    leaf = MosLeaf(kind, w, l)
+    rail = "vss" if kind == "nmos" else "vdd"
+    groups = {"A": (leaf, {"d": "ref", "g": "ref", "s": rail}),
+              "B": (leaf, {"d": "out", "g": "ref", "s": rail})}
+    return array(cell, pattern, groups, rail, "ptap" if kind == "nmos" else "nwell", ["ref", "out", rail])
+
+
+def string_pattern(units_per_half):
+    """Two halves of a one-row ladder with a common centroid: ABBA repeated, a dummy at each end.
+    An odd count a half is refused: in one row, two groups of an odd count can never share a centroid
+    (the slot indices of 2n units sum to n (2n - 1), which is odd, so they can't split in equal sums)."""
+    if not isinstance(units_per_half, int) or units_per_half < 1:
+        raise patterns.PatternError(f"string of {units_per_half!r} units a half: a string needs one unit a half or more")
+    if units_per_half % 2:
+        raise patterns.PatternError(f"string of {units_per_half} units a half: an odd count a half can't share a centroid in one row")
+    return "D" + "ABBA" * (units_per_half // 2) + "D"
+
+
+def string(cell="koral_string", units_per_half=2, w=2000, l=10000, pattern=None):
+    """An rppd ladder, f = 0.5: the upper half (A) from top to tap, the lower half (B) from tap to bot,
+    interleaved so that both halves share a centroid, a dummy at each end, in a p-tap ring on vss.
+
+    Each half's units are in series in column order; their heads alternate so that the link between
+    two units sits on one side of the row: a unit's p head is at the bottom, its n head at the top.
+    """
+    leaf = RppdLeaf(w, l)
+    pattern = pattern or string_pattern(units_per_half)
+    rows = patterns.parse(pattern, "AB")
+    counts = {x: sum(row.count(x) for row in rows) for x in "AB"}
+    if counts["A"] != counts["B"]:
+        raise patterns.PatternError(f"pattern {pattern!r}: the halves hold {counts['A']} and {counts['B']} units; f = 0.5 needs equal halves")
+
+    def chain(start, end, n, inner):
+        nodes = [start] + [f"{inner}{k}" for k in range(1, n)] + [end]
+        units = []
+        for k in range(n):
+            a, b = nodes[k], nodes[k + 1]
+            # Alternate the heads: unit k runs bottom-to-top when k is even, so that links pair up on one side.
+            units.append({"p": a, "n": b} if k % 2 == 0 else {"n": a, "p": b})
+        return units
+    groups = {"A": (leaf, chain("top", "tap", counts["A"], "upper")),
+              "B": (leaf, chain("tap", "bot", counts["B"], "lower"))}
+    return array(cell, pattern, groups, "vss", "ptap", ["top", "tap", "bot", "vss"],
+                 gap_x=GAP_X_RPPD, thick_oxide=False)
+
+
+def ring_p(cell="koral_ring_p", w=2000, l=1000):
+    """A standalone p-tap ring around one hv nmos (so that LVS has a device to match, design review R2)."""
+    leaf = MosLeaf("nmos", w, l)
+    return array(cell, "A", {"A": (leaf, {"d": "d", "g": "g", "s": "s"})}, "vss", "ptap", ["d", "g", "s", "vss"])
+
+
+def ring_n(cell="koral_ring_n", w=2000, l=1000):
+    """A standalone n-well ring around one hv pmos, its bulk the ring's net."""
+    leaf = MosLeaf("pmos", w, l)
+    return array(cell, "A", {"A": (leaf, {"d": "d", "g": "g", "s": "s"})}, "vdd", "nwell", ["d", "g", "s", "vdd"])

@@ -135,10 +135,10 @@ class Extracted:
         vias = [layer("Via1"), layer("Via2")]
         self.gate = (poly & activ)
         self.sd = activ - poly
-        self.poly = poly - polyres              # the rppd body is not a conductor here
-        self.body = poly & polyres
+        self.poly = poly                        # the rppd body is PolyRes, not GatPoly: its heads stay apart
+        self.body = polyres
         self.activ, self.psd, self.nwell, self.metal1 = activ, psd, nwell, metals[0]
-        for name, region in (("gate", self.gate), ("sd", self.sd), ("poly_wire", self.poly), ("body", self.body)):
+        for name, region in (("gate", self.gate), ("sd", self.sd)):
             l2n.register(region, name)
         l2n.connect(self.sd)
         l2n.connect(self.poly)

@@ -22,6 +22,7 @@ ROW_GAP = 600        # between one row's gate tracks and the next row's source/d
 RISER_W = 400        # Metal3 riser width
 RISER_PITCH = 800
 RISER0 = 800         # first riser's centre left of the array
+MIN_TRUNK = 600      # nm: 0.18 um2 at 300 nm wide
 
 
 def channels(rows_nets):
@@ -87,7 +88,9 @@ def route(taps, height, net_order, rail, pairs=()):
             for k, net in enumerate(nets):
                 y = top_y + TOP0 + k * TRACK_PITCH if side > 0 else bottom_y - BOTTOM0 - k * TRACK_PITCH
                 lo, hi = spans[net]
-                trunks.append(Trunk(net, r, y, lo - PAD - 50, hi + PAD + 50))
+                # A trunk of one tap still spans MIN_TRUNK, for the Metal2 area rule (M2.d, 0.144 um2).
+                left = lo - PAD - 50
+                trunks.append(Trunk(net, r, y, left, max(hi + PAD + 50, left + MIN_TRUNK)))
                 for _, _, tnet, tap in mine:
                     if tnet != net or tap.sense != side:
                         continue

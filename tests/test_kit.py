@@ -13,6 +13,6 @@ def test_kit_not_on_machine_is_refused():
 def test_array_on_nokit_is_refused():
     leaf = MosLeaf("pmos", 2000, 1000)
     with pytest.raises(kit.KitError):
-        primitives.mos_array("x", "ABBA", {"A": (leaf, {"d": "a", "g": "g", "s": "s"}),
+        primitives.array("x", "ABBA", {"A": (leaf, {"d": "a", "g": "g", "s": "s"}),
                                            "B": (leaf, {"d": "b", "g": "g", "s": "s"})},
                              "vdd", "nwell", ["a", "b", "g", "s", "vdd"], kit_name="nokit")

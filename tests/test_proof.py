@@ -182,3 +182,27 @@ def test_no_netlist_fails(tmp_path, monkeypatch):
     gds = write_cell(tmp_path / "t.gds", [("DABBAD", NETS)])
     intent = write_intent(tmp_path / "t.proof.toml", [("ab", "ab")])
     assert proof.main(["t", "--gds", str(gds), "--intent", str(intent)]) == 2
+
+
+# ------------------------------------------------ resistor halves, on strings that koral draws
+
+def string_proof(tmp_path, pattern):
+    from koral import gds, netlist, primitives
+    record = primitives.string("t_string", w=2000, l=10000, pattern=pattern)
+    path = gds.write(record, tmp_path)
+    net = netlist.write(record, tmp_path)
+    intent = tmp_path / "t.proof.toml"
+    intent.write_text('rails = ["vss"]\n[[matched]]\nname = "halves"\n'
+                      'groups = [{between = ["top", "tap"]}, {between = ["tap", "bot"]}]\n'
+                      '[[ring]]\nkind = "ptap"\nnet = "vss"\n')
+    return proof.prove(path, intent, net)
+
+
+def test_string_halves_interleaved_give_zero(tmp_path):
+    assert string_proof(tmp_path, "DABBAD") == {"centroid_nm": 0, "missing_dummies": 0, "open_rings": 0}
+
+
+def test_string_halves_side_by_side_give_two_pitches(tmp_path):
+    # Hand calculation: bodies 2 um wide at a 3 um pitch (1 um gap); AABB puts the halves' body
+    # centroids at 1.5 and 3.5 pitches from the first unit: 2 x 3000 nm apart.
+    assert string_proof(tmp_path, "DAABBD")["centroid_nm"] == 6000
