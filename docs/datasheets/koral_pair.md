@@ -73,9 +73,17 @@ Run: `bash .ci/run` on a clean clone of commit 194598d: sigma of vos_mv over 40 
 tt on the extracted netlist = 2.79 mV. With 40 samples the sigma itself is uncertain by about 11 %.
 
 Hand estimate from the kit's mismatch parameters for sg13_hv_pmos (sg13g2_moshv_mismatch.lib: threshold
-4.5 mV um over the root of each instance's area, mobility 0.4 % um likewise, 3 nm of w and of l per
-instance): each 2 um x 1 um finger has sigma(Vt) = 4.5 / sqrt(2) = 3.18 mV; four fingers a side average
-to 1.59 mV, and the difference of two sides is sqrt(2) x 1.59 = 2.25 mV. The current-factor terms
-(mobility 0.2 %, length 0.21 %, width 0.1 % on the difference of the sides) times an assumed overdrive
-of 0.4 V over 2 add about 0.6 mV in quadrature: about 2.3 mV in all. The measured 2.79 mV is 1.2 times
-this estimate; the estimate leaves out how the gate-voltage terms and the overdrive shift at this bias.
+4.5 mV um and mobility 0.4 % um over the root of each instance's area, 3 nm of w and of l per
+instance) and gm/Id = 6.60 /V of one finger at 2.5 uA (`benches/primitives/op_points.sp`, run by hand
+at commit 10ff89a as its header says):
+
+- threshold: 4.5 / sqrt(2 x 1) = 3.18 mV a finger; four fingers a side average to 1.59 mV; the
+  difference of the sides is 2.25 mV;
+- current factor: mobility 0.28 %, width 3 nm / 2 um = 0.15 %, length 3 nm / 1 um = 0.30 % a finger,
+  0.44 % in quadrature; 0.22 % a four-finger side, 0.31 % on the difference; referred to the input
+  through gm/Id: 0.0031 / 6.60 = 0.47 mV;
+- in all sqrt(2.25^2 + 0.47^2) = 2.30 mV.
+
+The 40-sample sigma, 2.79 mV, is 1.21 times the estimate; with 40 samples the sigma itself is
+uncertain by about 11 %. Stated agreement: within a factor of 1.25. The estimate leaves out how the
+length variation moves the threshold.
