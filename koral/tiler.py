@@ -59,12 +59,4 @@ def tile(rows, leaf_of, gap_x, row_pitch):
     return placed
 
 
-def slot_ends(placed):
-    """Per row, the placements in column order (for the router and tests)."""
-    rows = {}
-    for one in placed:
-        rows.setdefault(one.row, []).append(one)
-    return [sorted(rows[r], key=lambda p: p.col) for r in sorted(rows)]
-
-
 __all__ = ["DUMMY", "Placement", "TilerError", "pitch", "tile"]

@@ -15,4 +15,4 @@ will cover it.
 | R7 | Loads that follow the tail bias, so half_tail can fail the delay | nothing yet | open: step 4 |
 | R8 | One line per finger; 200-sample sizing study | koral_pair's netlist has one X line per drawn finger (ng = 1); the CFD study is not done | open: step 4 |
 | R9 | Gain at ss with inputs at vdd/2 | nothing yet | open: step 4 |
-| R10 | CI budget on 2 cores | bash .ci/run on a clean clone on this 8-core machine: about 1 minute at commit 57700c7, 35 s at commit 10ff89a; see the row below the table for 2 cores | open: read at each landing; the CFD sign-off is not built |
+| R10 | CI budget on 2 cores | bash .ci/run on a clean clone on this 8-core machine: about 1 minute at commit 57700c7, 35 s at commit 10ff89a, 57 s at commit 9d1be8e held to two cores with `taskset -c 0,1` | open: read at each landing; the CFD sign-off is not built |

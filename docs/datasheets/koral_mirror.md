@@ -54,8 +54,8 @@ units (drain on out); rail vss; one p-tap ring on vss.
 
 From the kit's mismatch parameters for sg13_hv_nmos (sg13g2_moshv_mismatch.lib: threshold 7 mV um
 and mobility 0.5 % um over the root of each instance's area, 3 nm of w and of l per instance) and
-gm/Id = 4.45 /V of one finger at 10 uA (`benches/primitives/op_points.sp`, run by hand at commit
-10ff89a as its header says):
+gm/Id = 4.45 /V of one finger at 10 uA (`benches/primitives/op_points.sp`, run with `ngspice -b op_points.sp` in its folder at commit
+9d1be8e, as its header says):
 
 - threshold: 7 / sqrt(2 x 2) = 3.5 mV a finger; two fingers a side average to 2.47 mV; the difference of
   the sides is 3.5 mV; times gm/Id: 1.56 % of the current;

@@ -74,8 +74,8 @@ tt on the extracted netlist = 2.79 mV. With 40 samples the sigma itself is uncer
 
 Hand estimate from the kit's mismatch parameters for sg13_hv_pmos (sg13g2_moshv_mismatch.lib: threshold
 4.5 mV um and mobility 0.4 % um over the root of each instance's area, 3 nm of w and of l per
-instance) and gm/Id = 6.60 /V of one finger at 2.5 uA (`benches/primitives/op_points.sp`, run by hand
-at commit 10ff89a as its header says):
+instance) and gm/Id = 6.60 /V of one finger at 2.5 uA (`benches/primitives/op_points.sp`, run with `ngspice -b op_points.sp` in its folder
+at commit 9d1be8e, as its header says):
 
 - threshold: 4.5 / sqrt(2 x 1) = 3.18 mV a finger; four fingers a side average to 1.59 mV; the
   difference of the sides is 2.25 mV;
