@@ -23,7 +23,6 @@ LAYERS = {
     "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
 }
 LABEL_PURPOSE = 25  # a net label lies on its metal's layer with this datatype
-PIN_PURPOSE = 2
 
 # Rules, in nm, with their names from "SG13G2 Layout Rules"
 RULES = {
@@ -105,10 +104,6 @@ def pcell_library(name=KIT):
         if _LIBRARY is None:
             raise KitError("the kit's SG13_dev PCell library did not load")
     return _LIBRARY
-
-
-def on_grid(value_nm):
-    return value_nm % GRID == 0
 
 
 def um(value_nm):

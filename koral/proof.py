@@ -336,8 +336,10 @@ def _encloses(polygon, region):
 
 # ---------------------------------------------------------------- command
 
-def prove(gds, intent_path, netlist):
+def prove(gds, intent_path, netlist, cell=None):
     intent = read_intent(intent_path)
+    if cell and intent.get("cell", cell) != cell:
+        raise ProofError(f"intent {intent_path} is for cell {intent['cell']!r}, not {cell!r}")
     wanted = intent_nets(intent)
     in_netlist = netlist_nets(netlist)
     layout, top = read_gds(gds)
@@ -366,7 +368,7 @@ def main(argv=None):
         return 2
     try:
         figures = prove(args.gds or f"build/gds/{args.cell}.gds", args.intent or f"cells/{args.cell}.proof.toml",
-                        args.netlist)
+                        args.netlist, args.cell)
     except ProofError as error:
         print(f"proof: {args.cell}: {error}", file=sys.stderr)
         return 2

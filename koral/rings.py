@@ -82,8 +82,3 @@ def ring(kind, net, hole, thick_oxide=True):
 def _box(box):
     return [box.left, box.bottom, box.right, box.top]
 
-
-def outer(ring_):
-    """The ring's outer Activ edge."""
-    l, b, r, t = ring_.hole
-    return [l - WIDTH, b - WIDTH, r + WIDTH, t + WIDTH]

@@ -206,3 +206,9 @@ def test_string_halves_side_by_side_give_two_pitches(tmp_path):
     # Hand calculation: bodies 2 um wide at a 3 um pitch (1 um gap); AABB puts the halves' body
     # centroids at 1.5 and 3.5 pitches from the first unit: 2 x 3000 nm apart.
     assert string_proof(tmp_path, "DAABBD")["centroid_nm"] == 6000
+
+
+def test_intent_for_another_cell_fails(tmp_path):
+    intent = write_intent(tmp_path / "x.toml", [("ab", "ab")])
+    intent.write_text('cell = "other"\n' + intent.read_text())
+    assert cli(tmp_path, intent=intent) == 2
