@@ -1,14 +1,15 @@
-# Koral: `make` builds every cell's GDS and netlist; `make test` runs pytest, then sign-off.
-# `make primitives` always rebuilds (phony): signoff plants a fault in a copy that keeps file
-# times, so a rule that trusted them would keep the clean GDS (design review R4).
+# ----------------------------------------------------------------------
+# Makefile: Koral build, tests and sign-off
+# ----------------------------------------------------------------------
 
-PYTHON ?= python3
-VENV := .venv
-PY := $(VENV)/bin/python
+PYTHON     ?= python3
+VENV       := .venv
+PY         := $(VENV)/bin/python
 PRIMITIVES := koral_pair koral_mirror koral_string koral_ring_p koral_ring_n
 
 .PHONY: all primitives test signoff clean
 
+# Virtual environment and every cell
 all: $(VENV)/installed primitives
 
 $(VENV)/installed: pyproject.toml
@@ -17,14 +18,19 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# Each cell's record, GDS and netlist under build/; signoff's [[rebuilt]] compares
-# build/netlists/ with the committed netlists/. PYTHONPATH puts this tree's koral first, so that a
-# patched copy builds with its own sources.
+# Record, GDS and netlist of every cell under build/
+#
+# The target is phony and always rebuilds, because signoff plants each fault in
+# a copy of the tree that keeps file times. A rule that trusted them would keep
+# the clean GDS. PYTHONPATH puts this tree's koral first to make a patched copy
+# build from its own sources. The [[rebuilt]] check of signoff compares
+# build/netlists/ with the committed netlists/.
 primitives:
 	@for cell in $(PRIMITIVES); do \
 	  PYTHONPATH=$(CURDIR) $(if $(wildcard $(PY)),$(PY),$(PYTHON)) cells/$$cell.py || exit 1; \
 	done
 
+# Unit tests, then sign-off with the open items
 test: all
 	$(PY) -m pytest -q tests
 	@signoff run signoff/primitives.toml | tee build/signoff-primitives.txt; \

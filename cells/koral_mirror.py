@@ -1,7 +1,6 @@
-"""koral_mirror: interdigitated hv nmos 1:1 mirror, 2 + 2 fingers of 2 um / 2 um, end dummies, p-tap ring.
-
-Run: python cells/koral_mirror.py  (writes build/records, build/gds and build/netlists)
-"""
+# ----------------------------------------------------------------------
+# koral_mirror.py: interdigitated hv nmos 1:1 mirror in a p-tap ring
+# ----------------------------------------------------------------------
 
 from koral import primitives
 from koral.build import build

@@ -1,7 +1,6 @@
-"""koral_pair: common-centroid hv pmos pair, 4 + 4 fingers of 2 um / 1 um, end dummies, n-well ring.
-
-Run: python cells/koral_pair.py  (writes build/records, build/gds and build/netlists)
-"""
+# ----------------------------------------------------------------------
+# koral_pair.py: common-centroid hv pmos pair in an n-well ring
+# ----------------------------------------------------------------------
 
 from koral import primitives
 from koral.build import build

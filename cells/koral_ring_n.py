@@ -1,7 +1,6 @@
-"""koral_ring_n: a standalone n-well ring around one hv pmos (2 um / 1 um), bulk on the ring, terminals on ports.
-
-Run: python cells/koral_ring_n.py  (writes build/records, build/gds and build/netlists)
-"""
+# ----------------------------------------------------------------------
+# koral_ring_n.py: n-well ring around one hv pmos
+# ----------------------------------------------------------------------
 
 from koral import primitives
 from koral.build import build

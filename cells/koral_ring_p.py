@@ -1,7 +1,6 @@
-"""koral_ring_p: a standalone p-tap ring around one hv nmos (2 um / 1 um), terminals on ports.
-
-Run: python cells/koral_ring_p.py  (writes build/records, build/gds and build/netlists)
-"""
+# ----------------------------------------------------------------------
+# koral_ring_p.py: p-tap ring around one hv nmos
+# ----------------------------------------------------------------------
 
 from koral import primitives
 from koral.build import build

@@ -1,7 +1,6 @@
-"""koral_string: rppd ladder, f = 0.5, 4 + 4 units of 2 um x 10 um, interleaved ABBAABBA, end dummies, p-tap ring.
-
-Run: python cells/koral_string.py  (writes build/records, build/gds and build/netlists)
-"""
+# ----------------------------------------------------------------------
+# koral_string.py: interleaved rppd half divider in a p-tap ring
+# ----------------------------------------------------------------------
 
 from koral import primitives
 from koral.build import build

@@ -1,3 +1,5 @@
-"""Koral: Kit Of Routed Analog Leaves, matched analog layout on IHP SG13G2 thick-oxide devices."""
+# ----------------------------------------------------------------------
+# __init__.py: Koral, Kit Of Routed Analog Leaves
+# ----------------------------------------------------------------------
 
 __version__ = "0.1.0"

@@ -1,4 +1,6 @@
-"""Writes a cell's three views from its record: build/records, build/gds, build/netlists."""
+# ----------------------------------------------------------------------
+# build.py: record, GDS and netlist of one cell
+# ----------------------------------------------------------------------
 
 from . import gds, netlist
 

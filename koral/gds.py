@@ -1,5 +1,6 @@
-"""Record -> GDS: the kit's PCells at their origins, the record's wires and rings as boxes, and
-one label a port on its metal, in the top cell."""
+# ----------------------------------------------------------------------
+# gds.py: placement record to GDS
+# ----------------------------------------------------------------------
 
 from pathlib import Path
 
@@ -15,6 +16,8 @@ def layout_of(record):
     kit.pcell_library(record.kit)
     top = layout.create_cell(record.cell)
     layers = {name: layout.layer(*spec) for name, spec in kit.LAYERS.items()}
+
+    # Kit PCells, one variant a parameter set
     variants = {}
     for device in record.devices:
         key = (device.pcell, tuple(sorted(device.params.items())))
@@ -23,10 +26,14 @@ def layout_of(record):
             if variants[key] is None:
                 raise kit.KitError(f"the kit has no PCell {device.pcell}")
         top.insert(db.CellInstArray(variants[key].cell_index(), db.Trans(device.x, device.y)))
+
+    # Wires and rings
     for shape in record.wires + [s for ring in record.rings for s in ring.shapes]:
         if shape.layer not in layers:
             raise kit.KitError(f"{record.cell}: layer {shape.layer!r} is not one of the kit's layers Koral draws")
         top.shapes(layers[shape.layer]).insert(db.Box(*shape.box))
+
+    # Port labels on their metal, in the top cell
     for pin in record.pins:
         number, _ = kit.LAYERS[pin.layer]
         label = layout.layer(number, kit.LABEL_PURPOSE)
@@ -35,12 +42,12 @@ def layout_of(record):
 
 
 def write(record, folder="build/gds"):
-    """Writes FOLDER/CELL.gds, with no time stamp, so that one record always gives the same bytes."""
     layout, top = layout_of(record)
     path = Path(folder) / f"{record.cell}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
+    # Written without time stamps to keep rebuilds byte-identical
     options.gds2_write_timestamps = False
     layout.write(str(path), options)
     return path

@@ -1,8 +1,6 @@
-"""Leaf devices: one SG13_dev PCell each, with Koral's gate contact and terminal straps.
-
-A leaf knows its core box (the Activ, or the resistor body with its heads), which sets the slot
-pitch, and where each terminal's strap leaves it. Coordinates are leaf-local, in nm.
-"""
+# ----------------------------------------------------------------------
+# leaves.py: MOS and rppd leaves on SG13_dev PCells
+# ----------------------------------------------------------------------
 
 import dataclasses
 
@@ -26,11 +24,13 @@ def _check_size(what, value, minimum, step=kit.GRID):
         raise LeafError(f"{what} = {value} nm is not a multiple of {step} nm")
 
 
+# ---------------------------------------------------------------- PCell geometry
+
 _GEOMETRY = {}
 
 
 def _pcell_shapes(pcell, params):
-    """{layer name: [boxes]} that the kit's PCell draws for these parameters (cached)."""
+    # {layer name: [boxes]} as drawn by the kit's PCell, cached by parameters
     key = (pcell, tuple(sorted(params.items())))
     if key not in _GEOMETRY:
         layout = db.Layout()
@@ -52,19 +52,21 @@ def _pcell_shapes(pcell, params):
     return _GEOMETRY[key]
 
 
+# ---------------------------------------------------------------- leaves
+
+# Leaf coordinates are local, in nm. The core box (Activ, or the resistor
+# body with its heads) sets the slot pitch.
 @dataclasses.dataclass(frozen=True)
 class Tap:
-    """Where a terminal's strap leaves the leaf: its centre x, the y it starts at, its width,
-    and whether it runs up (+1) or down (-1)."""
-    x: int
-    y: int
+    x: int         # strap centre
+    y: int         # where the strap leaves the leaf
     width: int
-    sense: int
+    sense: int     # +1 runs up, -1 runs down
 
 
 @dataclasses.dataclass(frozen=True)
 class MosLeaf:
-    """One thick-oxide MOS finger (ng = 1): source strap left, drain strap right, gate contact above."""
+    """One thick-oxide finger (ng = 1), source strap left, drain right, gate contact above."""
     kind: str      # "pmos" or "nmos"
     w: int         # finger width, nm
     l: int         # gate length, nm
@@ -98,12 +100,12 @@ class MosLeaf:
 
     @property
     def core(self):
-        """The Activ box: x 0..width, y 0..w."""
+        # Activ, x 0 to its width, y 0 to w
         return self._shapes()["Activ_merged"]
 
     @property
     def gate(self):
-        """The gate poly over Activ (the channel), for the proof's centroid."""
+        # Channel, the gate poly over Activ
         box = self._shapes()["GatPoly_merged"]
         return db.Box(box.left, 0, box.right, self.w)
 
@@ -112,14 +114,14 @@ class MosLeaf:
         return strips[0], strips[-1]
 
     def extra_shapes(self):
-        """Koral's gate contact: poly raised above Activ, one contact, a Metal1 pad. Leaf-local."""
+        # Gate contact, poly raised above Activ with one contact and a Metal1 pad
         gate = self._shapes()["GatPoly_merged"]
         cx = gate.center().x
         half_cont = kit.RULES["Cnt.a"] // 2
-        cont_y0 = self.w + 250          # 250 nm from Activ: over Cnt.f (110)
+        cont_y0 = self.w + 250          # 250 nm from Activ, over Cnt.f (110)
         cont_y1 = cont_y0 + kit.RULES["Cnt.a"]
         poly_top = cont_y1 + kit.RULES["Cnt.d"]
-        pad = 130                        # Metal1 pad half width: 50 nm over the contact (M1.c1)
+        pad = 130                       # Metal1 pad half width, 50 nm over the contact (M1.c1)
         return [
             ("GatPoly", db.Box(gate.left, gate.top, gate.right, poly_top)),
             ("GatPoly", db.Box(cx - half_cont - kit.RULES["Cnt.d"], self.w, cx + half_cont + kit.RULES["Cnt.d"], poly_top)),
@@ -140,7 +142,7 @@ class MosLeaf:
 
 @dataclasses.dataclass(frozen=True)
 class RppdLeaf:
-    """One straight rppd body (b = 0), heads at bottom (terminal 1) and top (terminal 2)."""
+    """One straight rppd body (b = 0), terminal 1 head at the bottom, terminal 2 at the top."""
     w: int
     l: int
     kind: str = "rppd"
@@ -171,12 +173,12 @@ class RppdLeaf:
 
     @property
     def core(self):
-        """The body with both heads: the poly's extent."""
+        # Body and both heads, the poly's extent
         return self._shapes()["GatPoly_merged"]
 
     @property
     def gate(self):
-        """The resistor body (between the heads), for the proof's centroid."""
+        # Body between the heads
         return db.Box(0, 0, self.w, self.l)
 
     def extra_shapes(self):

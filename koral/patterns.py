@@ -1,18 +1,19 @@
-"""The placement pattern: rows separated by '/', one letter per slot, D for a dummy, spaces ignored.
-
-"DABBAD/DBAABD" is a two-row centroid grid with a dummy at each row end. The pattern says only
-where each group sits; whether the result is symmetric is the proof's to judge, on the GDS.
-"""
+# ----------------------------------------------------------------------
+# patterns.py: placement pattern parser
+# ----------------------------------------------------------------------
 
 DUMMY = "D"
 
 
 class PatternError(ValueError):
-    """A pattern the tiler can't place; the message names the pattern and the fault."""
+    """A pattern the tiler can't place. The message names the pattern and the fault."""
 
 
+# Rows split on '/', one letter a slot, D a dummy, spaces ignored. DABBAD/DBAABD
+# is a two-row common-centroid grid with a dummy at each row end. Symmetry is not
+# judged here, because the proof checks it on the GDS.
 def parse(pattern, groups):
-    """Rows of letters. groups: the letters that have a leaf (D excepted)."""
+    # groups: the letters that have a leaf, D excepted
     if not isinstance(pattern, str):
         raise PatternError(f"pattern {pattern!r}: a pattern is a string such as 'DABBAD/DBAABD'")
     text = "".join(pattern.split())
@@ -25,6 +26,8 @@ def parse(pattern, groups):
     lengths = sorted({len(row) for row in rows})
     if len(lengths) > 1:
         raise PatternError(f"pattern {pattern!r}: rows of unequal length {[len(row) for row in rows]}")
+
+    # Letters against the groups
     groups = set(groups)
     if DUMMY in groups:
         raise PatternError(f"pattern {pattern!r}: {DUMMY} is the dummy and can't name a group")

@@ -1,4 +1,8 @@
-"""The public generators of release 0.1: pair(), mirror(), string(), ring_p(), ring_n()."""
+# ----------------------------------------------------------------------
+# primitives.py: public generators of the matched primitives
+# ----------------------------------------------------------------------
+
+import re
 
 import klayout.db as db
 
@@ -6,9 +10,24 @@ from . import kit, patterns, rings, router, tiler
 from .leaves import MosLeaf, RppdLeaf
 from .record import Device, Pin, Record, Shape, Slot
 
-GAP_X = 600          # Activ to Activ between MOS slots (Act.b 210; keeps strap pads 400 nm apart)
-GAP_X_RPPD = 1000    # poly to poly between resistor slots: their pSD 640 nm apart (pSD.b 310), SalBlock 600 (Sal.b 420)
-RING_MARGIN = 1000   # from the array's outermost shape to the ring's inner edge
+GAP_X       = 600    # Activ to Activ between MOS slots (Act.b 210), keeps strap pads 400 nm apart
+GAP_X_RPPD  = 1000   # poly to poly between resistor slots, pSD 640 nm apart (pSD.b 310), SalBlock 600 (Sal.b 420)
+RING_MARGIN = 1000   # array's outermost shape to the ring's inner edge
+
+# The name becomes the GDS structure and the .subckt, so it must be an identifier in both.
+# GDSII structure names hold at most 32 characters, and some readers still enforce it.
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,31}")
+
+
+class CellNameError(ValueError):
+    """A cell name that is not both a SPICE and a GDS identifier."""
+
+
+def check_cell_name(cell):
+    if not isinstance(cell, str) or not CELL_NAME.fullmatch(cell):
+        raise CellNameError(f"cell name {cell!r}: a cell name is a letter followed by letters, digits or "
+                            f"underscores, 32 characters at most (it names the GDS structure and the .subckt)")
+    return cell
 
 
 def _shape_box(shape):
@@ -16,9 +35,7 @@ def _shape_box(shape):
 
 
 def _unit_nets(letters, groups, leaf_of, rail):
-    """Each slot's terminal nets; letters are the slots' groups in placement order, row by row, left
-    to right. A group's nets are one dict for every unit, or a list with one dict a unit in that order.
-    Every terminal of a dummy is on the rail, as is every bulk."""
+    """Terminal nets of each slot, in placement order. A dummy has every terminal on the rail."""
     seen, found = {}, []
     for letter in letters:
         leaf = leaf_of[letter]
@@ -45,11 +62,12 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
           gap_x=GAP_X, thick_oxide=True):
     """A matched array of one kind of leaf in a guard ring.
 
-    groups: letter -> (leaf, nets): nets maps the leaf's terminals (but the bulk, which is the rail)
-    to nets, for every unit of the group or as a list, one a unit. dummy: the leaf drawn for D
-    (default: the first group's); its every terminal is on the rail.
+    groups maps a letter to (leaf, nets), where nets gives the leaf's terminals other than the bulk,
+    either one dict for every unit of the group or a list with one dict a unit. The bulk is the rail.
     """
+    check_cell_name(cell)
     kit.check_kit(kit_name)
+
     rows = patterns.parse(pattern, groups)
     kinds = {leaf.kind for leaf, _ in groups.values()}
     if len(kinds) != 1:
@@ -57,7 +75,8 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
     dummy = dummy or groups[sorted(groups)[0]][0]
     leaf_of = {letter: leaf for letter, (leaf, _) in groups.items()}
     leaf_of[patterns.DUMMY] = dummy
-    # Channel heights from the pattern's rows; the nets themselves follow what the tiler placed.
+
+    # Channel heights from the pattern, nets from the placement
     pattern_nets = _unit_nets([x for row in rows for x in row], groups, leaf_of, rail)
     rows_nets, k = [], 0
     for row in rows:
@@ -71,6 +90,7 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
     placed = tiler.tile(rows, leaf_of, gap_x, router.row_pitch(height, rows_nets))
     unit_nets = _unit_nets([p.letter for p in placed], groups, leaf_of, rail)
 
+    # Devices and their terminal taps
     record = Record(cell=cell, kit=kit_name, pattern=pattern, ports=list(ports))
     taps, count, drawn, row_box = [], {}, db.Region(), {}
     for p, nets in zip(placed, unit_nets):
@@ -89,16 +109,19 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
         drawn.insert(leaf.core.moved(p.ox, p.oy))
         row_box[p.row] = row_box.get(p.row, db.Box()) + leaf.core.moved(p.ox, p.oy)
 
+    # Trunks and risers
     net_order = [n for n in ports if n != rail]
     wires, trunks, _ = router.route(taps, height, net_order, rail, pairs)
     record.wires += wires
     for shape in record.wires:
         drawn.insert(_shape_box(shape))
     if kinds == {"pmos"}:
-        # One pSD over each row's devices and gate contacts, so that no pSD gap opens between slots.
+        # Draw one pSD over each row's devices and gate contacts to avoid pSD gaps between slots.
         for r in sorted(row_box):
             box = row_box[r].enlarged(400, 400)
             record.wires.append(Shape("pSD", [box.left, box.bottom, box.right, box.top], ""))
+
+    # Guard ring and rail
     bbox = drawn.bbox()
     hole = [bbox.left - RING_MARGIN, bbox.bottom - RING_MARGIN, bbox.right + RING_MARGIN, bbox.top + RING_MARGIN]
     hole = [kit.snap(v) for v in hole]
@@ -106,7 +129,7 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
     record.rings.append(ring)
     record.wires += router.route_rail(trunks, rail, hole[0] - rings.WIDTH // 2, hole[2] + rings.WIDTH // 2)
 
-    # One label a port, on its metal: a trunk's left end, or the ring for the rail.
+    # Port labels
     for net in ports:
         if net == rail:
             record.pins.append(Pin(net, "Metal1", hole[0] - rings.WIDTH // 2, (hole[1] + hole[3]) // 2))
@@ -120,9 +143,10 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
 
 
 def pair(cell="koral_pair", pattern="DABBAD/DBAABD", w=2000, l=1000, w_b=None, kind="pmos"):
-    """A common-centroid differential pair with end dummies in a guard ring (pmos: n-well ring).
+    """Common-centroid differential pair with end dummies, sizes in nm.
 
-    A (gate inp, drain dp) and B (gate inn, drain dn) share the source tail. Sizes in nm.
+    A (gate inp, drain dp) and B (gate inn, drain dn) share the source tail. A pmos pair sits in an
+    n-well ring on vdd, an nmos pair in a p-tap ring on vss.
     """
     leaf_a = MosLeaf(kind, w, l)
     leaf_b = MosLeaf(kind, w_b or w, l)
@@ -131,14 +155,14 @@ def pair(cell="koral_pair", pattern="DABBAD/DBAABD", w=2000, l=1000, w_b=None, k
               "B": (leaf_b, {"d": "dn", "g": "inn", "s": "tail"})}
     ports = ["inp", "inn", "dp", "dn", "tail", rail]
     return array(cell, pattern, groups, rail, "nwell" if kind == "pmos" else "ptap", ports,
-                     pairs=[("inp", "inn"), ("dp", "dn")], dummy=max(leaf_a, leaf_b, key=lambda x: x.w))
+                 pairs=[("inp", "inn"), ("dp", "dn")], dummy=max(leaf_a, leaf_b, key=lambda x: x.w))
 
 
 def mirror(cell="koral_mirror", pattern="DABBAD", w=2000, l=2000, kind="nmos"):
-    """An interdigitated current mirror with end dummies in a guard ring (nmos: p-tap ring).
+    """Interdigitated current mirror with end dummies, sizes in nm.
 
-    A is the diode-connected reference side (drain and gate on ref), B the output (drain out, gate ref).
-    The ratio is B's unit count over A's: "DABBAD" is 1:1, "DABAD" is 1:2 (one output unit, two reference units).
+    A is the diode-connected reference side on ref, B the output on out. The ratio is B's unit count
+    over A's, so "DABBAD" is 1:1 and "DABAD" is 1:2.
     """
     leaf = MosLeaf(kind, w, l)
     rail = "vss" if kind == "nmos" else "vdd"
@@ -148,22 +172,21 @@ def mirror(cell="koral_mirror", pattern="DABBAD", w=2000, l=2000, kind="nmos"):
 
 
 def string_pattern(units_per_half):
-    """Two halves of a one-row ladder with a common centroid: ABBA repeated, a dummy at each end.
-    An odd count a half is refused: in one row, two groups of an odd count can never share a centroid
-    (the slot indices of 2n units sum to n (2n - 1), which is odd, so they can't split in equal sums)."""
+    """One-row ladder pattern, ABBA repeated between two dummies."""
     if not isinstance(units_per_half, int) or units_per_half < 1:
         raise patterns.PatternError(f"string of {units_per_half!r} units a half: a string needs one unit a half or more")
+    # An odd count a half is refused. The slot indices of 2n units sum to n (2n - 1), which is odd
+    # for odd n, so two groups of n units in one row can never share a centroid.
     if units_per_half % 2:
         raise patterns.PatternError(f"string of {units_per_half} units a half: an odd count a half can't share a centroid in one row")
     return "D" + "ABBA" * (units_per_half // 2) + "D"
 
 
 def string(cell="koral_string", units_per_half=2, w=2000, l=10000, pattern=None):
-    """An rppd ladder, f = 0.5: the upper half (A) from top to tap, the lower half (B) from tap to bot,
-    interleaved so that both halves share a centroid, a dummy at each end, in a p-tap ring on vss.
+    """rppd divider with f = 0.5, the halves interleaved on one centroid, in a p-tap ring on vss.
 
-    Each half's units are in series in column order; their heads alternate so that the link between
-    two units sits on one side of the row: a unit's p head is at the bottom, its n head at the top.
+    The upper half (A) runs from top to tap and the lower half (B) from tap to bot, each in series in
+    column order. A unit's p head is at the bottom and its n head at the top.
     """
     leaf = RppdLeaf(w, l)
     pattern = pattern or string_pattern(units_per_half)
@@ -177,9 +200,10 @@ def string(cell="koral_string", units_per_half=2, w=2000, l=10000, pattern=None)
         units = []
         for k in range(n):
             a, b = nodes[k], nodes[k + 1]
-            # Alternate the heads: unit k runs bottom-to-top when k is even, so that links pair up on one side.
+            # Alternate the heads, even units bottom to top, so that each link stays on one side of the row.
             units.append({"p": a, "n": b} if k % 2 == 0 else {"n": a, "p": b})
         return units
+
     groups = {"A": (leaf, chain("top", "tap", counts["A"], "upper")),
               "B": (leaf, chain("tap", "bot", counts["B"], "lower"))}
     return array(cell, pattern, groups, "vss", "ptap", ["top", "tap", "bot", "vss"],
@@ -187,12 +211,12 @@ def string(cell="koral_string", units_per_half=2, w=2000, l=10000, pattern=None)
 
 
 def ring_p(cell="koral_ring_p", w=2000, l=1000):
-    """A standalone p-tap ring around one hv nmos (so that LVS has a device to match, design review R2)."""
+    """Standalone p-tap ring on vss around one hv nmos, which gives LVS a device to match."""
     leaf = MosLeaf("nmos", w, l)
     return array(cell, "A", {"A": (leaf, {"d": "d", "g": "g", "s": "s"})}, "vss", "ptap", ["d", "g", "s", "vss"])
 
 
 def ring_n(cell="koral_ring_n", w=2000, l=1000):
-    """A standalone n-well ring around one hv pmos, its bulk the ring's net."""
+    """Standalone n-well ring on vdd around one hv pmos, its bulk on the ring's net."""
     leaf = MosLeaf("pmos", w, l)
     return array(cell, "A", {"A": (leaf, {"d": "d", "g": "g", "s": "s"})}, "vdd", "nwell", ["d", "g", "s", "vdd"])

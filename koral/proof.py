@@ -1,19 +1,6 @@
-"""The geometric proof ("Koral: architecture and plan", section 1.4), read from a cell's GDS alone.
-
-    python -m koral.proof CELL [--gds build/gds/CELL.gds] [--intent cells/CELL.proof.toml] [--netlist FILE]
-
-It extracts devices and nets from the GDS with klayout.db (LayoutToNetlist on the kit's layers, nets
-named by the labels of the top cell) and prints:
-  centroid_nm      for each matched set, the largest distance between its groups' gate-area centroids
-                   (resistors: body-area centroids), snapped to the 5 nm grid
-  missing_dummies  row ends whose outermost device is a member of a matched group, not a dummy
-  open_rings       declared rings that are absent, do not enclose every device, or are not closed
-                   (their diffusion, or their Metal1, merged, has no hole around the devices)
-The intent (TOML) names the matched groups by nets, the rails, and the rings. Every net it names must be
-a labelled net of the GDS and a net of the extracted netlist ($SIGNOFF_NETLIST, or --netlist). Any
-missing or unreadable input, or any error, ends with a message and exit status 2: a check that can't
-run prints no figure.
-"""
+# ----------------------------------------------------------------------
+# proof.py: geometric proof of a cell, read from its GDS
+# ----------------------------------------------------------------------
 
 import argparse
 import itertools
@@ -43,6 +30,7 @@ def read_intent(path):
         intent = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ProofError(f"intent {path} is not readable TOML: {error}") from None
+
     known = {"cell", "rails", "matched", "ring"}
     if unknown := set(intent) - known:
         raise ProofError(f"intent {path}: unknown keys {sorted(unknown)}")
@@ -74,13 +62,13 @@ def intent_nets(intent):
 
 
 def netlist_nets(path):
-    """The nets of an extracted SPICE netlist: subcircuit ports and every node of its element lines.
-    With R-C extraction a net's pieces are NET__..., which count as NET."""
     if not path:
         raise ProofError("no extracted netlist: $SIGNOFF_NETLIST is not set and --netlist was not given")
     path = Path(path)
     if not path.is_file():
         raise ProofError(f"no extracted netlist {path}")
+
+    # Ports and element nodes
     text = path.read_text(errors="replace").replace("\n+", " ")
     nets = set()
     for line in text.splitlines():
@@ -93,6 +81,8 @@ def netlist_nets(path):
             nets |= {w for w in words[1:] if "=" not in w}
     if not nets:
         raise ProofError(f"extracted netlist {path} holds no nets")
+
+    # R-C extraction splits a net into pieces named NET__..., each of which stands for NET.
     return {n.split("__")[0].lower() for n in nets} | {n.lower() for n in nets}
 
 
@@ -128,18 +118,22 @@ class Extracted:
             number, _ = kit.LAYERS[name]
             return l2n.make_text_layer(layout.layer(number, kit.LABEL_PURPOSE), name + "_label")
 
+        # Layers
         activ, poly, cont = layer("Activ"), layer("GatPoly"), layer("Cont")
         psd, nwell = layer("pSD"), layer("NWell")
-        polyres = l2n.make_layer(layout.layer(128, 0), "PolyRes")  # rppd body marker
+        polyres = l2n.make_layer(layout.layer(128, 0), "PolyRes")
         metals = [layer(m) for m in ("Metal1", "Metal2", "Metal3")]
         vias = [layer("Via1"), layer("Via2")]
         self.gate = (poly & activ)
         self.sd = activ - poly
-        self.poly = poly                        # the rppd body is PolyRes, not GatPoly: its heads stay apart
+        # The rppd body is drawn on PolyRes with GatPoly only at its heads, so the heads stay two nets.
+        self.poly = poly
         self.body = polyres
         self.activ, self.psd, self.nwell, self.metal1 = activ, psd, nwell, metals[0]
         for name, region in (("gate", self.gate), ("sd", self.sd)):
             l2n.register(region, name)
+
+        # Connectivity
         l2n.connect(self.sd)
         l2n.connect(self.poly)
         l2n.connect(cont)
@@ -152,6 +146,8 @@ class Extracted:
             l2n.connect(lower, via)
             l2n.connect(via, upper)
         l2n.connect(metals[-1])
+
+        # Top-cell labels
         self.label_nets = set()
         for name, metal in zip(("Metal1", "Metal2", "Metal3"), metals):
             text = labels(name)
@@ -159,6 +155,7 @@ class Extracted:
             for shape in top.shapes(layout.layer(kit.LAYERS[name][0], kit.LABEL_PURPOSE)).each():
                 if shape.is_text():
                     self.label_nets.add(shape.text_string)
+
         l2n.extract_netlist()
         self.devices = self._mos() + self._resistors()
         if not self.devices:
@@ -172,25 +169,43 @@ class Extracted:
     def _mos(self):
         found = []
         for gate in self.gate.merged().each():
-            sds = self.sd.interacting(db.Region(gate)).each()
+            sds = list(self.sd.interacting(db.Region(gate)).each())
             nets = sorted(self.net_at(self.sd, sd) for sd in sds)
             gate_net = self.net_at(self.poly, gate)
             kind = "pmos" if not db.Region(gate).inside(self.nwell).is_empty() else "nmos"
             found.append({"kind": kind, "polygon": gate, "g": gate_net, "sd": nets,
-                          "terminals": [gate_net, *nets]})
+                          "terminals": [gate_net, *nets], "row_axis": _current_axis(gate, sds)})
         return found
 
     def _resistors(self):
         found = []
         for body in self.body.merged().each():
-            heads = self.poly.interacting(db.Region(body)).each()
+            heads = list(self.poly.interacting(db.Region(body)).each())
             nets = sorted(self.net_at(self.poly, head) for head in heads)
-            found.append({"kind": "rppd", "polygon": body, "g": "", "sd": nets, "terminals": nets})
+            along = _current_axis(body, heads)
+            row_axis = {"x": "y", "y": "x"}.get(along)
+            found.append({"kind": "rppd", "polygon": body, "g": "", "sd": nets, "terminals": nets,
+                          "row_axis": row_axis})
         return found
 
 
+def _current_axis(polygon, terminals):
+    """The axis ("x" or "y") along which the terminals meet the polygon away from its centre, or None."""
+    border = db.Region(polygon).sized(1)
+    centre = polygon.bbox().center()
+    along_x = along_y = 0
+    for terminal in terminals:
+        touch = (border & db.Region(terminal)).bbox()
+        if touch.empty():
+            continue
+        along_x += abs(touch.center().x - centre.x)
+        along_y += abs(touch.center().y - centre.y)
+    if along_x == along_y:
+        return None
+    return "x" if along_x > along_y else "y"
+
+
 def _inside(polygon):
-    """A point inside the polygon (its bbox centre if inside, else the centre of a piece of it)."""
     centre = polygon.bbox().center()
     if polygon.inside(centre):
         return centre
@@ -201,7 +216,7 @@ def _inside(polygon):
 
 
 def centroid(polygons):
-    """Area-weighted centroid (x, y) in nm of simple polygons (their hulls)."""
+    """Area-weighted centroid (x, y) in nm of the polygons' hulls."""
     area = sx = sy = 0.0
     for polygon in polygons:
         points = [(p.x, p.y) for p in polygon.each_point_hull()]
@@ -226,21 +241,21 @@ def snap_nm(distance):
     return int(math.floor(distance / kit.GRID + 0.5)) * kit.GRID
 
 
-# ---------------------------------------------------------------- the three figures
+# ---------------------------------------------------------------- figures
 
 def members(extracted, group, labelled):
     if "net" in group:
         net, terminal = group["net"], group["terminal"]
         if terminal == "g":
             return [d for d in extracted.devices if d["g"] == net and d["kind"] != "rppd"]
-        # d, s, sd: a MOS's source and drain are not told apart by its geometry
+        # Source and drain can't be told apart by geometry, so d, s and sd all match either.
         return [d for d in extracted.devices if net in d["sd"]]
     start, end = group["between"]
     return _series(extracted.devices, start, end, labelled)
 
 
 def _series(devices, start, end, labelled):
-    """Resistors on a series path from net start to net end that crosses no other labelled net."""
+    """Resistors on a series path from start to end that crosses no other labelled net."""
     resistors = [d for d in devices if d["kind"] == "rppd" and len(d["sd"]) == 2]
 
     def reach(origin, goal):
@@ -256,6 +271,7 @@ def _series(devices, start, end, labelled):
                         if other != goal:
                             waiting.append(other)
         return used
+
     both = reach(start, end) & reach(end, start)
     return [resistors[i] for i in sorted(both)]
 
@@ -286,14 +302,24 @@ def missing_dummies(extracted, intent, labelled):
     for one in intent.get("matched", []):
         for group in one["groups"]:
             matched |= {id(d) for d in members(extracted, group, labelled)}
+
+    # Rows along either axis
+    # A MOS row runs along its channel and a resistor row across its body, so that in both the
+    # poly stripes stand side by side. A cell drawn at 90 degrees then has its rows as columns.
     rows = {}
     for device in extracted.devices:
-        _, y = centroid([device["polygon"]])
-        rows.setdefault((device["kind"], snap_nm(y)), []).append(device)
+        x, y = centroid([device["polygon"]])
+        if device["row_axis"] is None:
+            raise ProofError(f"the {device['kind']} at ({x:.0f}, {y:.0f}) nm meets its terminals on no clear "
+                             f"axis, so the axis of its row is unknown")
+        across, along = (y, x) if device["row_axis"] == "x" else (x, y)
+        rows.setdefault((device["kind"], device["row_axis"], snap_nm(across)), []).append((along, device))
+
+    # Both ends of each row
     missing = 0
     for row in rows.values():
-        row.sort(key=lambda d: d["polygon"].bbox().center().x)
-        for end in (row[0], row[-1]):
+        row.sort(key=lambda item: item[0])
+        for _, end in (row[0], row[-1]):
             if id(end) in matched and not is_dummy(end, rails):
                 missing += 1
     return missing
@@ -304,7 +330,7 @@ def open_rings(extracted, intent):
     gates = extracted.gate + extracted.body
     activ = extracted.activ.merged()
     psd, nwell = extracted.psd, extracted.nwell
-    taps = activ.not_interacting(gates)             # diffusion that holds no gate
+    taps = activ.not_interacting(gates)
     metal1 = extracted.metal1.merged()
     count = 0
     for ring in intent.get("ring", []):
@@ -326,7 +352,6 @@ def open_rings(extracted, intent):
 
 
 def _encloses(polygon, region):
-    """Whether one of the polygon's holes holds every shape of region."""
     for h in range(polygon.holes()):
         hole = db.Region(db.Polygon(list(polygon.each_point_hole(h))))
         if (region - hole).is_empty():
@@ -344,12 +369,15 @@ def prove(gds, intent_path, netlist, cell=None):
     in_netlist = netlist_nets(netlist)
     layout, top = read_gds(gds)
     extracted = Extracted(layout, top)
+
+    # Intent nets, both in the GDS labels and the extracted netlist
     missing_gds = sorted(n for n in wanted if n not in extracted.label_nets)
     if missing_gds:
         raise ProofError(f"the intent names nets that no label of the GDS's top cell carries: {', '.join(missing_gds)}")
     missing_netlist = sorted(n for n in wanted if n.lower() not in in_netlist)
     if missing_netlist:
         raise ProofError(f"the intent names nets that the extracted netlist {netlist} lacks: {', '.join(missing_netlist)}")
+
     labelled = set(extracted.label_nets)
     return {"centroid_nm": centroid_nm(extracted, intent, labelled),
             "missing_dummies": missing_dummies(extracted, intent, labelled),
@@ -357,26 +385,33 @@ def prove(gds, intent_path, netlist, cell=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m koral.proof", description=__doc__.split("\n\n")[0])
-    parser.add_argument("cell")
-    parser.add_argument("--gds")
-    parser.add_argument("--intent")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser = argparse.ArgumentParser(
+        prog="python -m koral.proof",
+        description="Prints centroid_nm, missing_dummies and open_rings of a cell, read from its GDS "
+                    "with klayout.db. Exits with status 2 and prints no figure when the proof can't run.")
+    parser.add_argument("cell", help="cell name, for example koral_pair")
+    parser.add_argument("--gds", help="layout (default build/gds/CELL.gds)")
+    parser.add_argument("--intent", help="matched groups, rails and rings (default cells/CELL.proof.toml)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist that must hold every net of the intent (default $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
-    if not re.fullmatch(r"\w+", args.cell):
+    if not re.fullmatch(r"[A-Za-z_]\w*", args.cell, re.ASCII):
         print(f"proof: {args.cell!r} is not a cell name", file=sys.stderr)
         return 2
+
     try:
         figures = prove(args.gds or f"build/gds/{args.cell}.gds", args.intent or f"cells/{args.cell}.proof.toml",
                         args.netlist, args.cell)
     except ProofError as error:
         print(f"proof: {args.cell}: {error}", file=sys.stderr)
         return 2
-    except Exception as error:  # noqa: BLE001  an internal error is a failed check, never a zero
+    except Exception as error:  # noqa: BLE001
+        # An internal error is a failed check, never a figure of zero.
         import traceback
         traceback.print_exc()
         print(f"proof: {args.cell}: internal error: {error}", file=sys.stderr)
         return 2
+
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

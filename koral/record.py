@@ -1,14 +1,13 @@
-"""The placement record: the one source that koral.gds and koral.netlist read.
-
-Slots, devices with their terminal nets, wires, rings and pins; all coordinates in nm.
-It is written to build/records/CELL.json for inspection.
-"""
+# ----------------------------------------------------------------------
+# record.py: placement record, the one source of GDS and netlist
+# ----------------------------------------------------------------------
 
 import dataclasses
 import json
 from pathlib import Path
 
 
+# Every coordinate is an integer in nm
 @dataclasses.dataclass
 class Slot:
     row: int
@@ -68,6 +67,7 @@ class Record:
     rings: list = dataclasses.field(default_factory=list)
     pins: list = dataclasses.field(default_factory=list)
 
+    # JSON under build/records, for inspection
     def to_json(self):
         return json.dumps(dataclasses.asdict(self), indent=1, sort_keys=True)
 

@@ -1,9 +1,6 @@
-"""Guard rings: the p-tap ring (substrate) and the n-well ring (n+ tap in NWell).
-
-Each is a closed frame of Activ with a row of contacts under a closed Metal1 frame, around a hole
-that holds the array. The p-tap frame sits in pSD; the n-well frame sits in an NWell that covers
-the hole too (the pmos devices' well). Thick-oxide devices inside get one ThickGateOx box over all.
-"""
+# ----------------------------------------------------------------------
+# rings.py: p-tap and n-well guard rings
+# ----------------------------------------------------------------------
 
 import klayout.db as db
 
@@ -11,7 +8,7 @@ from . import kit
 from .record import Ring, Shape
 
 WIDTH = 600          # Activ and Metal1 frame width, nm
-CONT_PITCH = 400     # contact pitch along a side: 160 nm contact, 240 nm space (Cnt.b 180)
+CONT_PITCH = 400     # 160 nm contact, 240 nm space (Cnt.b 180)
 PSD_OVER = 200       # pSD enclosure of the tap Activ (pSD.c 180)
 NWELL_OVER = 620     # NWell enclosure of the n+ tap Activ (NW.e1)
 TGO_OVER = 620       # ThickGateOx over the whole ring
@@ -22,7 +19,7 @@ class RingError(ValueError):
 
 
 def _frame(hole, width):
-    """Four boxes around hole: left and right full height, bottom and top between them."""
+    # Left and right sides full height, bottom and top between them
     l, b, r, t = hole
     return [
         db.Box(l - width, b - width, l, t + width),      # left
@@ -33,7 +30,7 @@ def _frame(hole, width):
 
 
 def _contacts(side, horizontal):
-    """A row of contacts along a side's centre line, clear of its ends."""
+    # One row along the side's centre line, clear of its ends
     size = kit.RULES["Cnt.a"]
     length = side.width() if horizontal else side.height()
     count = max(1, (length - 2 * 200 - size) // CONT_PITCH + 1)
@@ -52,7 +49,7 @@ def _contacts(side, horizontal):
 
 
 def ring(kind, net, hole, thick_oxide=True):
-    """A closed guard ring around hole = [left, bottom, right, top] in nm."""
+    # hole = [left, bottom, right, top] in nm, the box the array sits in
     if kind not in ("ptap", "nwell"):
         raise RingError(f"ring kind {kind!r}: only 'ptap' or 'nwell'")
     l, b, r, t = hole
@@ -60,6 +57,8 @@ def ring(kind, net, hole, thick_oxide=True):
         raise RingError(f"ring hole {hole} is off the {kit.GRID} nm grid")
     if r - l < 1000 or t - b < 1000:
         raise RingError(f"ring hole {hole} is under 1 um on a side")
+
+    # Activ and Metal1 frames with their contacts
     shapes = []
     for side in _frame(hole, WIDTH):
         shapes.append(Shape("Activ", _box(side), net))
@@ -68,12 +67,17 @@ def ring(kind, net, hole, thick_oxide=True):
         # The corners hold the left and right sides' contacts only.
         inner = side if not horizontal else db.Box(side.left + 200, side.bottom, side.right - 200, side.top)
         shapes += [Shape("Cont", _box(c), net) for c in _contacts(inner, horizontal)]
+
+    # Implant or well
     outer = db.Box(l - WIDTH, b - WIDTH, r + WIDTH, t + WIDTH)
     if kind == "ptap":
         grown = [l + PSD_OVER, b + PSD_OVER, r - PSD_OVER, t - PSD_OVER]
         shapes += [Shape("pSD", _box(side), net) for side in _frame(grown, WIDTH + 2 * PSD_OVER)]
     else:
+        # The NWell also covers the hole, where it is the well of the pmos devices.
         shapes.append(Shape("NWell", _box(outer.enlarged(NWELL_OVER, NWELL_OVER)), net))
+
+    # One ThickGateOx box over the ring and every device inside
     if thick_oxide:
         shapes.append(Shape("ThickGateOx", _box(outer.enlarged(TGO_OVER, TGO_OVER)), ""))
     return Ring(kind, net, list(hole), shapes)
@@ -81,4 +85,3 @@ def ring(kind, net, hole, thick_oxide=True):
 
 def _box(box):
     return [box.left, box.bottom, box.right, box.top]
-

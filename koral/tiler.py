@@ -1,9 +1,6 @@
-"""Pattern + leaves -> slot positions.
-
-The slot pitch is the widest (and tallest) leaf's plus a gap, and each leaf is centred in its slot,
-so groups whose leaves differ in size keep coincident centroids (design review R3). The first row
-of the pattern is the top row of the drawing.
-"""
+# ----------------------------------------------------------------------
+# tiler.py: pattern and leaves to placed slots
+# ----------------------------------------------------------------------
 
 import dataclasses
 
@@ -22,19 +19,20 @@ class Placement:
     letter: str
     x: int        # slot centre
     y: int
-    ox: int       # leaf origin, so that the leaf's core centre is the slot centre
+    ox: int       # leaf origin that puts the core centre on the slot centre
     oy: int
 
 
 def pitch(leaves, gap_x):
-    """Slot width and height: the widest and the tallest core, the width plus the gap."""
+    # Slots are sized by the widest and the tallest core, and every leaf is
+    # centred in its slot, so groups of unequal leaves keep coincident centroids.
     width = max(leaf.core.width() for leaf in leaves)
     height = max(leaf.core.height() for leaf in leaves)
     return width + gap_x, height
 
 
 def tile(rows, leaf_of, gap_x, row_pitch):
-    """rows: parsed pattern; leaf_of: letter -> leaf (D included). Returns placements, row by row."""
+    # rows: parsed pattern, its first row on top. leaf_of: letter to leaf, D included.
     leaves = [leaf_of[letter] for row in rows for letter in row]
     pitch_x, height = pitch(leaves, gap_x)
     if row_pitch < height:

@@ -1,3 +1,7 @@
+# ----------------------------------------------------------------------
+# test_kit.py: refusal of a kit that is not installed
+# ----------------------------------------------------------------------
+
 import pytest
 
 from koral import kit, primitives

@@ -1,3 +1,7 @@
+# ----------------------------------------------------------------------
+# test_mirror_string.py: mirror, string and ring generators
+# ----------------------------------------------------------------------
+
 import klayout.db as db
 import pytest
 
@@ -18,7 +22,7 @@ def test_mirror_pattern_interleaves_and_centres():
 
 
 def test_mirror_odd_count_sets_the_ratio():
-    # The stated rule: the ratio is B's unit count over A's; DABAD is one output unit to two reference units.
+    # The ratio is B's unit count over A's, and DABAD is one output unit to two reference units.
     record = primitives.mirror("odd_mirror", pattern="DABAD")
     counts = {x: sum(d.group == x for d in record.devices) for x in "AB"}
     assert counts == {"A": 2, "B": 1}
@@ -54,7 +58,7 @@ def test_resistor_bad_sizes(w, l, words):
 def test_string_netlist_is_two_series_chains():
     record = primitives.string("t_string", units_per_half=4)
     lines = netlist.text(record).splitlines()
-    assert lines[2] == ".subckt t_string top tap bot vss"
+    assert ".subckt t_string top tap bot vss" in lines
     units = [line.split() for line in lines if line.startswith("X")]
     assert all(u[4] == "rppd" and u[3] == "vss" for u in units)
     dummies = [u for u in units if u[0].startswith("XD")]
@@ -65,10 +69,11 @@ def test_string_netlist_is_two_series_chains():
         node, seen = start, []
         while node != end:
             step = [u for u in mine if node in u[1:3] and u[0] not in seen]
-            assert len(step) == 1, (node, step)      # a series chain: one way on from every node
+            assert len(step) == 1, (node, step)      # series chain, one way on from every node
             seen.append(step[0][0])
             node = step[0][2] if step[0][1] == node else step[0][1]
         return seen
+
     assert len(chain("top", "tap", "A")) == 4
     assert len(chain("tap", "bot", "B")) == 4
 

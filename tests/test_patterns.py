@@ -1,3 +1,7 @@
+# ----------------------------------------------------------------------
+# test_patterns.py: pattern and leaf size errors
+# ----------------------------------------------------------------------
+
 import pytest
 
 from koral import primitives

@@ -1,22 +1,29 @@
-"""The geometric proof on small layouts drawn here with klayout.db, whose answers are known."""
+# ----------------------------------------------------------------------
+# test_proof.py: geometric proof on layouts of known answer
+# ----------------------------------------------------------------------
+
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from koral import proof
+from koral import gds, netlist, primitives, proof
 
-W, H, L = 1000, 2000, 500       # device Activ width and height, gate length (nm)
-P = 3000                         # device pitch (nm)
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+W, H, L = 1000, 2000, 500        # device Activ width and height, gate length (nm)
+P       = 3000                   # device pitch (nm)
 L_ACTIV, L_POLY, L_CONT, L_M1, L_V1, L_M2, L_PSD = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (14, 0)
 
+# ---------------------------------------------------------------- drawn layouts
 
 def _box(top, layout, layer, *box):
     top.shapes(layout.layer(*layer)).insert(db.Box(*box))
 
 
 def draw_row(layout, top, letters, y0, nets, track0):
-    """A row of nmos-like devices at pitch P; each gate rises to a Metal2 trunk of its net.
-    nets: letter -> net; track0: y of the first trunk (one trunk per net, 1 um apart)."""
+    """nmos-like devices at pitch P, each gate on the Metal2 trunk of its net, trunks 1 um apart."""
     order = sorted(set(letters), key=letters.index)
     tracks = {nets[x]: track0 + 1000 * k for k, x in enumerate(order)}
     spans = {}
@@ -52,7 +59,7 @@ def draw_ring(layout, top, hole, net="vss", gap=False):
 
 
 def write_cell(path, rows, ring=None, gap=False):
-    """rows: [(letters, nets)] from the top; each row 8 um under the one above."""
+    """rows is [(letters, nets)] from the top, each row 8 um under the one above."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("t")
@@ -85,10 +92,22 @@ NETS = {"A": "a", "B": "b", "C": "c", "E": "e", "D": "vss"}
 ALL = ["a", "b", "c", "e", "vss"]
 
 
-def run(tmp_path, rows, matched, rings=(), ring=None, gap=False, nets=ALL):
-    gds = write_cell(tmp_path / "t.gds", [(r, NETS) for r in rows], ring, gap)
+def turned(path, rotation):
+    """The layout at path with its top cell rotated about the origin, written beside it."""
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.top_cells()[0].transform(db.Trans(rotation, False, 0, 0))
+    out = path.with_name(f"{path.stem}_r{90 * rotation}.gds")
+    layout.write(str(out))
+    return out
+
+
+def run(tmp_path, rows, matched, rings=(), ring=None, gap=False, nets=ALL, rotation=0):
+    layout = write_cell(tmp_path / "t.gds", [(r, NETS) for r in rows], ring, gap)
+    if rotation:
+        layout = turned(layout, rotation)
     intent = write_intent(tmp_path / "t.proof.toml", matched, rings=rings)
-    return proof.prove(gds, intent, write_netlist(tmp_path / "t.spice", nets))
+    return proof.prove(layout, intent, write_netlist(tmp_path / "t.spice", nets))
 
 
 def test_aabb_gives_twice_the_pitch(tmp_path):
@@ -114,6 +133,56 @@ def test_dummies_at_both_ends(tmp_path):
     assert run(tmp_path, ["DABBAD"], [("ab", "ab")])["missing_dummies"] == 0
 
 
+# ---------------------------------------------------------------- rows along either axis
+
+@pytest.mark.parametrize("rotation", [1, 3])
+def test_turned_row_with_dummies(tmp_path, rotation):
+    figures = run(tmp_path, ["DABBAD"], [("ab", "ab")], rotation=rotation)
+    assert (figures["centroid_nm"], figures["missing_dummies"]) == (0, 0)
+
+
+@pytest.mark.parametrize("rotation", [1, 3])
+def test_turned_row_missing_one_end_dummy(tmp_path, rotation):
+    # At 90 degrees the bare end is the column's top, at 270 its bottom.
+    assert run(tmp_path, ["DABBA"], [("ab", "ab")], rotation=rotation)["missing_dummies"] == 1
+
+
+def test_turned_two_rows_count_each_end(tmp_path):
+    assert run(tmp_path, ["DABBA", "ABBAD"], [("ab", "ab")], rotation=1)["missing_dummies"] == 2
+
+
+def test_device_without_channel_direction_fails(tmp_path):
+    # Poly over the whole Activ of the first device leaves it a gate with no source or drain.
+    layout = db.Layout()
+    layout.read(str(write_cell(tmp_path / "t.gds", [("DABBAD", NETS)])))
+    top = layout.top_cells()[0]
+    _box(top, layout, L_POLY, -100, -300, W + 100, H + 300)
+    layout.write(str(tmp_path / "t.gds"))
+    intent = write_intent(tmp_path / "t.proof.toml", [("ab", "ab")])
+    with pytest.raises(proof.ProofError, match="axis of its row"):
+        proof.prove(tmp_path / "t.gds", intent, write_netlist(tmp_path / "t.spice", ALL))
+
+
+def pair_proof(tmp_path, rotation, pattern="DABBAD/DBAABD"):
+    record = primitives.pair("koral_pair", pattern=pattern)
+    layout = gds.write(record, tmp_path)
+    if rotation:
+        layout = turned(layout, rotation)
+    return proof.prove(layout, ROOT / "cells" / "koral_pair.proof.toml", netlist.write(record, tmp_path), "koral_pair")
+
+
+@pytest.mark.parametrize("rotation", [0, 1, 2, 3])
+def test_koral_pair_at_every_right_angle(tmp_path, rotation):
+    # Unturned, the pair's columns end in matched devices, and they must not count as rows.
+    assert pair_proof(tmp_path, rotation) == {"centroid_nm": 0, "missing_dummies": 0, "open_rings": 0}
+
+
+@pytest.mark.parametrize("rotation", [0, 1])
+def test_koral_pair_missing_one_dummy_a_row(tmp_path, rotation):
+    figures = pair_proof(tmp_path, rotation, pattern="DABBA/DBAAB")
+    assert (figures["centroid_nm"], figures["missing_dummies"]) == (0, 2)
+
+
 HOLE = (-2000, -2000, 6 * P + 1000, H + 5000)
 
 
@@ -134,13 +203,13 @@ def test_ring_that_misses_a_device_is_open(tmp_path):
     assert run(tmp_path, ["DABBAD"], [("ab", "ab")], rings=[("ptap", "vss")], ring=small)["open_rings"] == 1
 
 
-# ------------------------------------------------ inputs that must fail, with a non-zero exit
+# ---------------------------------------------------------------- inputs that must fail
 
-def cli(tmp_path, gds=None, intent=None, netlist=None):
+def cli(tmp_path, gds=None, intent=None, netlist=None, cell="t"):
     gds = gds or write_cell(tmp_path / "t.gds", [("DABBAD", NETS)])
     intent = intent or write_intent(tmp_path / "t.proof.toml", [("ab", "ab")])
     netlist = netlist or write_netlist(tmp_path / "t.spice", ALL)
-    return proof.main(["t", "--gds", str(gds), "--intent", str(intent), "--netlist", str(netlist)])
+    return proof.main([cell, "--gds", str(gds), "--intent", str(intent), "--netlist", str(netlist)])
 
 
 def test_cli_passes_on_good_inputs(tmp_path, capsys):
@@ -177,6 +246,11 @@ def test_intent_net_absent_from_netlist_fails(tmp_path):
     assert cli(tmp_path, netlist=write_netlist(tmp_path / "x.spice", ["a", "vss"])) == 2
 
 
+@pytest.mark.parametrize("cell", ["my cell", "", "pär"])
+def test_cli_refuses_a_bad_cell_name(tmp_path, cell):
+    assert cli(tmp_path, cell=cell) == 2
+
+
 def test_no_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     gds = write_cell(tmp_path / "t.gds", [("DABBAD", NETS)])
@@ -184,18 +258,12 @@ def test_no_netlist_fails(tmp_path, monkeypatch):
     assert proof.main(["t", "--gds", str(gds), "--intent", str(intent)]) == 2
 
 
-# ------------------------------------------------ resistor halves, on strings that koral draws
+# ---------------------------------------------------------------- resistor halves
 
 def string_proof(tmp_path, pattern):
-    from koral import gds, netlist, primitives
     record = primitives.string("t_string", w=2000, l=10000, pattern=pattern)
-    path = gds.write(record, tmp_path)
-    net = netlist.write(record, tmp_path)
-    intent = tmp_path / "t.proof.toml"
-    intent.write_text('rails = ["vss"]\n[[matched]]\nname = "halves"\n'
-                      'groups = [{between = ["top", "tap"]}, {between = ["tap", "bot"]}]\n'
-                      '[[ring]]\nkind = "ptap"\nnet = "vss"\n')
-    return proof.prove(path, intent, net)
+    layout = gds.write(record, tmp_path)
+    return proof.prove(layout, CASES / "string_halves.proof.toml", netlist.write(record, tmp_path))
 
 
 def test_string_halves_interleaved_give_zero(tmp_path):

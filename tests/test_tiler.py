@@ -1,3 +1,7 @@
+# ----------------------------------------------------------------------
+# test_tiler.py: slot positions and centroids from the tiler
+# ----------------------------------------------------------------------
+
 from koral import tiler
 from koral.leaves import MosLeaf
 from koral.patterns import parse
@@ -7,7 +11,7 @@ UNIT = MosLeaf("pmos", 2000, 1000)       # Activ 1680 nm wide (1 um gate + two 3
 
 
 def centroid(record, letter):
-    """Mean gate centre of a group, from the record's devices and their leaves."""
+    # Mean gate centre of a group, from the record's devices and their leaves
     xs, ys = [], []
     for device in record.devices:
         if device.group == letter:

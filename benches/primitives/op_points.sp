@@ -1,6 +1,10 @@
-* Operating points behind the datasheets' hand estimates of the Monte Carlo sigmas: gm/Id of one
-* finger of koral_mirror (20 uA reference) and of koral_pair (20 uA tail, inputs at vdd/2), on the
-* schematic netlists at tt. Not a sign-off bench. By hand, from this folder:
+* Koral primitives operating points
+* ----------------------------------------------------------------------
+* op_points.sp: gm/Id of one mirror and one pair finger
+* ----------------------------------------------------------------------
+* Operating points behind the datasheets' estimates of the Monte Carlo
+* sigmas, on the schematic netlists at tt. This deck is not a sign-off bench.
+* Run from this folder:
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b op_points.sp
 .lib cornerMOShv.lib mos_tt
 .include ../../netlists/koral_mirror.spice
@@ -8,9 +12,13 @@
 .param vdd=3.3
 
 Vdd vdd 0 {vdd}
+
+* Mirror with a 20 uA reference
 Iref vdd ref 20u
 Xmirror ref out 0 koral_mirror
 Eout out 0 ref 0 1
+
+* Pair with a 20 uA tail, inputs at vdd/2
 Itail vdd tail 20u
 Vcm cm 0 {vdd/2}
 Xpair cm cm dp dn tail vdd koral_pair

@@ -1,6 +1,8 @@
-* koral_pair: systematic input offset, vos_mv (architecture, section 1.3)
-* The pair with an ideal tail current and ideal equal loads, inputs at vdd/2. The offset is the
-* input difference (inp - inn) at which both drain currents are equal. By hand, from this folder:
+* koral_pair systematic offset
+* ----------------------------------------------------------------------
+* pair.sp: systematic input offset of koral_pair
+* ----------------------------------------------------------------------
+* Run from this folder:
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b pair.sp
 .lib cornerMOShv.lib mos_tt
 .include ../../netlists/koral_pair.spice
@@ -10,17 +12,19 @@
 Vdd vdd 0 {vdd}
 Itail vdd tail {itail}
 Vcm cm 0 {vdd/2}
-* Differential drive: vid splits equally about the common mode.
+
+* Differential drive split equally about the common mode
 Vid vid 0 0
 Einp inp cm vid 0 0.5
 Einn inn cm vid 0 -0.5
 Xdut inp inn dp dn tail vdd koral_pair
-* Equal ideal loads; equal drain currents give equal drain voltages.
+
+* Equal ideal loads, so equal drain currents give equal drain voltages
 Rloadp dp 0 {rload}
 Rloadn dn 0 {rload}
 
 .control
-* Coarse sweep over +-100 mV finds the crossing; fine sweep (10 uV) around it measures it.
+* Coarse sweep over +-100 mV, then a 10 uV sweep around the crossing
 dc Vid -0.1 0.1 1m
 meas dc vos_coarse when v(dp)=v(dn)
 let lo = vos_coarse - 2m

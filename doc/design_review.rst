@@ -1,0 +1,165 @@
+===================
+Koral design review
+===================
+
+The table below holds the fifteen findings of "Design review of the Koral plan" (R1 to R10 from the
+first round, R11 to R15 from the second). Each row gives the failing case, its severity, the fix made
+in "Koral: architecture and plan" and the test or run that covers it now, or the step of that plan
+(section 3) that will.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The proof as a signoff command bench never read ``$SIGNOFF_NETLIST``, so signoff errored
+       every proof row and no planted fault could be caught.
+     - high
+     - The proof opens ``$SIGNOFF_NETLIST`` and fails unless every net named by its intent is a net
+       of the extracted cell ("Koral: architecture and plan", section 1.4).
+     - tests/test_proof.py (``test_intent_net_absent_from_netlist_fails``,
+       ``test_no_netlist_fails``). Bench proof_pair gives values for pair_centroid, pair_dummies
+       and pair_ring (commit 194598d).
+   * - R2
+     - A standalone ring cell held no device, and signoff's LVS refuses an analog cell whose
+       schematic holds no device.
+     - high
+     - Each standalone ring encloses one device, an hv nmos in the p-tap ring and an hv pmos in the
+       n-well ring (section 1.3).
+     - LVS passed for koral_ring_p and koral_ring_n with 1 device and 4 ports each (commit 10ff89a).
+       tests/test_mirror_string.py (``test_standalone_rings_hold_one_device``).
+   * - R3
+     - The wide_input_device patch makes leaves 30 % wider, which a fixed-pitch tiler refuses.
+       half_tail can push fingers under 0.3 um or off the 10 nm grid. A +-50 mV trip search misses
+       the patched offset (-77 to -99 mV on the schematic), so the measurement fails instead of the
+       row.
+     - high
+     - The slot pitch is taken from the widest leaf and each leaf is centred in its slot. Finger
+       widths are multiples of 0.1 um (0.2 um in the tail, at least 0.6 um). The trip search is
+       coarse over +-400 mV (sections 1.2, 2.3).
+     - Partly. tests/test_tiler.py (equal centroids for unequal widths in both orders, pitch from
+       the widest leaf) and tests/test_patterns.py (finger width off 0.1 um refused). Open: step 4
+       of the plan for the stage patches and the trip search.
+   * - R4
+     - signoff plants a patch in a copy that keeps file times, so a Makefile rule that trusts
+       timestamps keeps the clean GDS and the fault is never caught.
+     - high
+     - ``make primitives`` and ``make cfd`` are phony and always rebuild (section 2.4).
+     - The faults check caught aabb_tiler, ring_gap and no_dummies, each rebuilt by
+       ``make primitives`` in signoff's copy (commit 194598d). Open: step 4 of the plan for
+       ``make cfd``.
+   * - R5
+     - Cells listed with a layout path before they are drawn make drc, lvs and pex error, and the
+       locked pending list allows no drc or lvs row, so every step before layout ends in SIGNOFF
+       FAIL.
+     - high
+     - A cell not drawn yet carries ``layout = ""`` and its rows run on the schematic as
+       ROW/schematic with pending rows (section 2.4).
+     - signoff/primitives.toml listed only drawn cells in each step: SIGNOFF OPEN at commits
+       57700c7 and 194598d, SIGNOFF PASS at commit 10ff89a with all five primitives drawn. Open:
+       step 4 of the plan for signoff/cfd.toml.
+   * - R6
+     - With each trunk spanning only its own net's pins, side by side at 90 % is out of reach. In
+       D A B B A D, net A spans three pitches and net B one, about 33 % paired.
+     - high
+     - Both trunks of a declared pair span the union of both nets' taps, and their risers run as
+       pairs on Metal3 (section 2.3).
+     - Open: step 5 of the plan (proof_comparator.side_by_side_pct, the pair_apart fault).
+       koral/router.py already spans a declared pair's trunks over both nets' taps, and no test or
+       proof measures it yet.
+   * - R7
+     - With resistor loads the delay is set by R C. Halving the tail moved the 10 mV delay from
+       1.68 to 1.72 ns (tt) and from 1.89 to 1.90 ns (ss), so half_tail can never fail the delay row.
+     - high
+     - Superseded by the Loads paragraph of section 2.1 after the second round. The binding rows
+       choose the loads, and among designs that meet every row one on which half_tail breaks the
+       delay row is chosen. The design is never slowed to catch the fault. If no design does both,
+       half_tail is listed in signoff/pending with its figures.
+     - Open: step 4 of the plan (sizing study with half_tail applied at every corner).
+   * - R8
+     - The kit's length mismatch is 3 nm per instance, not scaled by area, and dominates at
+       L = 0.45 um. The extracted netlist has one instance per finger, so the Monte Carlo depends on
+       the finger count, and 40 fixed seeds leave about 11 % of sigma uncertain. At 16u/0.45u with
+       one instance a side the offset was 13.3 mV (200 samples).
+     - medium
+     - The stage schematic writes one line per drawn finger. The sizing study uses 200 samples or
+       more and targets 7.5 mV, as a go/no-go gate before layout (sections 2.1, 3).
+     - Open: step 4 of the plan (the study's 200-sample offset, gain, delay and dispersion at every
+       corner). The primitives already write one X line per drawn finger (ng = 1).
+   * - R9
+     - With the inputs at vdd/2, a pmos first stage keeps 0.35 V for its tail at 3.0 V (ss). Its
+       current drops to 176 uA and the gain falls to 39.5 dB.
+     - medium
+     - Stage 1's operating point at vdd/2 and ss is a sizing constraint, with 41 dB or more at ss on
+       the schematic. The supply bench prints ``tail1_headroom_v`` from a labelled net
+       (sections 1.2, 3).
+     - Open: step 4 of the plan (gain and supply benches at ss with a real tail).
+   * - R10
+     - On 2 cores the cfd sign-off was estimated at about 50 min and CI at about 70 min, over the
+       60 minutes allowed for CI. A delay deck that saves every node of the extracted cascade
+       would hold gigabytes.
+     - medium
+     - The target is 45 minutes on 2 cores, measured with ``taskset -c 0,1`` at each landing that
+       adds runs. Decks save only the nodes they measure, and the offset sweep runs coarse then
+       fine. Where the estimate passes 40 minutes the benches are shortened, never the rows, samples
+       or corners (section 2.5).
+     - Whole CI on an 8-core machine: about 1 minute at commit 57700c7, 35 s at commit 10ff89a.
+       Held to two cores with ``taskset -c 0,1``: 57 s at commit 9d1be8e, 2 min 20 s at commit
+       73905ce (the machine shared with other jobs). Open: read at each landing. The cfd
+       sign-off is not built yet.
+   * - R11
+     - No resistor-loaded sizing passes the gate at ss. 10 fingers with 2 um loads gave 7.55 mV and
+       1.59 ns, 12 fingers 6.83 mV and 1.72 ns, 10 fingers with 1 um loads 8.32 mV (200 samples) and
+       1.501 ns, which the plan had read as met.
+     - high
+     - Section 2.1 records this, and step 4b starts from a change of topology or sizing axis rather
+       than a choice among these sizings.
+     - Open: step 4 of the plan (the study's table at 200 samples, tt, ss and ff).
+   * - R12
+     - The gate left nothing for wiring on the binding speed row. 5 fF more on each stage output
+       moved dispersion at ss from 1.50 to 1.64 ns and delay from 2.31 to 2.53 ns, and 10 fF gave
+       1.77 ns.
+     - medium
+     - The schematic gate asks for dispersion of 1.3 ns or less and delay of 2.6 ns or less
+       (section 3, step 4).
+     - Open: step 4 of the plan (the study's delay runs), then step 5 (the extracted stage in a
+       schematic cascade).
+   * - R13
+     - With rppd loads and a fixed bias the gain goes as R to the fifth power. It was 41.5 dB at ss,
+       33.0 dB with ss transistors and bcs resistors at 3.0 V and 125 C, and 35.3 dB with ff
+       transistors and bcs resistors at 3.0 V and 125 C.
+     - high
+     - The four crossings are part of the gate for gain, delay, dispersion and the tail. A stage's
+       gain must be a ratio of like devices, or its tail current must follow 1/R (section 2.1).
+     - Open: step 4 of the plan (the study's crossing runs).
+   * - R14
+     - With rppd loads half_tail cannot fail the delay row (2.455 to 2.465 ns at ss). Diode loads
+       sized for the gain lift the output common mode past the next stage's headroom at ss (1.98 V
+       against a 1.57 V bound with 2 x 3u/4u loads, leaving the stage-2 tail 0.16 V).
+     - high
+     - Among designs that meet every row, one on which half_tail breaks the delay row is chosen. The
+       common-mode bound and the bleed current enter the sizing of MOS loads (section 2.1). The
+       design is never slowed to catch a fault.
+     - Open: step 4 of the plan (half_tail and wide_input_device in the study), then step 6 (both
+       faults in ``signoff run signoff/cfd.toml``).
+   * - R15
+     - ``itail1_ua`` cannot be printed on an extracted netlist. signoff renumbers devices, a device
+       reference gives "no such device", and the error voids the supply run at every corner.
+     - high
+     - The supply bench prints the stage-1 tail headroom from a labelled net instead of a device
+       current (section 1.2).
+     - Open: step 4 of the plan (supply bench on the schematic), then step 5 (values on the
+       extracted netlist).
+
+Each run named in the table is ``bash .ci/run`` on a clean clone of the commit given, which ends in
+``signoff run signoff/primitives.toml``. Severity is high where the fault voids sign-off or puts a
+limit out of reach, and medium where it costs margin, budget or the accuracy of a study.
+
+The review also noted that ``delay.recompute_diff_ps`` is tiny by design. The delay bench lists it
+in ``as_printed`` so that signoff does not read it as a figure without its unit prefix (section 1.2).
+This is open at step 4 of the plan.

@@ -31,6 +31,6 @@ locked `signoff/*.limits.toml`, never edited here.
 
 - `koral/`: the library (kit, leaves, patterns, record, tiler, router, rings, gds, netlist, primitives)
 - `cells/`: one script a cell; `netlists/`: their generated netlists (the LVS schematics)
-- `benches/primitives/`: ngspice decks; each runs by hand from its folder, as its header says
+- `benches/primitives/`: ngspice decks; each runs from its own folder, as its header says
 - `signoff/`: the sign-off configuration, the locked limits, the pending list
-- `docs/`: datasheets and the project's review table
+- `doc/`: datasheets, the design review table (design_review.rst), studies and crossing reports
