@@ -7,10 +7,10 @@ VENV       := .venv
 PY         := $(VENV)/bin/python
 PRIMITIVES := koral_pair koral_mirror koral_string koral_ring_p koral_ring_n
 
-.PHONY: all primitives test signoff clean
+.PHONY: all primitives cfd test signoff clean
 
 # Virtual environment and every cell
-all: $(VENV)/installed primitives
+all: $(VENV)/installed primitives cfd
 
 $(VENV)/installed: pyproject.toml
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
@@ -30,16 +30,28 @@ primitives:
 	  PYTHONPATH=$(CURDIR) $(if $(wildcard $(PY)),$(PY),$(PYTHON)) cells/$$cell.py || exit 1; \
 	done
 
-# Unit tests, then sign-off with the open items
+# CFD front end layouts
+#
+# Phony for the same reason as primitives. No cfd cell is drawn yet, so the
+# comparator's rows run on its schematic and there is nothing to build.
+cfd:
+	@echo "make cfd: no cfd layout is drawn yet"
+
+# Unit tests, then both sign-offs with the open items
 test: all
 	$(PY) -m pytest -q tests
-	@signoff run signoff/primitives.toml | tee build/signoff-primitives.txt; \
-	 last=$$(tail -n 1 build/signoff-primitives.txt); \
+	@status=0; \
+	 for config in primitives cfd; do \
+	   signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
+	   last=$$(tail -n 1 build/signoff-$$config.txt); \
+	   case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: $$config sign-off ended in: $$last"; status=1;; esac; \
+	 done; \
 	 echo "--- signoff/pending (open items) ---"; cat signoff/pending; \
-	 case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: sign-off ended in: $$last"; exit 1;; esac
+	 exit $$status
 
-signoff: primitives
+signoff: primitives cfd
 	signoff run signoff/primitives.toml
+	signoff run signoff/cfd.toml
 
 clean:
 	rm -rf build

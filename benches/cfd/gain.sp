@@ -1,0 +1,68 @@
+cfd_comparator gain: cascade gain at the trip point, gain_db
+* ----------------------------------------------------------------------
+* gain.sp: comparator small-signal gain at 1 kHz
+* ----------------------------------------------------------------------
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include ../../cfd/cfd_comparator.spice
+
+* ----------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------
+.param vdd   = 3.3
+.param iref  = 20u
+
+* trim code t3..t0 and side ts, all low: no trim current
+.param trim0 = 0
+.param trim1 = 0
+.param trim2 = 0
+.param trim3 = 0
+.param side  = 0
+
+* ----------------------------------------------------------------------
+* Circuit
+* ----------------------------------------------------------------------
+Vdd  vdd  0    {vdd}
+Iref vdd  iref {iref}
+Vcm  cm   0    {vdd/2}
+
+* differential input about vdd/2
+Vid  vid  0    dc 0 ac 1
+Einp inp  cm   vid 0  0.5
+Einn inn  cm   vid 0 -0.5
+
+* trim inputs
+Vt0  t0   0    {trim0 * vdd}
+Vt1  t1   0    {trim1 * vdd}
+Vt2  t2   0    {trim2 * vdd}
+Vt3  t3   0    {trim3 * vdd}
+Vts  ts   0    {side * vdd}
+
+Xdut inp inn outp outn iref t0 t1 t2 t3 ts vdd 0 cfd_comparator
+
+* ----------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------
+.control
+* The coarse crossing lies within one 2 mV step of the true one, so a
+* window of 1.25 steps either side always holds it.
+let step = 2m
+let half = 1.25 * step
+
+* coarse sweep
+dc Vid -0.4 0.4 $&step
+meas dc trip_coarse when v(outp)=v(outn)
+
+* fine sweep
+let lo = trip_coarse - half
+let hi = trip_coarse + half
+dc Vid $&lo $&hi 10u
+meas dc trip when v(outp)=v(outn)
+
+* gain at the trip point
+alter Vid dc = $&trip
+ac lin 1 1k 1k
+let gain_db = db(v(outp) - v(outn))
+print gain_db
+.endc
+.end

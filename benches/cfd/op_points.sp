@@ -1,0 +1,55 @@
+cfd_comparator operating point for the hand estimates
+* ----------------------------------------------------------------------
+* op_points.sp: stage 2 gm, load and pole at the trip point
+* ----------------------------------------------------------------------
+* Not a sign-off bench. Run from this folder:
+*   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b op_points.sp
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include ../../cfd/cfd_comparator.spice
+.param vdd=3.3
+.param iref=20u
+
+Vdd  vdd 0   {vdd}
+Iref vdd iref {iref}
+Vcm  cm  0   {vdd/2}
+Vid  vid 0   dc 0 ac 1
+Einp inp cm  vid 0  0.5
+Einn inn cm  vid 0 -0.5
+Vtrim tlow 0 0
+Xdut inp inn outp outn iref tlow tlow tlow tlow tlow vdd 0 cfd_comparator
+Cp   outp 0  20f
+Cn   outn 0  20f
+
+.control
+set num_threads=1
+
+* trip point
+dc Vid -0.4 0.4 5m
+meas dc coarse when v(outp)=v(outn)
+let lo = coarse - 10m
+let hi = coarse + 10m
+dc Vid $&lo $&hi 10u
+meas dc trip when v(outp)=v(outn)
+set trip = $&trip
+alter Vid dc = $trip
+
+* stage 2, one input finger and its load
+op
+let finger_gm_us  = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[gm]
+let finger_id_ua  = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[ids]
+let finger_gds_us = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[gds]
+let load_kohm     = v(xdut.o2n) / (8 * finger_id_ua) * 1e3
+let out_cm_v      = v(xdut.o2n)
+print finger_gm_us finger_id_ua finger_gds_us load_kohm out_cm_v
+
+* stage 2 gain and pole, and the cascade's gain
+ac dec 100 1k 10g
+let stage2 = mag((v(xdut.o2p) - v(xdut.o2n)) / (v(xdut.o1p) - v(xdut.o1n)))
+meas ac stage2_gain find stage2 at=1k
+let corner = stage2_gain / sqrt(2)
+meas ac stage2_pole_hz when stage2=corner fall=1
+let cascade = db(v(outp) - v(outn))
+meas ac cascade_gain_db find cascade at=1k
+.endc
+.end
