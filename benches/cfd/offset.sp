@@ -97,19 +97,21 @@ if searching > 0.5
   print trim_code trim_side
 end
 
-* The coarse crossing lies within one 2 mV step of the true one, so a
-* window of 1.25 steps either side always holds it.
-* Each analysis opens a plot of its own, so the sizes are kept as variables.
-set step = 2m
-set half = 2.5m
-
-* coarse sweep
-dc Vid -0.4 0.4 $step
+* Three sweeps, each inside one step of the last's crossing either side:
+* 10 mV over the whole range, then 0.5 mV, then 10 uV. Each analysis opens
+* a plot of its own, so the windows are carried as variables.
+dc Vid -0.4 0.4 10m
 meas dc trip_coarse when v(outp)=v(outn)
+set coarse = "$&trip_coarse"
 
-* fine sweep
-let lo = trip_coarse - $half
-let hi = trip_coarse + $half
+let lo = $coarse - 12.5m
+let hi = $coarse + 12.5m
+dc Vid $&lo $&hi 0.5m
+meas dc trip_middle when v(outp)=v(outn)
+set middle = "$&trip_middle"
+
+let lo = $middle - 0.75m
+let hi = $middle + 0.75m
 dc Vid $&lo $&hi 10u
 meas dc trip when v(outp)=v(outn)
 
