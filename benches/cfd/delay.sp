@@ -10,7 +10,7 @@ cfd_comparator delay: propagation delay and dispersion, 5 to 100 mV overdrive
 * Parameters
 * ----------------------------------------------------------------------
 .param vdd   = 3.3
-.param iref  = 20u
+.param iref  = 10u
 .param hold  = 6n
 .param ramp  = 50p
 

@@ -10,7 +10,7 @@ cfd_comparator noise: input-referred noise at the trip point, vn_in_uv
 * Parameters
 * ----------------------------------------------------------------------
 .param vdd   = 3.3
-.param iref  = 20u
+.param iref  = 10u
 
 * trim code t3..t0 and side ts, all low: no trim current
 .param trim0 = 0

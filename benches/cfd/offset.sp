@@ -10,7 +10,7 @@ cfd_comparator offset: trip point of the cascade, vos_mv
 * Parameters
 * ----------------------------------------------------------------------
 .param vdd   = 3.3
-.param iref  = 20u
+.param iref  = 10u
 
 * trim code t3..t0 and side ts, found by the search below; search = 0
 * leaves every trim input low and measures the untrimmed trip point

@@ -1,6 +1,6 @@
 cfd_comparator operating point for the hand estimates
 * ----------------------------------------------------------------------
-* op_points.sp: stage 2 gm, load and pole at the trip point
+* op_points.sp: stage gm, load, pole and trim step
 * ----------------------------------------------------------------------
 * Not a sign-off bench. Run from this folder:
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b op_points.sp
@@ -8,7 +8,7 @@ cfd_comparator operating point for the hand estimates
 .lib cornerRES.lib res_typ
 .include ../../cfd/cfd_comparator.spice
 .param vdd=3.3
-.param iref=20u
+.param iref=10u
 
 Vdd  vdd 0   {vdd}
 Iref vdd iref {iref}
@@ -16,8 +16,10 @@ Vcm  cm  0   {vdd/2}
 Vid  vid 0   dc 0 ac 1
 Einp inp cm  vid 0  0.5
 Einn inn cm  vid 0 -0.5
-Vtrim tlow 0 0
-Xdut inp inn outp outn iref tlow tlow tlow tlow tlow vdd 0 cfd_comparator
+Vt0  t0   0   0
+Vtup tup  0   0
+Vts  ts   0   0
+Xdut inp inn outp outn iref t0 tup tup tup ts vdd 0 cfd_comparator
 Cp   outp 0  20f
 Cn   outn 0  20f
 
@@ -39,9 +41,35 @@ op
 let finger_gm_us  = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[gm]
 let finger_id_ua  = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[ids]
 let finger_gds_us = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[gds]
-let load_kohm     = v(xdut.o2n) / (8 * finger_id_ua) * 1e3
+* five fingers a side, as cfd_stage.spice draws them
+let fingers       = 5
+let load_kohm     = v(xdut.o2n) / (fingers * finger_id_ua) * 1e3
 let out_cm_v      = v(xdut.o2n)
 print finger_gm_us finger_id_ua finger_gds_us load_kohm out_cm_v
+
+* constant-gm loop: its reference finger and resistor
+let ref_gm_us  = 1e6 * @n.xdut.xg1.nsg13_hv_pmos[gm]
+let loop_ua    = 1e6 * @n.xdut.xg1.nsg13_hv_pmos[ids]
+let rs_kohm    = 1e3 * (v(vdd) - v(xdut.rs)) / loop_ua
+print ref_gm_us loop_ua rs_kohm
+
+* trim step and full scale, input-referred through stage 1's gm
+let side_gm_ms = 5e3 * @n.xdut.x1.xa1.nsg13_hv_pmos[gm]
+set side_gm = "$&side_gm_ms"
+alter Vts dc = $&v(vdd)
+alter Vt0 dc = $&v(vdd)
+op
+let trim_step_ua = 1e6 * @n.xdut.xsn.nsg13_hv_nmos[ids]
+let trim_step_mv = trim_step_ua / $side_gm
+print trim_step_ua trim_step_mv
+alter Vtup dc = $&v(vdd)
+op
+let trim_full_ua = 1e6 * @n.xdut.xsn.nsg13_hv_nmos[ids]
+let trim_full_mv = trim_full_ua / $side_gm
+print trim_full_ua trim_full_mv
+alter Vts dc = 0
+alter Vt0 dc = 0
+alter Vtup dc = 0
 
 * stage 2 gain and pole, and the cascade's gain
 ac dec 100 1k 10g

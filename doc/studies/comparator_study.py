@@ -12,16 +12,17 @@ from pathlib import Path
 CONFIG = "signoff/study_comparator.toml"
 CORNERS = ["tt", "ss", "ff", "slow_cold", "fast_hot_low", "slow_mos_fast_res", "fast_mos_slow_res"]
 
-# name: (netlist, trim search)
+# name: (netlist, reference current, trim search)
 CANDIDATES = {
-    "A": ("cfd/cfd_comparator.spice", 0),
-    "B": ("cfd/study/cfd_comparator_cgm.spice", 0),
-    "C": ("cfd/cfd_comparator.spice", 1),
-    "D": ("cfd/study/cfd_comparator_cgm.spice", 1),
+    "A": ("cfd/study/cfd_comparator_mirror.spice", "20u", 0),
+    "B": ("cfd/cfd_comparator.spice", "10u", 0),
+    "C": ("cfd/study/cfd_comparator_mirror.spice", "20u", 1),
+    "D": ("cfd/study/cfd_comparator_cgm_l045.spice", "20u", 1),
+    "E": ("cfd/cfd_comparator.spice", "10u", 1),
 }
 
-FIGURE = re.compile(r"^(\w+) (\S+)(?: search=\S+)?: (.*)$")
-SPREAD = re.compile(r"^offset (\w+)(?: search=\S+)? mismatch: .*vos_mv=(\S+?)\.\.(\S+?)\(sigma (\S+)\)")
+FIGURE = re.compile(r"^(\w+) (\S+)(?: \w+=\S+)*: (.*)$")
+SPREAD = re.compile(r"^offset (\w+)(?: \w+=\S+)* mismatch: .*vos_mv=(\S+?)\.\.(\S+?)\(sigma (\S+)\)")
 
 
 def sim(out, netlist, bench, extra):
@@ -74,22 +75,28 @@ def main():
     parser.add_argument("--samples", type=int, default=200)
     parser.add_argument("--cores", type=int, default=6)
     parser.add_argument("--out", default="build/study/comparator")
-    parser.add_argument("--only", default="ABCD")
+    parser.add_argument("--only", default="ABCDE")
     args = parser.parse_args()
     root = Path(args.out)
     jobs = ["-j", str(args.cores)]
     rows = []
+    dynamics = {}
     for name in args.only:
-        netlist, search = CANDIDATES[name]
+        netlist, iref, search = CANDIDATES[name]
         folder = root / name
         corners = ",".join(CORNERS)
-        dynamic = {}
-        for bench in ("gain", "delay", "supply"):
-            text = sim(folder / bench, netlist, bench, ["--corner", corners, "--samples", "0", *jobs])
-            for corner, figures in corner_figures(text).items():
-                dynamic.setdefault(corner, {}).update(figures)
+
+        # the trim search touches the offset bench alone
+        if (netlist, iref) not in dynamics:
+            dynamic = dynamics[(netlist, iref)] = {}
+            for bench in ("gain", "delay", "supply"):
+                text = sim(folder / bench, netlist, bench,
+                           ["--corner", corners, "--samples", "0", "--at", f"iref={iref}", *jobs])
+                for corner, figures in corner_figures(text).items():
+                    dynamic.setdefault(corner, {}).update(figures)
+        dynamic = dynamics[(netlist, iref)]
         text = sim(folder / "offset", netlist, "offset",
-                   ["--samples", str(args.samples), "--at", f"search={search}", *jobs])
+                   ["--samples", str(args.samples), "--at", f"iref={iref}", "--at", f"search={search}", *jobs])
         spread = offset_spread(text, folder / "offset")
         for corner in CORNERS:
             figures = dynamic.get(corner, {})

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
-* cfd_comparator_cgm.spice: study candidate on a constant-gm bias
+* cfd_comparator_cgm_l045.spice: study candidate, constant-gm bias, 0.45 um pair
 * ----------------------------------------------------------------------
-.include ../cfd_stage.spice
+.include cfd_stage_l045.spice
 
 .subckt cfd_comparator inp inn outp outn iref t0 t1 t2 t3 ts vdd vss
 
@@ -29,11 +29,11 @@ XK2 su    su    vss vss sg13_hv_nmos w=2u l=1u ng=1
 XK3 pb    su    nb  vss sg13_hv_nmos w=1u l=1u ng=1
 
 * cascade
-X1 inp inn   o1p o1n   pbias vdd vss cfd_stage
-X2 o1p o1n   o2p o2n   pbias vdd vss cfd_stage
-X3 o2p o2n   o3p o3n   pbias vdd vss cfd_stage
-X4 o3p o3n   o4p o4n   pbias vdd vss cfd_stage
-X5 o4p o4n   outp outn pbias vdd vss cfd_stage
+X1 inp inn   o1p o1n   pbias vdd vss cfd_stage_l045
+X2 o1p o1n   o2p o2n   pbias vdd vss cfd_stage_l045
+X3 o2p o2n   o3p o3n   pbias vdd vss cfd_stage_l045
+X4 o3p o3n   o4p o4n   pbias vdd vss cfd_stage_l045
+X5 o4p o4n   outp outn pbias vdd vss cfd_stage_l045
 
 * trim sinks, binary weighted
 XU1  sink0 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1

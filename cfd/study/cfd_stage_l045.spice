@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------
+* cfd_stage_l045.spice: study stage, pair fingers of 0.45 um
+* ----------------------------------------------------------------------
+.subckt cfd_stage_l045 inp inn outp outn pbias vdd vss
+* tail
+XT1 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XT2 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XT3 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XT4 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XT5 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XT6 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XT7 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XT8 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XT9 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XT10 tail pbias vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+* input pair, n-well on the tail
+XA1 outn inp tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XA2 outn inp tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XA3 outn inp tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XA4 outn inp tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XA5 outn inp tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XA6 outn inp tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XA7 outn inp tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XA8 outn inp tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XB1 outp inn tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XB2 outp inn tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XB3 outp inn tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XB4 outp inn tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XB5 outp inn tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XB6 outp inn tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XB7 outp inn tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+XB8 outp inn tail tail sg13_hv_pmos w=2u l=0.45u ng=1
+* loads
+XRA outn vss vss rppd w=0.5u l=11.5u b=0
+XRB outp vss vss rppd w=0.5u l=11.5u b=0
+.ends cfd_stage_l045
