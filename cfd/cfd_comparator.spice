@@ -8,12 +8,12 @@
 * constant-gm bias
 * XG1 is one pair finger and XG2..XG5 four more over XRS, so a pair finger's
 * gm follows 1/XRS and the stage gain is a ratio of rppd resistors.
-XG1  pb    pb    vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-XG2  nb    pb    rs  rs  sg13_hv_pmos w=2u l=0.4u ng=1
-XG3  nb    pb    rs  rs  sg13_hv_pmos w=2u l=0.4u ng=1
-XG4  nb    pb    rs  rs  sg13_hv_pmos w=2u l=0.4u ng=1
-XG5  nb    pb    rs  rs  sg13_hv_pmos w=2u l=0.4u ng=1
-XRS  vdd   rs    vss     rppd w=1u l=85u b=0
+XG1  pb    pb    vdd vdd sg13_hv_pmos w=2.5u l=0.4u ng=1
+XG2  nb    pb    rs  rs  sg13_hv_pmos w=2.5u l=0.4u ng=1
+XG3  nb    pb    rs  rs  sg13_hv_pmos w=2.5u l=0.4u ng=1
+XG4  nb    pb    rs  rs  sg13_hv_pmos w=2.5u l=0.4u ng=1
+XG5  nb    pb    rs  rs  sg13_hv_pmos w=2.5u l=0.4u ng=1
+XRS  vdd   rs    vss     rppd w=1u l=78u b=0
 XG6  nb    nb    vss vss sg13_hv_nmos w=2u l=2u ng=1
 XG7  pb    nb    vss vss sg13_hv_nmos w=2u l=2u ng=1
 

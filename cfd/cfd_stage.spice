@@ -15,16 +15,14 @@ XT8  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
 XT9  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
 
 * input pair, its n-well on the tail
-XA1  outn inp   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
-XA2  outn inp   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
-XA3  outn inp   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
-XA4  outn inp   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
-XA5  outn inp   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
-XB1  outp inn   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
-XB2  outp inn   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
-XB3  outp inn   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
-XB4  outp inn   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
-XB5  outp inn   tail tail sg13_hv_pmos w=2u l=0.4u ng=1
+XA1  outn inp   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
+XA2  outn inp   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
+XA3  outn inp   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
+XA4  outn inp   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
+XB1  outp inn   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
+XB2  outp inn   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
+XB3  outp inn   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
+XB4  outp inn   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
 
 * loads
 XRA  outn vss   vss       rppd w=0.5u l=16.5u b=0

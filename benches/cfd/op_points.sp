@@ -41,8 +41,8 @@ op
 let finger_gm_us  = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[gm]
 let finger_id_ua  = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[ids]
 let finger_gds_us = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[gds]
-* five fingers a side, as cfd_stage.spice draws them
-let fingers       = 5
+* four fingers a side, as cfd_stage.spice draws them
+let fingers       = 4
 let load_kohm     = v(xdut.o2n) / (fingers * finger_id_ua) * 1e3
 let out_cm_v      = v(xdut.o2n)
 print finger_gm_us finger_id_ua finger_gds_us load_kohm out_cm_v
@@ -54,7 +54,7 @@ let rs_kohm    = 1e3 * (v(vdd) - v(xdut.rs)) / loop_ua
 print ref_gm_us loop_ua rs_kohm
 
 * trim step and full scale, input-referred through stage 1's gm
-let side_gm_ms = 5e3 * @n.xdut.x1.xa1.nsg13_hv_pmos[gm]
+let side_gm_ms = 4e3 * @n.xdut.x1.xa1.nsg13_hv_pmos[gm]
 set side_gm = "$&side_gm_ms"
 alter Vts dc = $&v(vdd)
 alter Vt0 dc = $&v(vdd)
