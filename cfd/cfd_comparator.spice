@@ -13,13 +13,13 @@ XG2  nb    pb    rs  rs  sg13_hv_pmos w=2.5u l=0.4u ng=1
 XG3  nb    pb    rs  rs  sg13_hv_pmos w=2.5u l=0.4u ng=1
 XG4  nb    pb    rs  rs  sg13_hv_pmos w=2.5u l=0.4u ng=1
 XG5  nb    pb    rs  rs  sg13_hv_pmos w=2.5u l=0.4u ng=1
-XRS  vdd   rs    vss     rppd w=1u l=78u b=0
+XRS  vdd   rs    vss     rppd w=1u l=80u b=0
 XG6  nb    nb    vss vss sg13_hv_nmos w=2u l=2u ng=1
 XG7  pb    nb    vss vss sg13_hv_nmos w=2u l=2u ng=1
 
 * tail reference, each tail finger at twice the loop current
 XG8  pbias nb    vss vss sg13_hv_nmos w=2u l=2u ng=1
-XP1  pbias pbias vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+XP1  pbias pbias vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
 
 * start-up
 * XK1 is a weak pull-up that always conducts; it lifts nb through XK3

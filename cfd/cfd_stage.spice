@@ -4,15 +4,15 @@
 .subckt cfd_stage inp inn outp outn pbias vdd vss
 
 * tail
-XT1  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
-XT2  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
-XT3  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
-XT4  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
-XT5  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
-XT6  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
-XT7  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
-XT8  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
-XT9  tail pbias vdd  vdd  sg13_hv_pmos w=4u l=1u ng=1
+XT1  tail pbias vdd  vdd  sg13_hv_pmos w=8u l=0.5u ng=1
+XT2  tail pbias vdd  vdd  sg13_hv_pmos w=8u l=0.5u ng=1
+XT3  tail pbias vdd  vdd  sg13_hv_pmos w=8u l=0.5u ng=1
+XT4  tail pbias vdd  vdd  sg13_hv_pmos w=8u l=0.5u ng=1
+XT5  tail pbias vdd  vdd  sg13_hv_pmos w=8u l=0.5u ng=1
+XT6  tail pbias vdd  vdd  sg13_hv_pmos w=8u l=0.5u ng=1
+XT7  tail pbias vdd  vdd  sg13_hv_pmos w=8u l=0.5u ng=1
+XT8  tail pbias vdd  vdd  sg13_hv_pmos w=8u l=0.5u ng=1
+XT9  tail pbias vdd  vdd  sg13_hv_pmos w=8u l=0.5u ng=1
 
 * input pair, its n-well on the tail
 XA1  outn inp   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1

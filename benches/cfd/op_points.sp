@@ -53,6 +53,10 @@ let loop_ua    = 1e6 * @n.xdut.xg1.nsg13_hv_pmos[ids]
 let rs_kohm    = 1e3 * (v(vdd) - v(xdut.rs)) / loop_ua
 print ref_gm_us loop_ua rs_kohm
 
+* stage 1 tail, drain-source voltage above its saturation voltage
+let tail1_sat_margin_v = abs(@n.xdut.x1.xt1.nsg13_hv_pmos[vds]) - @n.xdut.x1.xt1.nsg13_hv_pmos[vdss]
+print tail1_sat_margin_v
+
 * trim step and full scale, input-referred through stage 1's gm
 let side_gm_ms = 4e3 * @n.xdut.x1.xa1.nsg13_hv_pmos[gm]
 set side_gm = "$&side_gm_ms"

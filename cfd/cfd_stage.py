@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------
+# cfd_stage.py: comparator stage drawn from its schematic
+# ----------------------------------------------------------------------
+
+import re
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+from spicelib import SpiceEditor
+
+from koral import block, primitives
+from koral.build import build
+from koral.leaves import MosLeaf
+
+SCHEMATIC = Path(__file__).with_name("cfd_stage.spice")
+CELL      = "cfd_stage"
+COMMAND   = "make cfd"
+
+TAIL_PATTERN = "D{fingers}D"
+PAIR_PATTERN = "DABBAD/DBAABD"
+LOAD_PATTERN = "DABD"
+
+SCALE = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"), "u": Decimal("1e-6"),
+         "m": Decimal("1e-3"), "": Decimal(1)}
+
+
+class StageError(ValueError):
+    """A schematic that the stage's layout can't be drawn from."""
+
+
+# ---------------------------------------------------------------- schematic
+
+def nm(value):
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)", str(value).strip().lower())
+    if not match:
+        raise StageError(f"size {value!r} is not a length such as 2.5u")
+    metres = Decimal(match.group(1)) * SCALE[match.group(2)]
+    length = metres * Decimal("1e9")
+    if length != length.to_integral_value():
+        raise StageError(f"size {value!r} is not a whole number of nm")
+    return int(length)
+
+
+def read_schematic(path=SCHEMATIC):
+    """Ports and devices of the stage subcircuit: {name: (model, nodes, w_nm, l_nm)}."""
+    try:
+        editor = SpiceEditor(str(path), include_file=True)
+        circuit = editor.get_subcircuit_named(CELL)
+    except (OSError, SyntaxError, KeyError) as error:
+        raise StageError(f"{path}: {error}") from None
+    if circuit is None:
+        raise StageError(f"{path} holds no subcircuit {CELL}")
+    ports = str(circuit.netlist[0]).split()[2:]
+
+    devices = {}
+    for name in circuit.get_components():
+        parameters = circuit.get_component_parameters(name)
+        model = str(circuit.get_component_value(name))
+        nodes = circuit.get_component_nodes(name)
+        if "w" not in parameters or "l" not in parameters:
+            raise StageError(f"{path}: {name} has no w and l")
+        devices[name] = (model, nodes, nm(parameters["w"]), nm(parameters["l"]))
+    return ports, devices
+
+
+def group(devices, prefix, model, nodes):
+    """One size for the devices whose names start with prefix, each on the nodes given."""
+    mine = {name: d for name, d in devices.items() if re.fullmatch(prefix + r"\d*", name)}
+    if not mine:
+        raise StageError(f"no device {prefix} in the schematic")
+    for name, (found_model, found_nodes, _, _) in mine.items():
+        if found_model != model or list(found_nodes) != list(nodes):
+            raise StageError(f"{name} is {found_model} on {' '.join(found_nodes)}, the stage is drawn for "
+                             f"{model} on {' '.join(nodes)}")
+    sizes = {(w, l) for _, _, w, l in mine.values()}
+    if len(sizes) != 1:
+        raise StageError(f"devices {prefix} differ in size: {sorted(sizes)}")
+    (w, l), = sizes
+    return len(mine), w, l
+
+
+# ---------------------------------------------------------------- layout
+
+def stage(path=SCHEMATIC):
+    ports, devices = read_schematic(path)
+
+    # Sizes and counts
+    tail_count, tail_w, tail_l = group(devices, "XT", "sg13_hv_pmos", ["tail", "pbias", "vdd", "vdd"])
+    a_count, a_w, a_l = group(devices, "XA", "sg13_hv_pmos", ["outn", "inp", "tail", "tail"])
+    b_count, b_w, b_l = group(devices, "XB", "sg13_hv_pmos", ["outp", "inn", "tail", "tail"])
+    _, ra_w, ra_l = group(devices, "XRA", "rppd", ["outn", "vss", "vss"])
+    _, rb_w, rb_l = group(devices, "XRB", "rppd", ["outp", "vss", "vss"])
+    if (a_count, b_count) != (4, 4) or a_l != b_l:
+        raise StageError(f"the input pair is drawn as 4 + 4 fingers of one length, the schematic has "
+                         f"{a_count} x {a_l} nm and {b_count} x {b_l} nm")
+    if (ra_w, ra_l) != (rb_w, rb_l):
+        raise StageError("the two loads differ in size")
+    if len(devices) != tail_count + a_count + b_count + 2:
+        raise StageError(f"the schematic holds {len(devices)} devices, more than tail, pair and loads")
+
+    # Tail, its n-well on vdd
+    tail_leaf = MosLeaf("pmos", tail_w, tail_l)
+    tail = primitives.array("tail", TAIL_PATTERN.format(fingers="T" * tail_count),
+                            {"T": (tail_leaf, {"d": "tail", "g": "pbias", "s": "vdd"})},
+                            "vdd", "nwell", ["tail", "pbias", "vdd"])
+
+    # Input pair, its n-well on tail
+    leaf_a, leaf_b = MosLeaf("pmos", a_w, a_l), MosLeaf("pmos", b_w, b_l)
+    groups = {"A": (leaf_a, {"d": "outn", "g": "inp", "s": "tail"}),
+              "B": (leaf_b, {"d": "outp", "g": "inn", "s": "tail"})}
+    pair = primitives.array("pair", PAIR_PATTERN, groups, "tail", "nwell", ["inp", "inn", "outn", "outp", "tail"],
+                            pairs=[("inp", "inn"), ("outn", "outp")], dummy=max(leaf_a, leaf_b, key=lambda x: x.w))
+
+    # Loads in a p-tap ring on vss
+    loads = block.load_pair("loads", ra_w, ra_l, pattern=LOAD_PATTERN)
+
+    drawn = block.Block(CELL, ports, pairs=[("outn", "outp"), ("inp", "inn")])
+    drawn.add("tail", tail, at=(0, 0))
+    drawn.add("pair", pair, right_of="tail")
+    drawn.add("loads", loads, right_of="pair")
+    return drawn.record()
+
+
+if __name__ == "__main__":
+    try:
+        record = stage()
+    except StageError as error:
+        print(f"cfd_stage: {error}", file=sys.stderr)
+        sys.exit(1)
+    build(record, command=COMMAND)
