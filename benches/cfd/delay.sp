@@ -76,6 +76,10 @@ Cloadn outn 0 20f
 * Measurement
 * ----------------------------------------------------------------------
 .control
+* A 1 TOhm shunt on every node keeps the DC sweeps off a non-physical
+* solution (nodes at tens of volts) that one Monte Carlo sample of the
+* comparator study converged to without it.
+option rshunt=1e12
 save v(inp) v(inn) v(outp) v(outn)
 
 * The coarse crossing lies within one 2 mV step of the true one, so a

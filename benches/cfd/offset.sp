@@ -51,6 +51,10 @@ Vsrch  srch   0 {search}
 * Measurement
 * ----------------------------------------------------------------------
 .control
+* A 1 TOhm shunt on every node keeps the DC sweeps off a non-physical
+* solution (nodes at tens of volts) that one Monte Carlo sample of the
+* comparator study converged to without it.
+option rshunt=1e12
 op
 set corner_temp = "$&v(corner)"
 set corner_vdd  = "$&v(vdd)"

@@ -44,6 +44,10 @@ Xdut inp inn outp outn iref t0 t1 t2 t3 ts vdd 0 cfd_comparator
 * Measurement
 * ----------------------------------------------------------------------
 .control
+* A 1 TOhm shunt on every node keeps the DC sweeps off a non-physical
+* solution (nodes at tens of volts) that one Monte Carlo sample of the
+* comparator study converged to without it.
+option rshunt=1e12
 * The coarse crossing lies within one 2 mV step of the true one, so a
 * window of 1.25 steps either side always holds it.
 let step = 2m
