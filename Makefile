@@ -32,10 +32,11 @@ primitives:
 
 # CFD front end layouts
 #
-# Phony for the same reason as primitives. No cfd cell is drawn yet, so the
-# comparator's rows run on its schematic and there is nothing to build.
+# Phony for the same reason as primitives. The stage reads its sizes from
+# cfd/cfd_stage.spice, so a planted fault in the schematic moves the layout.
+# The comparator is not drawn yet and its rows run on its schematic.
 cfd:
-	@echo "make cfd: no cfd layout is drawn yet"
+	@PYTHONPATH=$(CURDIR) $(if $(wildcard $(PY)),$(PY),$(PYTHON)) cfd/cfd_stage.py
 
 # Unit tests, then both sign-offs with the open items
 test: all

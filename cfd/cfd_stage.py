@@ -9,9 +9,9 @@ from pathlib import Path
 
 from spicelib import SpiceEditor
 
-from koral import block, primitives
+from koral import block, kit, primitives
 from koral.build import build
-from koral.leaves import MosLeaf
+from koral.leaves import LeafError, MosLeaf
 
 SCHEMATIC = Path(__file__).with_name("cfd_stage.spice")
 CELL      = "cfd_stage"
@@ -19,7 +19,7 @@ COMMAND   = "make cfd"
 
 TAIL_PATTERN = "D{fingers}D"
 PAIR_PATTERN = "DABBAD/DBAABD"
-LOAD_PATTERN = "DABD"
+LOAD_PATTERN = "DABBAD"
 
 SCALE = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"), "u": Decimal("1e-6"),
          "m": Decimal("1e-3"), "": Decimal(1)}
@@ -112,10 +112,13 @@ def stage(path=SCHEMATIC):
     pair = primitives.array("pair", PAIR_PATTERN, groups, "tail", "nwell", ["inp", "inn", "outn", "outp", "tail"],
                             pairs=[("inp", "inn"), ("outn", "outp")], dummy=max(leaf_a, leaf_b, key=lambda x: x.w))
 
-    # Loads in a p-tap ring on vss
-    loads = block.load_pair("loads", ra_w, ra_l, pattern=LOAD_PATTERN)
+    # Loads in a p-tap ring on vss, each as two halves in series so that both share a centroid
+    if ra_l % (2 * kit.GRID):
+        raise StageError(f"load length {ra_l} nm does not halve onto the {kit.GRID} nm grid")
+    loads = block.load_pair("loads", ra_w, ra_l // 2, pattern=LOAD_PATTERN, series=True)
 
-    drawn = block.Block(CELL, ports, pairs=[("outn", "outp"), ("inp", "inn")])
+    # The proof finds the pair's well and dummies on tail by its label
+    drawn = block.Block(CELL, ports, pairs=[("outn", "outp"), ("inp", "inn")], labels=["tail"])
     drawn.add("tail", tail, at=(0, 0))
     drawn.add("pair", pair, right_of="tail")
     drawn.add("loads", loads, right_of="pair")
@@ -125,7 +128,9 @@ def stage(path=SCHEMATIC):
 if __name__ == "__main__":
     try:
         record = stage()
-    except StageError as error:
+    except (StageError, LeafError, block.BlockError) as error:
         print(f"cfd_stage: {error}", file=sys.stderr)
         sys.exit(1)
-    build(record, command=COMMAND)
+    # The primitives' [[rebuilt]] check compares every netlist under build/netlists with the
+    # committed ones, so the stage's own netlist, which LVS does not read, goes apart.
+    build(record, command=COMMAND, netlists="build/cfd/netlists")

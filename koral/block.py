@@ -8,7 +8,7 @@ import re
 
 import klayout.db as db
 
-from . import kit, rings, router
+from . import kit, patterns, rings, router
 from .leaves import RppdLeaf
 from .primitives import GAP_X_RPPD, array, check_cell_name
 from .record import Pin, Record, Shape
@@ -91,16 +91,18 @@ class Block:
     Every net that two arrays hold is routed, through a channel of Metal2 tracks above the arrays.
     An array's ports are block nets, under their own names or renamed with nets={port: net}; its
     other nets stay private to it. Arrays side by side whose rings are of one kind on one net share
-    the facing side of their rings. After record(), routes holds each routed net's channel track
-    and the exits of its risers.
+    the facing side of their rings. Nets in labels are inner nets that get a label as a port does,
+    for a check that reads the GDS alone. After record(), routes holds each routed net's channel
+    track and the exits of its risers.
     """
 
-    def __init__(self, cell, ports, pairs=(), kit_name=kit.KIT):
+    def __init__(self, cell, ports, pairs=(), labels=(), kit_name=kit.KIT):
         self.cell = check_cell_name(cell)
         kit.check_kit(kit_name)
         self.kit = kit_name
         self.ports = list(ports)
         self.pairs = [tuple(pair) for pair in pairs]
+        self.labels = list(labels)
         self.placed = []
         self.routes = []
 
@@ -346,6 +348,11 @@ class Block:
         for port in self.ports:
             if port not in holders:
                 raise BlockError(f"{self.cell}: port {port!r} is a net that no array has")
+        for net in self.labels:
+            if net in self.ports or self.labels.count(net) > 1:
+                raise BlockError(f"{self.cell}: label {net!r} is a port or is given twice")
+            if net not in holders:
+                raise BlockError(f"{self.cell}: label {net!r} is a net that no array has")
         for pair in self.pairs:
             if len(pair) != 2 or pair[0] == pair[1]:
                 raise BlockError(f"{self.cell}: pair {pair!r} must name two different nets")
@@ -425,7 +432,7 @@ class Block:
     def _pins(self, arrays, pieces):
         routes = {route.net: route for route in self.routes}
         pins = []
-        for net in self.ports:
+        for net in self.ports + self.labels:
             if net in routes:
                 route = routes[net]
                 pins.append(Pin(net, "Metal2", route.left + 200, route.y))
@@ -541,11 +548,23 @@ def _check_spacing(record):
 
 # ---------------------------------------------------------------- load resistors
 
-def load_pair(cell, w, l, outputs=("outn", "outp"), rail="vss", pattern="DABBAD"):
+def load_pair(cell, w, l, outputs=("outn", "outp"), rail="vss", pattern="DABBAD", series=False):
     """Matched rppd loads, one group for each output to the rail, interleaved between end dummies
-    in a p-tap ring, as the string is. The units of a group are in parallel, sizes in nm."""
+    in a p-tap ring, as the string is. The units of a group are in parallel, or with series=True
+    in series in column order, each unit w by l in nm."""
     leaf = RppdLeaf(w, l)
     first, second = outputs
-    groups = {"A": (leaf, {"p": first, "n": rail}), "B": (leaf, {"p": second, "n": rail})}
+    if not series:
+        groups = {"A": (leaf, {"p": first, "n": rail}), "B": (leaf, {"p": second, "n": rail})}
+    else:
+        rows = patterns.parse(pattern, "AB")
+        groups = {}
+        for letter, output in (("A", first), ("B", second)):
+            count = sum(row.count(letter) for row in rows)
+            nodes = [output] + [f"mid{letter.lower()}{k}" for k in range(1, count)] + [rail]
+            # Heads alternate, so that each link stays on one side of the row
+            units = [{"p": nodes[k], "n": nodes[k + 1]} if k % 2 == 0 else {"n": nodes[k], "p": nodes[k + 1]}
+                     for k in range(count)]
+            groups[letter] = (leaf, units)
     return array(cell, pattern, groups, rail, "ptap", [first, second, rail], pairs=[(first, second)],
                  gap_x=GAP_X_RPPD, thick_oxide=False)

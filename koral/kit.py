@@ -71,9 +71,10 @@ RULES = {
 MOS_MIN = {"pmos": {"w": 300, "l": 400}, "nmos": {"w": 300, "l": 450}}
 RPPD_MIN = {"w": 500, "l": 500}
 
-# Finger widths are multiples of 0.1 um and at least 0.6 um. A 30 % wider or a
-# half-width device then still has fingers of 0.3 um or more on the 10 nm grid.
-FINGER_STEP = 100
+# Schematics give finger widths in multiples of 0.1 um, at least 0.6 um, so a
+# 30 % wider or a half-width device (the planted faults) still has fingers of
+# 0.3 um or more on the 10 nm grid, which is what the leaves accept.
+FINGER_STEP = 10
 FINGER_MIN = 600
 
 MODELS = {"pmos": "sg13_hv_pmos", "nmos": "sg13_hv_nmos", "rppd": "rppd"}

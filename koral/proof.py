@@ -306,57 +306,112 @@ def missing_dummies(extracted, intent, labelled):
     # Rows along either axis
     # A MOS row runs along its channel and a resistor row across its body, so that in both the
     # poly stripes stand side by side. A cell drawn at 90 degrees then has its rows as columns.
-    rows = {}
+    lines = {}
     for device in extracted.devices:
         x, y = centroid([device["polygon"]])
         if device["row_axis"] is None:
             raise ProofError(f"the {device['kind']} at ({x:.0f}, {y:.0f}) nm meets its terminals on no clear "
                              f"axis, so the axis of its row is unknown")
         across, along = (y, x) if device["row_axis"] == "x" else (x, y)
-        rows.setdefault((device["kind"], device["row_axis"], snap_nm(across)), []).append((along, device))
+        lines.setdefault((device["kind"], device["row_axis"], snap_nm(across)), []).append((along, (x, y), device))
 
     # Both ends of each row
+    taps = _flat(_taps(extracted))
     missing = 0
-    for row in rows.values():
-        row.sort(key=lambda item: item[0])
-        for _, end in (row[0], row[-1]):
-            if id(end) in matched and not is_dummy(end, rails):
-                missing += 1
+    for line in lines.values():
+        line.sort(key=lambda item: item[0])
+        for row in _split(line, taps):
+            for end in (row[0][2], row[-1][2]):
+                if id(end) in matched and not is_dummy(end, rails):
+                    missing += 1
     return missing
 
 
-def open_rings(extracted, intent):
-    every = db.Region([d["polygon"] for d in extracted.devices])
+def _taps(extracted):
     gates = extracted.gate + extracted.body
-    activ = extracted.activ.merged()
+    return extracted.activ.merged().not_interacting(gates)
+
+
+def _flat(region):
+    # A flat region tested against a deep one (from LayoutToNetlist) can come back empty, so the
+    # deep results are copied out before such tests.
+    return db.Region(list(region.each()))
+
+
+def _split(line, taps):
+    """Rows of one line, cut where the spacing jumps past the line's least pitch or a tap stands between.
+
+    Arrays of a block can stand at one height, so their devices fall on one line. Their rows are
+    told apart by the ring diffusion between them, or failing that by a gap wider than the pitch.
+    """
+    if len(line) < 2:
+        return [line]
+    steps = [b[0] - a[0] for a, b in zip(line, line[1:])]
+    pitch = min(steps)
+    rows, row = [], [line[0]]
+    for step, before, after in zip(steps, line, line[1:]):
+        (x0, y0), (x1, y1) = before[1], after[1]
+        between = db.Region(db.Box(db.Point(round(x0), round(y0)), db.Point(round(x1), round(y1))).enlarged(1, 1))
+        if 2 * step > 3 * pitch or not taps.interacting(between).is_empty():
+            rows.append(row)
+            row = []
+        row.append(after)
+    rows.append(row)
+    return rows
+
+
+def open_rings(extracted, intent):
+    declared = intent.get("ring", [])
+    if not declared:
+        return 0
     psd, nwell = extracted.psd, extracted.nwell
-    taps = activ.not_interacting(gates)
+    taps = _taps(extracted)
     metal1 = extracted.metal1.merged()
-    count = 0
-    for ring in intent.get("ring", []):
-        if ring["kind"] == "ptap":
-            candidates = taps.inside(psd).outside(nwell)
-        else:
-            candidates = taps.inside(nwell).outside(psd)
-        closed = False
+    wells = nwell.merged()
+
+    # Every ring of the layout that is closed around its own devices
+    closed = {}
+    for kind in ("ptap", "nwell"):
+        candidates = taps.inside(psd).outside(nwell) if kind == "ptap" else taps.inside(nwell).outside(psd)
         for tap in candidates.each():
-            if extracted.net_at(extracted.sd, tap) != ring["net"]:
+            net = extracted.net_at(extracted.sd, tap)
+            mine = _own_devices(extracted, kind, tap, wells)
+            if not mine or not _in_holes(tap, mine):
                 continue
-            if not _encloses(tap, every):
-                continue
-            if any(_encloses(m1, every) for m1 in metal1.interacting(db.Region(tap)).each()):
-                closed = True
-                break
-        count += not closed
+            if any(_in_holes(m1, mine) for m1 in metal1.interacting(db.Region(tap)).each()):
+                closed.setdefault((kind, net), []).append({id(d) for d in mine})
+
+    # Each declared ring takes one of them. A shared ring is one ring, declared once.
+    count, held = 0, set()
+    for ring in declared:
+        found = closed.get((ring["kind"], ring["net"]), [])
+        if found:
+            held |= found.pop(0)
+        else:
+            count += 1
+
+    # Devices that no closed ring holds count as one open ring, unless a declared ring is already
+    # missing, which is then taken to be theirs.
+    if not count and any(id(d) not in held for d in extracted.devices):
+        count = 1
     return count
 
 
-def _encloses(polygon, region):
+def _own_devices(extracted, kind, tap, wells):
+    """The devices a ring must hold: for an n-well ring the pmos of its well, for a p-tap ring the
+    other devices inside its outline."""
+    if kind == "nwell":
+        well = _flat(wells.interacting(db.Region(tap)))
+        return [d for d in extracted.devices if d["kind"] == "pmos" and not db.Region(d["polygon"]).inside(well).is_empty()]
+    outline = db.Region(db.Polygon(list(tap.each_point_hull())))
+    return [d for d in extracted.devices if d["kind"] != "pmos" and not db.Region(d["polygon"]).inside(outline).is_empty()]
+
+
+def _in_holes(polygon, devices):
+    holes = db.Region()
     for h in range(polygon.holes()):
-        hole = db.Region(db.Polygon(list(polygon.each_point_hole(h))))
-        if (region - hole).is_empty():
-            return True
-    return False
+        holes.insert(db.Polygon(list(polygon.each_point_hole(h))))
+    return (db.Region([d["polygon"] for d in devices]) - holes).is_empty()
 
 
 # ---------------------------------------------------------------- command

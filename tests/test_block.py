@@ -398,3 +398,36 @@ def test_load_pair_is_interleaved_in_a_ptap_ring():
     assert not any(s.layer == "ThickGateOx" for s in record.rings[0].shapes)
     nets = {(d.group, d.nets["p"], d.nets["n"]) for d in record.devices}
     assert nets == {("A", "outn", "vss"), ("B", "outp", "vss"), ("D", "vss", "vss")}
+
+
+def test_load_pair_in_series_chains_each_half():
+    record = block.load_pair("t_series", 500, 5750, pattern="DABBAD", series=True)
+    nets = sorted((d.group, d.nets["p"], d.nets["n"]) for d in record.devices if d.group != "D")
+    # The second unit of a half is turned, its p head on the rail
+    assert nets == [("A", "outn", "mida1"), ("A", "vss", "mida1"), ("B", "outp", "midb1"), ("B", "vss", "midb1")]
+
+
+# ---------------------------------------------------------------- labels of inner nets
+
+def test_label_of_an_inner_net_is_written_but_is_no_port(tmp_path):
+    drawn = stage()
+    drawn.labels = ["tail"]
+    record = drawn.record()
+    assert "tail" not in record.ports
+    assert [p.net for p in record.pins].count("tail") == 1
+    layout = db.Layout()
+    layout.read(str(gds.write(record, tmp_path)))
+    texts = {s.text_string for layer in layout.layer_indexes()
+             for s in layout.top_cells()[0].shapes(layer).each() if s.is_text()}
+    assert "tail" in texts
+    assert ".subckt t_stage inp inn outp outn pbias vdd vss" in netlist.text(record).splitlines()
+
+
+@pytest.mark.parametrize("labels, words", [(["vcc"], "label 'vcc' is a net that no array has"),
+                                           (["vdd"], "label 'vdd' is a port"),
+                                           (["tail", "tail"], "label 'tail' is a port or is given twice")])
+def test_bad_labels_refused(labels, words):
+    drawn = stage()
+    drawn.labels = labels
+    with pytest.raises(BlockError, match=words):
+        drawn.record()

@@ -34,7 +34,7 @@ def test_bad_pattern_names_pattern_and_fault(pattern, words):
     (2000, 1002, "off the 5 nm grid"),
     (500, 1000, "under the kit's minimum"),
     (2000, 300, "under the kit's minimum"),
-    (2050, 1000, "not a multiple of 100 nm"),
+    (2055, 1000, "not a multiple of 10 nm"),
 ])
 def test_bad_leaf_size(w, l, words):
     with pytest.raises(LeafError) as caught:

@@ -2,12 +2,14 @@
 # test_proof.py: geometric proof on layouts of known answer
 # ----------------------------------------------------------------------
 
+import itertools
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from koral import gds, netlist, primitives, proof
+from koral import block, gds, netlist, primitives, proof
+from test_block import PAIRS, PORTS, input_pair, tail_array
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -22,13 +24,13 @@ def _box(top, layout, layer, *box):
     top.shapes(layout.layer(*layer)).insert(db.Box(*box))
 
 
-def draw_row(layout, top, letters, y0, nets, track0):
+def draw_row(layout, top, letters, y0, nets, track0, x0=0):
     """nmos-like devices at pitch P, each gate on the Metal2 trunk of its net, trunks 1 um apart."""
     order = sorted(set(letters), key=letters.index)
     tracks = {nets[x]: track0 + 1000 * k for k, x in enumerate(order)}
     spans = {}
     for k, letter in enumerate(letters):
-        x = k * P
+        x = x0 + k * P
         gx = x + (W - L) // 2
         _box(top, layout, L_ACTIV, x, y0, x + W, y0 + H)
         _box(top, layout, L_POLY, gx, y0 - 200, gx + L, y0 + H + 600)
@@ -280,3 +282,103 @@ def test_intent_for_another_cell_fails(tmp_path):
     intent = write_intent(tmp_path / "x.toml", [("ab", "ab")])
     intent.write_text('cell = "other"\n' + intent.read_text())
     assert cli(tmp_path, intent=intent) == 2
+
+
+# ---------------------------------------------------------------- arrays side by side
+
+LEFT_X = 30000                   # second array of a line: 10 pitches right of the first
+
+
+def write_line(path, left, right, holes=(), gaps=()):
+    """Two rows on one line, the right one LEFT_X further on, each with its own trunks and p-tap ring."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("t")
+    draw_row(layout, top, left, 0, NETS, H + 1500)
+    draw_row(layout, top, right, 0, NETS, H + 4500, x0=LEFT_X)
+    for hole, gap in itertools.zip_longest(holes, gaps, fillvalue=False):
+        draw_ring(layout, top, hole, gap=gap)
+    layout.write(str(path))
+    return path
+
+
+def line_proof(tmp_path, left, right, holes=(), gaps=(), rings=()):
+    layout = write_line(tmp_path / "t.gds", left, right, holes, gaps)
+    intent = write_intent(tmp_path / "t.proof.toml", [("ab", "ab"), ("ce", "ce")], rings=rings)
+    return proof.prove(layout, intent, write_netlist(tmp_path / "t.spice", ALL))
+
+
+@pytest.mark.parametrize("left, right", [("DABBA", "DCEECD"), ("DABBAD", "CEEC" + "D")])
+def test_rows_of_two_arrays_on_one_line_count_apart(tmp_path, left, right):
+    # Both outer ends hold dummies, so the line as one row would count none.
+    assert line_proof(tmp_path, left, right)["missing_dummies"] == 1
+
+
+def test_rows_of_two_arrays_with_dummies(tmp_path):
+    assert line_proof(tmp_path, "DABBAD", "DCEECD")["missing_dummies"] == 0
+
+
+HOLE_LEFT  = (-2000, -2000, 6 * P + 1000, H + 8000)
+HOLE_RIGHT = (LEFT_X - 2000, -2000, LEFT_X + 6 * P + 1000, H + 8000)
+
+
+def test_two_rings_each_around_its_own_array(tmp_path):
+    # One hole around every device of the cell is not there, yet both rings are closed.
+    rings = [("ptap", "vss"), ("ptap", "vss")]
+    figures = line_proof(tmp_path, "DABBAD", "DCEECD", holes=[HOLE_LEFT, HOLE_RIGHT], rings=rings)
+    assert figures == {"centroid_nm": 0, "missing_dummies": 0, "open_rings": 0}
+
+
+@pytest.mark.parametrize("gaps", [(True, False), (False, True)])
+def test_two_rings_one_with_a_gap(tmp_path, gaps):
+    rings = [("ptap", "vss"), ("ptap", "vss")]
+    figures = line_proof(tmp_path, "DABBAD", "DCEECD", holes=[HOLE_LEFT, HOLE_RIGHT], gaps=gaps, rings=rings)
+    assert figures["open_rings"] == 1
+
+
+@pytest.mark.parametrize("hole", [HOLE_LEFT, HOLE_RIGHT])
+def test_array_outside_every_ring_opens_one(tmp_path, hole):
+    figures = line_proof(tmp_path, "DABBAD", "DCEECD", holes=[hole], rings=[("ptap", "vss")])
+    assert figures["open_rings"] == 1
+
+
+def test_two_rings_declared_one_drawn(tmp_path):
+    rings = [("ptap", "vss"), ("ptap", "vss")]
+    figures = line_proof(tmp_path, "DABBAD", "DCEECD", holes=[HOLE_LEFT], rings=rings)
+    assert figures["open_rings"] == 1
+
+
+# ---------------------------------------------------------------- a block of three rings
+
+STAGE_INTENT = CASES / "block_stage.proof.toml"
+
+
+def block_stage(cell="t_stage"):
+    drawn = block.Block(cell, PORTS, pairs=PAIRS, labels=["tail"])
+    drawn.add("tail", tail_array(), at=(0, 0))
+    drawn.add("pair", input_pair(), right_of="tail")
+    drawn.add("loads", block.load_pair("loads", 500, 5750, pattern="DABBAD", series=True), right_of="pair")
+    return drawn.record()
+
+
+def block_proof(tmp_path, record):
+    layout = gds.write(record, tmp_path)
+    return proof.prove(layout, STAGE_INTENT, netlist.write(record, tmp_path))
+
+
+def test_block_with_three_rings_is_closed(tmp_path):
+    # Tail well on vdd, the pair's well on tail, the loads' p-tap on vss: three separate holes.
+    assert block_proof(tmp_path, block_stage()) == {"centroid_nm": 0, "missing_dummies": 0, "open_rings": 0}
+
+
+@pytest.mark.parametrize("array", [0, 1, 2])
+def test_block_ring_with_gap_is_open(tmp_path, array):
+    # Cut every layer of one ring's right side in two, as the ring_gap fault does.
+    record = block_stage()
+    ring = record.rings[array]
+    right = ring.hole[2]
+    middle = (ring.hole[1] + ring.hole[3]) // 2
+    for shape in ring.shapes:
+        if shape.box[0] <= right + 300 <= shape.box[2] and shape.box[1] < middle < shape.box[3] and shape.layer != "NWell":
+            shape.box = [shape.box[0], shape.box[1], shape.box[2], middle - 500]
+    assert block_proof(tmp_path, record)["open_rings"] == 1

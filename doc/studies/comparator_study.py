@@ -25,10 +25,17 @@ FIGURE = re.compile(r"^(\w+) (\S+)(?: \w+=\S+)*: (.*)$")
 SPREAD = re.compile(r"^offset (\w+)(?: \w+=\S+)* mismatch: .*vos_mv=(\S+?)\.\.(\S+?)\(sigma (\S+)\)")
 
 
-def sim(out, netlist, bench, extra):
+def sim(out, netlist, bench, extra, reuse=False):
     out.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "-D", f"candidate={netlist}",
                "--out", str(out / "runs"), *extra]
+
+    # an earlier run of the same command, kept with its output
+    kept = out / "sim.txt"
+    if reuse and kept.is_file() and (out / "runs" / "spec" / "values.csv").is_file():
+        text = kept.read_text()
+        if text.splitlines()[0] == " ".join(command):
+            return text
     result = subprocess.run(command, capture_output=True, text=True)
     (out / "sim.txt").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     # signoff sim exits 1 when a row is missed, which the study reports
@@ -76,6 +83,7 @@ def main():
     parser.add_argument("--cores", type=int, default=6)
     parser.add_argument("--out", default="build/study/comparator")
     parser.add_argument("--only", default="ABCDE")
+    parser.add_argument("--reuse", action="store_true", help="read runs already in --out made by the same command")
     args = parser.parse_args()
     root = Path(args.out)
     jobs = ["-j", str(args.cores)]
@@ -91,12 +99,13 @@ def main():
             dynamic = dynamics[(netlist, iref)] = {}
             for bench in ("gain", "delay", "supply"):
                 text = sim(folder / bench, netlist, bench,
-                           ["--corner", corners, "--samples", "0", "--at", f"iref={iref}", *jobs])
+                           ["--corner", corners, "--samples", "0", "--at", f"iref={iref}", *jobs], args.reuse)
                 for corner, figures in corner_figures(text).items():
                     dynamic.setdefault(corner, {}).update(figures)
         dynamic = dynamics[(netlist, iref)]
         text = sim(folder / "offset", netlist, "offset",
-                   ["--samples", str(args.samples), "--at", f"iref={iref}", "--at", f"search={search}", *jobs])
+                   ["--samples", str(args.samples), "--at", f"iref={iref}", "--at", f"search={search}", *jobs],
+                   args.reuse)
         spread = offset_spread(text, folder / "offset")
         for corner in CORNERS:
             figures = dynamic.get(corner, {})

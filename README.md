@@ -10,9 +10,11 @@ comparator and attenuator of a constant-fraction discriminator for MCP readout.
 ## Commands
 
     make          # creates .venv, installs koral, builds every cell's GDS and netlist under build/
-    make test     # pytest, then `signoff run signoff/primitives.toml`; prints signoff/pending last
+    make test     # pytest, then `signoff run signoff/primitives.toml` and `signoff run signoff/cfd.toml`;
+                  # prints signoff/pending last
 
-`make primitives` rebuilds the cells every time it is called.
+`make primitives` and `make cfd` rebuild their cells every time they are called. CI runs `bash .ci/run`,
+which calls `make` and then `make test`.
 
 ## Sign-off
 
@@ -29,8 +31,12 @@ locked `signoff/*.limits.toml`, never edited here.
 
 ## Layout of the project
 
-- `koral/`: the library (kit, leaves, patterns, record, tiler, router, rings, gds, netlist, primitives)
-- `cells/`: one script a cell; `netlists/`: their generated netlists (the LVS schematics)
-- `benches/primitives/`: ngspice decks; each runs from its own folder, as its header says
-- `signoff/`: the sign-off configuration, the locked limits, the pending list
+- `koral/`: the library (kit, leaves, patterns, record, tiler, router, rings, gds, netlist, primitives,
+  block, proof)
+- `cells/`: one script a primitive; `netlists/`: their generated netlists (the LVS schematics)
+- `cfd/`: the CFD front end's schematics (the designer's SPICE, the LVS reference) and layout scripts;
+  `cfd/study/`: the candidates of the comparator study
+- `benches/primitives/`, `benches/cfd/`: ngspice decks; each runs from its own folder, as its header says
+- `signoff/`: the sign-off configurations, the locked limits, the pending list; `crossings_primitives.toml`
+  and `study_comparator.toml` are for `signoff sim` outside CI
 - `doc/`: datasheets, the design review table (design_review.rst), studies and crossing reports
