@@ -42,17 +42,20 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
      - The slot pitch is taken from the widest leaf and each leaf is centred in its slot. Finger
        widths are multiples of 0.1 um (0.2 um in the tail, at least 0.6 um). The trip search is
        coarse over +-400 mV (sections 1.2, 2.3).
-     - Partly. tests/test_tiler.py (equal centroids for unequal widths in both orders, pitch from
-       the widest leaf) and tests/test_patterns.py (finger width off 0.1 um refused). Open: step 4
-       of the plan for the stage patches and the trip search.
+     - tests/test_tiler.py (equal centroids for unequal widths in both orders, pitch from the
+       widest leaf), tests/test_patterns.py (finger width off the 10 nm grid refused) and
+       tests/test_cfd_stage.py (both stage patches build and move the layout). The offset bench
+       sweeps +-400 mV coarse, then 0.5 mV, then 10 uV, and prints 71.8 mV untrimmed for
+       wide_input_device at tt (commit 8801115, doc/studies/comparator_sizing.md, section 7).
    * - R4
      - signoff plants a patch in a copy that keeps file times, so a Makefile rule that trusts
        timestamps keeps the clean GDS and the fault is never caught.
      - high
      - ``make primitives`` and ``make cfd`` are phony and always rebuild (section 2.4).
      - The faults check caught aabb_tiler, ring_gap and no_dummies, each rebuilt by
-       ``make primitives`` in signoff's copy (commit 194598d). Open: step 4 of the plan for
-       ``make cfd``.
+       ``make primitives`` in signoff's copy (commit 194598d). ``make cfd`` is phony and draws
+       cfd_stage; signoff rebuilt it in its copy for wide_input_device, which the offset row
+       caught (commit 367e43b).
    * - R5
      - Cells listed with a layout path before they are drawn make drc, lvs and pex error, and the
        locked pending list allows no drc or lvs row, so every step before layout ends in SIGNOFF
@@ -61,8 +64,9 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
      - A cell not drawn yet carries ``layout = ""`` and its rows run on the schematic as
        ROW/schematic with pending rows (section 2.4).
      - signoff/primitives.toml listed only drawn cells in each step: SIGNOFF OPEN at commits
-       57700c7 and 194598d, SIGNOFF PASS at commit 10ff89a with all five primitives drawn. Open:
-       step 4 of the plan for signoff/cfd.toml.
+       57700c7 and 194598d, SIGNOFF PASS at commit 10ff89a with all five primitives drawn.
+       signoff/cfd.toml lists cfd_comparator with ``layout = ""``, and its rows end met on the
+       schematic with pending rows: SIGNOFF OPEN (commit 3f16b15 onwards).
    * - R6
      - With each trunk spanning only its own net's pins, side by side at 90 % is out of reach. In
        D A B B A D, net A spans three pitches and net B one, about 33 % paired.
@@ -80,7 +84,9 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
        choose the loads, and among designs that meet every row one on which half_tail breaks the
        delay row is chosen. The design is never slowed to catch the fault. If no design does both,
        half_tail is listed in signoff/pending with its figures.
-     - Open: step 4 of the plan (sizing study with half_tail applied at every corner).
+     - The sizing study applied half_tail at all seven corners: the 10 mV delay stays at 1.51 to
+       1.90 ns (commit 8801115, doc/studies/comparator_sizing.md, section 7), so
+       cfd:faults:half_tail stays pending with those figures.
    * - R8
      - The kit's length mismatch is 3 nm per instance, not scaled by area, and dominates at
        L = 0.45 um. The extracted netlist has one instance per finger, so the Monte Carlo depends on
@@ -89,8 +95,9 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
      - medium
      - The stage schematic writes one line per drawn finger. The sizing study uses 200 samples or
        more and targets 7.5 mV, as a go/no-go gate before layout (sections 2.1, 3).
-     - Open: step 4 of the plan (the study's 200-sample offset, gain, delay and dispersion at every
-       corner). The primitives already write one X line per drawn finger (ng = 1).
+     - cfd/cfd_stage.spice writes one line per finger. The study's 200-sample offset at tt, ss and
+       ff for five candidates (doc/studies/comparator_sizing.md, section 3). The chosen design
+       carries an offset trim, searched for each sample.
    * - R9
      - With the inputs at vdd/2, a pmos first stage keeps 0.35 V for its tail at 3.0 V (ss). Its
        current drops to 176 uA and the gain falls to 39.5 dB.
@@ -98,7 +105,9 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
      - Stage 1's operating point at vdd/2 and ss is a sizing constraint, with 41 dB or more at ss on
        the schematic. The supply bench prints ``tail1_headroom_v`` from a labelled net
        (sections 1.2, 3).
-     - Open: step 4 of the plan (gain and supply benches at ss with a real tail).
+     - The supply bench prints ``tail1_headroom_v`` and op_points.sp the tail's saturation margin,
+       0.12 V least, at ss transistors with bcs resistors (commit 8801115). Gain 42.7 dB least over
+       the corners and crossings (doc/studies/comparator_sizing.md, section 3).
    * - R10
      - On 2 cores the cfd sign-off was estimated at about 50 min and CI at about 70 min, over the
        60 minutes allowed for CI. A delay deck that saves every node of the extracted cascade
@@ -110,8 +119,9 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
        or corners (section 2.5).
      - Whole CI on an 8-core machine: about 1 minute at commit 57700c7, 35 s at commit 10ff89a.
        Held to two cores with ``taskset -c 0,1``: 57 s at commit 9d1be8e, 2 min 20 s at commit
-       73905ce (the machine shared with other jobs). Open: read at each landing. The cfd
-       sign-off is not built yet.
+       73905ce (the machine shared with other jobs). With the cfd sign-off on the schematic: 39 min
+       at commit 3f16b15 and 8 min 5 s at commit 367e43b, both held to two cores on a machine
+       busy with study runs. Open: read at each landing.
    * - R11
      - No resistor-loaded sizing passes the gate at ss. 10 fingers with 2 um loads gave 7.55 mV and
        1.59 ns, 12 fingers 6.83 mV and 1.72 ns, 10 fingers with 1 um loads 8.32 mV (200 samples) and
@@ -119,7 +129,8 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
      - high
      - Section 2.1 records this, and step 4b starts from a change of topology or sizing axis rather
        than a choice among these sizings.
-     - Open: step 4 of the plan (the study's table at 200 samples, tt, ss and ff).
+     - The study changed the bias and the pair length instead (doc/studies/comparator_sizing.md,
+       sections 2 and 3): a constant-gm bias and 0.4 um pair fingers, with an offset trim.
    * - R12
      - The gate left nothing for wiring on the binding speed row. 5 fF more on each stage output
        moved dispersion at ss from 1.50 to 1.64 ns and delay from 2.31 to 2.53 ns, and 10 fF gave
@@ -127,8 +138,10 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
      - medium
      - The schematic gate asks for dispersion of 1.3 ns or less and delay of 2.6 ns or less
        (section 3, step 4).
-     - Open: step 4 of the plan (the study's delay runs), then step 5 (the extracted stage in a
-       schematic cascade).
+     - The study's delay runs (dispersion 1.239 ns worst on the schematic). The extracted
+       cfd_stage in a schematic cascade gave 3.06 ns delay and 1.95 ns dispersion at tt, 3.49 and
+       2.19 ns at ss (commit 367e43b): its wiring (14 to 17 fF on each output) misses both rows,
+       so the stage's layout must shorten its output routes. Open: step 5.
    * - R13
      - With rppd loads and a fixed bias the gain goes as R to the fifth power. It was 41.5 dB at ss,
        33.0 dB with ss transistors and bcs resistors at 3.0 V and 125 C, and 35.3 dB with ff
@@ -136,7 +149,9 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
      - high
      - The four crossings are part of the gate for gain, delay, dispersion and the tail. A stage's
        gain must be a ratio of like devices, or its tail current must follow 1/R (section 2.1).
-     - Open: step 4 of the plan (the study's crossing runs).
+     - The study's crossing runs: candidate C (fixed bias) 33.2 dB at ss transistors with bcs
+       resistors, the chosen constant-gm design 42.7 to 51.0 dB over all seven corners
+       (doc/studies/comparator_sizing.md, section 3).
    * - R14
      - With rppd loads half_tail cannot fail the delay row (2.455 to 2.465 ns at ss). Diode loads
        sized for the gain lift the output common mode past the next stage's headroom at ss (1.98 V
@@ -145,21 +160,23 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
      - Among designs that meet every row, one on which half_tail breaks the delay row is chosen. The
        common-mode bound and the bleed current enter the sizing of MOS loads (section 2.1). The
        design is never slowed to catch a fault.
-     - Open: step 4 of the plan (half_tail and wide_input_device in the study), then step 6 (both
-       faults in ``signoff run signoff/cfd.toml``).
+     - Both faults in the study (section 7) and in ``signoff run signoff/cfd.toml``:
+       wide_input_device is caught on the schematic; half_tail is not (its delay stays under 1.9 ns)
+       and stays in signoff/pending. Open: step 6 on the extracted cascade.
    * - R15
      - ``itail1_ua`` cannot be printed on an extracted netlist. signoff renumbers devices, a device
        reference gives "no such device", and the error voids the supply run at every corner.
      - high
      - The supply bench prints the stage-1 tail headroom from a labelled net instead of a device
        current (section 1.2).
-     - Open: step 4 of the plan (supply bench on the schematic), then step 5 (values on the
-       extracted netlist).
+     - benches/cfd/supply.sp prints ``tail1_headroom_v`` from the labelled net xdut.x1.tail and
+       no device current; it runs on the schematic in ``signoff run signoff/cfd.toml``. Open: step 5
+       (values on the extracted netlist).
 
-Each run named in the table is ``bash .ci/run`` on a clean clone of the commit given, which ends in
-``signoff run signoff/primitives.toml``. Severity is high where the fault voids sign-off or puts a
+A run named in the table by its commit alone is ``bash .ci/run`` on a clean clone of that commit, which
+ends in the sign-offs. Runs of the comparator study are the commands given in its sections. Severity is high where the fault voids sign-off or puts a
 limit out of reach, and medium where it costs margin, budget or the accuracy of a study.
 
 The review also noted that ``delay.recompute_diff_ps`` is tiny by design. The delay bench lists it
 in ``as_printed`` so that signoff does not read it as a figure without its unit prefix (section 1.2).
-This is open at step 4 of the plan.
+signoff/cfd.toml does so, and the figure is 0.0005 ps or less on the schematic.

@@ -70,11 +70,48 @@ device whose saturation voltage was 0.49 V).
 ## 3. Results
 
 The table below was made by `.venv/bin/python doc/studies/comparator_study.py` (200 samples a
-corner, 6 cores) at commit COMMIT. Gain, delay, dispersion, supply and tail headroom come from one
+corner, 6 cores) at commit 8801115; candidate E's offset was run again by the same command with `--reuse` at
+commit 367e43b, whose schematics and benches are those of 8801115. Gain, delay, dispersion, supply and tail headroom come from one
 run a corner without mismatch; the offset from 200 Monte Carlo samples at tt, ss and ff. Delay and
 dispersion are given for the rising and the falling edge.
 
-TABLE
+| Candidate | Corner | Gain (dB) | Delay 10 mV, rise/fall (ns) | Dispersion, rise/fall (ns) | Supply (mA) | Tail headroom (V) | Offset sigma (mV) | abs(mean) + 3 sigma (mV) |
+|---|---|---|---|---|---|---|---|---|
+| A | tt | 45.05 | 1.869/1.874 | 1.244/1.254 | 1.058 | 0.650 | 4.06 | 12.60 |
+| A | ss | 41.48 | 2.121/2.124 | 1.366/1.372 | 1.040 | 0.487 | 4.51 | 14.00 |
+| A | ff | 46.36 | 1.674/1.680 | 1.132/1.143 | 1.073 | 0.847 | 3.82 | 11.87 |
+| A | slow_cold | 51.58 | 1.900/1.908 | 1.316/1.331 | 1.044 | 0.403 | - | - |
+| A | fast_hot_low | 35.59 | 1.846/1.848 | 1.146/1.149 | 1.053 | 0.630 | - | - |
+| A | slow_mos_fast_res | 33.20 | 1.772/1.775 | 1.082/1.087 | 1.040 | 0.488 | - | - |
+| A | fast_mos_slow_res | 54.61 | 1.996/2.001 | 1.400/1.410 | 1.072 | 0.846 | - | - |
+| B | tt | 47.15 | 1.644/1.662 | 1.089/1.122 | 0.816 | 0.652 | 4.42 | 13.40 |
+| B | ss | 44.88 | 1.865/1.874 | 1.224/1.239 | 0.829 | 0.471 | 4.68 | 14.15 |
+| B | ff | 49.13 | 1.478/1.495 | 0.990/1.022 | 0.870 | 0.845 | 4.37 | 13.25 |
+| B | slow_cold | 46.90 | 1.656/1.696 | 1.078/1.152 | 0.612 | 0.452 | - | - |
+| B | fast_hot_low | 44.49 | 1.612/1.615 | 1.059/1.067 | 1.077 | 0.560 | - | - |
+| B | slow_mos_fast_res | 42.68 | 1.568/1.571 | 1.011/1.015 | 1.107 | 0.395 | - | - |
+| B | fast_mos_slow_res | 51.03 | 1.737/1.763 | 1.172/1.219 | 0.660 | 0.897 | - | - |
+| C | tt | 45.05 | 1.869/1.874 | 1.244/1.254 | 1.058 | 0.650 | 0.72 | 2.25 |
+| C | ss | 41.48 | 2.121/2.124 | 1.366/1.372 | 1.040 | 0.487 | 0.74 | 2.24 |
+| C | ff | 46.36 | 1.674/1.680 | 1.132/1.143 | 1.073 | 0.847 | 0.99 | 3.05 |
+| C | slow_cold | 51.58 | 1.900/1.908 | 1.316/1.331 | 1.044 | 0.403 | - | - |
+| C | fast_hot_low | 35.59 | 1.846/1.848 | 1.146/1.149 | 1.053 | 0.630 | - | - |
+| C | slow_mos_fast_res | 33.20 | 1.772/1.775 | 1.082/1.087 | 1.040 | 0.488 | - | - |
+| C | fast_mos_slow_res | 54.61 | 1.996/2.001 | 1.400/1.410 | 1.072 | 0.846 | - | - |
+| D | tt | 50.19 | 1.888/1.891 | 1.283/1.288 | 1.360 | 0.599 | 0.64 | 1.92 |
+| D | ss | 47.52 | 2.133/2.134 | 1.420/1.420 | 1.408 | 0.425 | 0.85 | 2.63 |
+| D | ff | 52.04 | 1.697/1.701 | 1.169/1.176 | 1.408 | 0.796 | 0.65 | 1.96 |
+| D | slow_cold | 50.31 | 1.893/1.902 | 1.308/1.324 | 1.008 | 0.413 | - | - |
+| D | fast_hot_low | 47.26 | 1.845/1.847 | 1.232/1.236 | 1.847 | 0.496 | - | - |
+| D | slow_mos_fast_res | 44.98 | 1.792/1.793 | 1.166/1.169 | 1.885 | 0.369 | - | - |
+| D | fast_mos_slow_res | 53.36 | 1.988/1.994 | 1.388/1.399 | 1.039 | 0.856 | - | - |
+| E | tt | 47.15 | 1.644/1.662 | 1.089/1.122 | 0.816 | 0.652 | 0.93 | 2.81 |
+| E | ss | 44.88 | 1.865/1.874 | 1.224/1.239 | 0.829 | 0.471 | 1.06 | 3.20 |
+| E | ff | 49.13 | 1.478/1.495 | 0.990/1.022 | 0.870 | 0.845 | 1.26 | 3.87 |
+| E | slow_cold | 46.90 | 1.656/1.696 | 1.078/1.152 | 0.612 | 0.452 | - | - |
+| E | fast_hot_low | 44.49 | 1.612/1.615 | 1.059/1.067 | 1.077 | 0.560 | - | - |
+| E | slow_mos_fast_res | 42.68 | 1.568/1.571 | 1.011/1.015 | 1.107 | 0.395 | - | - |
+| E | fast_mos_slow_res | 51.03 | 1.737/1.763 | 1.172/1.219 | 0.660 | 0.897 | - | - |
 
 ## 4. Gate
 
@@ -83,7 +120,17 @@ tt, ss and ff; at the three corners and the four crossings, gain of 41 dB or mor
 of 2.6 ns or less, dispersion of 1.3 ns or less on both edges, supply of 1.2 mA or less and stage
 1's tail in saturation; wide_input_device failing the offset row and half_tail the delay row.
 
-VERDICT
+Candidate E passes every row of the gate on the schematic except the half_tail row. Its offset is
+3.87 mV at most (ff), its gain 42.68 dB at least (ss transistors, bcs resistors, 125 C), its delay
+1.874 ns and its dispersion 1.239 ns at most (ss), its supply 1.107 mA at most, and stage 1's tail
+keeps at least 0.12 V above its saturation voltage (op_points, section 5). wide_input_device moves
+its offset to 33 mV or more (section 7). half_tail shortens its delay instead of lengthening it, as
+it does on every candidate with rppd loads, so it does not fail the delay row.
+
+The other candidates each miss a row. A and C (fixed bias) fall to 33.2 dB at ss transistors with
+bcs resistors and miss dispersion at ss, slow_cold and fast_mos_slow_res. D draws 1.89 mA at the
+hot crossings and misses dispersion at ss, slow_cold and fast_mos_slow_res. A and B, untrimmed, miss the offset (11.9 to 14.2 mV).
+Candidate E is the chosen design, now in `cfd/cfd_stage.spice` and `cfd/cfd_comparator.spice`.
 
 ## 5. Estimates
 
@@ -96,8 +143,8 @@ signoff/study_comparator.toml op_points --samples 0 --corner ...` at commit 8801
 | Stage gain, tt                 | 4 gm (RL parallel 1/(4 gds)), gm 90.0 uS, RL 8.52 kOhm, gds 1.08 uS | 2.96  | 2.958 (ac) | 1.00 |
 | Cascade gain, tt               | 5 x 20 log10 of the stage gain                                   | 47.1 dB   | 47.15 dB  | 1.00  |
 | Reference finger gm, tt        | 2 (1 - 1/sqrt(4)) / XRS = 1 / 19.9 kOhm (square law)             | 50.2 uS   | 57.3 uS   | 1.14  |
-| Delay at 10 mV, tt             | five single poles, x tau with P(5, x) = 100/110, tau from the stage's 743 MHz pole | 1.75 ns | 1.64 ns (STAGE_TT) | 1.07 |
-| Offset sigma, untrimmed, tt    | kit mismatch terms, below                                        | 4.35 mV   | SIGMA_B mV (B) | RATIO_B |
+| Delay at 10 mV, tt             | five single poles, x tau with P(5, x) = 100/110, tau from the stage's 743 MHz pole | 1.75 ns | 1.644 ns (bench) | 1.06 |
+| Offset sigma, untrimmed, tt    | kit mismatch terms, below                                        | 4.35 mV   | 4.42 mV (B, 200 samples) | 0.98 |
 | wide_input_device offset, tt   | 0.3 / (gm/Id), gm/Id = 4.61 /V (first order)                     | 65 mV     | 71.8 mV (untrimmed) | 1.10 |
 | Trim step, tt                  | 0.607 uA / (4 x 90.0 uS)                                         | 1.69 mV   | 1.70 mV (op_points) | 1.01 |
 
@@ -121,11 +168,22 @@ each corner (op_points, commit 8801115). The search runs at 27 C and 3.3 V withi
 process corner, so only the change of temperature and supply between search and measurement moves
 the trimmed offset.
 
-TRIM
+| Corner            | Step (uA) | Step (mV) | Full scale (uA) | Full scale (mV) |
+|-------------------|-----------|-----------|-----------------|-----------------|
+| tt                | 0.607     | 1.70      | 9.07            | 25.4            |
+| ss                | 0.679     | 2.23      | 10.01           | 32.9            |
+| ff                | 0.528     | 1.27      | 7.91            | 19.0            |
+| slow_cold         | 0.524     | 1.63      | 7.82            | 24.3            |
+| fast_hot_low      | 0.686     | 1.84      | 10.23           | 27.5            |
+| slow_mos_fast_res | 0.681     | 1.94      | 10.14           | 28.8            |
+| fast_mos_slow_res | 0.528     | 1.48      | 7.90            | 22.2            |
 
-The full scale is at least 19.0 mV (ff), against an untrimmed 3 sigma of SIGMA3_B mV. The residual
+The full scale is at least 19.0 mV (ff), against an untrimmed abs(mean) + 3 sigma of 13.3 to 14.2 mV (candidate B). The residual
 after the search lies between zero and one step with the sign of the untrimmed offset, so its sigma
-is about a step over the square root of 3.
+is about a step over the square root of 3 (1.0 mV at tt), against 0.93 mV from the 200 samples of
+candidate E. The change of temperature and supply between search and measurement widens it to
+1.06 mV at ss and 1.26 mV at ff. The trim current is mirrored from the bench's reference, so its
+input-referred step follows XRS through the pair's gm and hardly moves with temperature.
 
 ## 7. Planted faults
 
@@ -135,18 +193,38 @@ signoff/study_comparator.toml offset --samples 0`, with and without `--at search
 commit 8801115 with the patch applied). The trim runs to its full code (15) and leaves 33 to 78 mV,
 far past the 9 mV limit, so the offset row catches the fault.
 
-WIDE
+| Corner            | Untrimmed (mV) | Trimmed, code 15 (mV) |
+|-------------------|----------------|-----------------------|
+| tt                | 71.8           | 47.8                  |
+| ss                | 89.4           | 58.3                  |
+| ff                | 62.8           | 44.8                  |
+| slow_cold         | 59.8           | 36.8                  |
+| fast_hot_low      | 93.8           | 68.0                  |
+| slow_mos_fast_res | 105.4          | 78.3                  |
+| fast_mos_slow_res | 54.2           | 33.1                  |
+
+A first-order estimate from gm/Id, 0.3 / 4.61 /V = 65 mV at tt, is 0.91 times the untrimmed
+figure; the square law gives 2 / 4.61 /V x (1 - 1 / sqrt(1.3)) = 53 mV. Both sit within a factor of
+1.4 of the simulation. In `signoff run signoff/cfd.toml` the fault is caught on the offset row
+(73 mV at ss with 40 samples, commit 367e43b).
 
 half_tail draws every tail finger half as wide (4u). Its figures at every corner are below (same
-copy, patch half_tail). The stage current halves and so does the gain of each stage in dB terms
-less than the delay grows: the delay at 10 mV stays between 1.51 and 1.90 ns, well inside 3 ns, so
-the delay row does not catch half_tail. With rppd loads the delay is set by R C and a smaller gain
+copy, patch half_tail). The stage current halves, the gain falls by 13 to 15 dB, and the delay at
+10 mV stays between 1.51 and 1.90 ns, well inside 3 ns, so the delay row does not catch half_tail. With rppd loads the delay is set by R C and a smaller gain
 shortens it (design review R7, R14). The gain row would catch it (28.5 to 35.7 dB), but the locked
 fault names the delay row. No design of this study meets the binding rows with a delay that
 half_tail pushes past 3 ns, so half_tail stays in signoff/pending with these figures; the design is
 not slowed to catch it.
 
-HALF
+| Corner            | Gain (dB) | Delay 10 mV (ns) | Dispersion (ns) | Supply (mA) |
+|-------------------|-----------|------------------|-----------------|-------------|
+| tt                | 31.99     | 1.673 / 1.691    | 1.048 / 1.073   | 0.442       |
+| ss                | 29.91     | 1.885 / 1.901    | 1.153 / 1.175   | 0.447       |
+| ff                | 34.07     | 1.505 / 1.523    | 0.959 / 0.984   | 0.474       |
+| slow_cold         | 31.32     | 1.755 / 1.775    | 1.105 / 1.132   | 0.330       |
+| fast_hot_low      | 29.97     | 1.632 / 1.641    | 0.987 / 1.000   | 0.584       |
+| slow_mos_fast_res | 28.47     | 1.581 / 1.591    | 0.946 / 0.960   | 0.598       |
+| fast_mos_slow_res | 35.66     | 1.778 / 1.802    | 1.155 / 1.189   | 0.361       |
 
 ## 8. Start-up
 
@@ -160,4 +238,18 @@ kept as the usual guard against the zero-current state.
 
 ## 9. Out of reach and open
 
-OPEN
+This study is the first of the out-of-reach attempts only for the half_tail fault: no candidate
+with rppd loads lets half_tail break the delay row, and the MOS-loaded stages of the earlier study
+outside the project were 2.4 times too slow (design review R11, R14). Every row of the gate is met by
+candidate E on the schematic.
+
+The layout costs more than the gate's 10 % allowance. The first stage layout (cfd_stage, commit
+367e43b, 1196 um2, 65 fF of wiring) was extracted and run in a schematic cascade outside CI: gain
+47.9 dB at tt and 45.5 dB at ss, but delay 3.06 to 3.07 ns and dispersion 1.95 to 1.96 ns at tt, and
+3.49 ns and 2.19 ns at ss, past both limits. The outputs carry 14 to 17 fF of wiring each and the
+inputs 6 to 8 fF, because the block router takes every net up to one channel above the three
+arrays. A stage layout with short output routes is the next step; the margin of the schematic
+(1.24 ns of 1.5 ns dispersion at ss) does not cover wiring of this size.
+
+The start-up was not shown to be needed by the start-up bench (section 8), and the offset trim adds
+five control pins that the front end must drive from a static code.
