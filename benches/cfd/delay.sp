@@ -76,11 +76,13 @@ Cloadn outn 0 20f
 * Measurement
 * ----------------------------------------------------------------------
 .control
-* A 1 TOhm shunt on every node keeps the DC sweeps off a non-physical
-* solution (nodes at tens of volts) that one Monte Carlo sample of the
-* comparator study converged to without it.
+* A 1 TOhm shunt on every node keeps DC solutions off a non-physical
+* branch (nodes at tens to hundreds of volts, an ampere from vdd), and
+* dc_guard.ctl stops the run if one is still reached. By hand the guard is
+* found from the project's root, two folders up.
 option rshunt=1e12
-save v(inp) v(inn) v(outp) v(outn)
+setcs sourcepath = ( $sourcepath ../.. )
+set guard_nets = ( outp outn xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n )
 
 * The coarse crossing lies within one 2 mV step of the true one, so a
 * window of 1.25 steps either side always holds it.
@@ -89,18 +91,25 @@ let half = 1.25 * step
 
 * coarse sweep
 dc Vtrip -0.4 0.4 $&step
+source benches/cfd/dc_guard.ctl
 meas dc trip_coarse when v(outp)=v(outn)
 
 * fine sweep
 let lo = trip_coarse - half
 let hi = trip_coarse + half
 dc Vtrip $&lo $&hi 10u
+source benches/cfd/dc_guard.ctl
 meas dc trip when v(outp)=v(outn)
 
-* transient about the trip point
+* Transient about the trip point. It saves only the nodes that it measures
+* and guards, because every node of the extracted cascade would hold
+* gigabytes. Its first point is the DC solution at trip - 100 mV.
 alter Vtrip dc = $&trip
 set trip = $&trip
+save v(inp) v(inn) v(outp) v(outn) v(vdd) i(vdd)
+set guard_nets = ( outp outn )
 run
+source benches/cfd/dc_guard.ctl
 write delay.raw v(inp) v(inn) v(outp) v(outn)
 
 * Edge k of each sense has the k-th smallest overdrive, and

@@ -44,10 +44,13 @@ Xdut inp inn outp outn iref t0 t1 t2 t3 ts vdd 0 cfd_comparator
 * Measurement
 * ----------------------------------------------------------------------
 .control
-* A 1 TOhm shunt on every node keeps the DC sweeps off a non-physical
-* solution (nodes at tens of volts) that one Monte Carlo sample of the
-* comparator study converged to without it.
+* A 1 TOhm shunt on every node keeps DC solutions off a non-physical
+* branch (nodes at tens to hundreds of volts, an ampere from vdd), and
+* dc_guard.ctl stops the run if one is still reached. By hand the guard is
+* found from the project's root, two folders up.
 option rshunt=1e12
+setcs sourcepath = ( $sourcepath ../.. )
+set guard_nets = ( outp outn xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n )
 * The coarse crossing lies within one 2 mV step of the true one, so a
 * window of 1.25 steps either side always holds it.
 let step = 2m
@@ -55,16 +58,20 @@ let half = 1.25 * step
 
 * coarse sweep
 dc Vid -0.4 0.4 $&step
+source benches/cfd/dc_guard.ctl
 meas dc trip_coarse when v(outp)=v(outn)
 
 * fine sweep
 let lo = trip_coarse - half
 let hi = trip_coarse + half
 dc Vid $&lo $&hi 10u
+source benches/cfd/dc_guard.ctl
 meas dc trip when v(outp)=v(outn)
 
 * gain at the trip point
 alter Vid dc = $&trip
+op
+source benches/cfd/dc_guard.ctl
 ac lin 1 1k 1k
 let gain_db = db(v(outp) - v(outn))
 print gain_db

@@ -1,6 +1,6 @@
 cfd_comparator noise: input-referred noise at the trip point, vn_in_uv
 * ----------------------------------------------------------------------
-* noise.sp: comparator input noise, 10 kHz to 10 GHz
+* noise.sp: comparator output noise over the DC gain
 * ----------------------------------------------------------------------
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -44,10 +44,13 @@ Xdut inp inn outp outn iref t0 t1 t2 t3 ts vdd 0 cfd_comparator
 * Measurement
 * ----------------------------------------------------------------------
 .control
-* A 1 TOhm shunt on every node keeps the DC sweeps off a non-physical
-* solution (nodes at tens of volts) that one Monte Carlo sample of the
-* comparator study converged to without it.
+* A 1 TOhm shunt on every node keeps DC solutions off a non-physical
+* branch (nodes at tens to hundreds of volts, an ampere from vdd), and
+* dc_guard.ctl stops the run if one is still reached. By hand the guard is
+* found from the project's root, two folders up.
 option rshunt=1e12
+setcs sourcepath = ( $sourcepath ../.. )
+set guard_nets = ( outp outn xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n )
 * The coarse crossing lies within one 2 mV step of the true one, so a
 * window of 1.25 steps either side always holds it.
 let step = 2m
@@ -55,23 +58,35 @@ let half = 1.25 * step
 
 * coarse sweep
 dc Vid -0.4 0.4 $&step
+source benches/cfd/dc_guard.ctl
 meas dc trip_coarse when v(outp)=v(outn)
 
 * fine sweep
 let lo = trip_coarse - half
 let hi = trip_coarse + half
 dc Vid $&lo $&hi 10u
+source benches/cfd/dc_guard.ctl
 meas dc trip when v(outp)=v(outn)
 
 * noise at the trip point
 alter Vid dc = $&trip
+op
+source benches/cfd/dc_guard.ctl
 noise v(outp,outn) Vid dec 20 10k 10G
 
-* noise leaves the integrated plot current. ngspice 45 gives its totals
-* in V rms, not V^2: a lone 1 kohm resistor reads 407 uV over this band,
-* as 4kTRB does. Above the cascade's bandwidth the input-referred density
-* climbs steeply, so the top of the band sets most of this figure.
-let vn_in_uv = 1e6 * inoise_total
-print vn_in_uv
+* The fifth stage's output noise over the band, referred to the input by
+* the gain at 10 kHz, the first point of the spectrum. ngspice's own
+* input-referred total divides each frequency by its own gain, so the band
+* above the cascade's bandwidth would set it. ngspice 45 gives totals in
+* V rms: a lone 1 kohm resistor reads 407 uV over this band, as 4kTRB does.
+* The totals' plot is current; the spectrum is the one before it.
+let vn_out_uv = 1e6 * onoise_total
+set vn_out_uv = "$&vn_out_uv"
+setplot previous
+let gain_10khz = onoise_spectrum[0] / inoise_spectrum[0]
+let gain_10khz_db = db(gain_10khz)
+let vn_out_uv = $vn_out_uv
+let vn_in_uv = vn_out_uv / gain_10khz
+print gain_10khz_db vn_out_uv vn_in_uv
 .endc
 .end

@@ -51,11 +51,15 @@ Vsrch  srch   0 {search}
 * Measurement
 * ----------------------------------------------------------------------
 .control
-* A 1 TOhm shunt on every node keeps the DC sweeps off a non-physical
-* solution (nodes at tens of volts) that one Monte Carlo sample of the
-* comparator study converged to without it.
+* A 1 TOhm shunt on every node keeps DC solutions off a non-physical
+* branch (nodes at tens to hundreds of volts, an ampere from vdd), and
+* dc_guard.ctl stops the run if one is still reached. By hand the guard is
+* found from the project's root, two folders up.
 option rshunt=1e12
+setcs sourcepath = ( $sourcepath ../.. )
+set guard_nets = ( outp outn xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n )
 op
+source benches/cfd/dc_guard.ctl
 set corner_temp = "$&v(corner)"
 set corner_vdd  = "$&v(vdd)"
 let searching = v(srch)
@@ -69,6 +73,7 @@ if searching > 0.5
   alter Vdd dc = 3.3
   alter Vcm dc = 1.65
   op
+  source benches/cfd/dc_guard.ctl
   let untrimmed = v(outp) - v(outn)
   set untrimmed = "$&untrimmed"
   if untrimmed > 0
@@ -84,6 +89,7 @@ if searching > 0.5
   foreach bit 3 2 1 0
     alter Vt$bit dc = 3.3
     op
+    source benches/cfd/dc_guard.ctl
     let flipped = (v(outp) - v(outn)) * $untrimmed
     if flipped < 0
       alter Vt$bit dc = 0
@@ -105,18 +111,21 @@ end
 * 10 mV over the whole range, then 0.5 mV, then 10 uV. Each analysis opens
 * a plot of its own, so the windows are carried as variables.
 dc Vid -0.4 0.4 10m
+source benches/cfd/dc_guard.ctl
 meas dc trip_coarse when v(outp)=v(outn)
 set coarse = "$&trip_coarse"
 
 let lo = $coarse - 12.5m
 let hi = $coarse + 12.5m
 dc Vid $&lo $&hi 0.5m
+source benches/cfd/dc_guard.ctl
 meas dc trip_middle when v(outp)=v(outn)
 set middle = "$&trip_middle"
 
 let lo = $middle - 0.75m
 let hi = $middle + 0.75m
 dc Vid $&lo $&hi 10u
+source benches/cfd/dc_guard.ctl
 meas dc trip when v(outp)=v(outn)
 
 let vos_mv = trip * 1000

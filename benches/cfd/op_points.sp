@@ -25,19 +25,27 @@ Cn   outn 0  20f
 
 .control
 set num_threads=1
+* The shunt and dc_guard.ctl keep a non-physical DC branch out of the
+* estimates. The guard is found two folders up.
+option rshunt=1e12
+setcs sourcepath = ( $sourcepath ../.. )
+set guard_nets = ( outp outn xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n )
 
 * trip point
 dc Vid -0.4 0.4 5m
+source benches/cfd/dc_guard.ctl
 meas dc coarse when v(outp)=v(outn)
 let lo = coarse - 10m
 let hi = coarse + 10m
 dc Vid $&lo $&hi 10u
+source benches/cfd/dc_guard.ctl
 meas dc trip when v(outp)=v(outn)
 set trip = $&trip
 alter Vid dc = $trip
 
 * stage 2, one input finger and its load
 op
+source benches/cfd/dc_guard.ctl
 let finger_gm_us  = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[gm]
 let finger_id_ua  = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[ids]
 let finger_gds_us = 1e6 * @n.xdut.x2.xa1.nsg13_hv_pmos[gds]
@@ -63,11 +71,13 @@ set side_gm = "$&side_gm_ms"
 alter Vts dc = $&v(vdd)
 alter Vt0 dc = $&v(vdd)
 op
+source benches/cfd/dc_guard.ctl
 let trim_step_ua = 1e6 * @n.xdut.xsn.nsg13_hv_nmos[ids]
 let trim_step_mv = trim_step_ua / $side_gm
 print trim_step_ua trim_step_mv
 alter Vtup dc = $&v(vdd)
 op
+source benches/cfd/dc_guard.ctl
 let trim_full_ua = 1e6 * @n.xdut.xsn.nsg13_hv_nmos[ids]
 let trim_full_mv = trim_full_ua / $side_gm
 print trim_full_ua trim_full_mv
@@ -76,6 +86,8 @@ alter Vt0 dc = 0
 alter Vtup dc = 0
 
 * stage 2 gain and pole, and the cascade's gain
+op
+source benches/cfd/dc_guard.ctl
 ac dec 100 1k 10g
 let stage2 = mag((v(xdut.o2p) - v(xdut.o2n)) / (v(xdut.o1p) - v(xdut.o1n)))
 meas ac stage2_gain find stage2 at=1k

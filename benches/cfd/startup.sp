@@ -30,8 +30,15 @@ Xdut inp inn outp outn iref tlow tlow tlow tlow tlow vdd 0 cfd_comparator
 * Measurement
 * ----------------------------------------------------------------------
 .control
+* The shunt and dc_guard.ctl keep a non-physical DC branch from giving the
+* reference current. By hand the guard is found two folders up.
+option rshunt=1e12
+setcs sourcepath = ( $sourcepath ../.. )
+set guard_nets = ( outp outn xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n )
+
 * DC operating point at the full supply
 op
+source benches/cfd/dc_guard.ctl
 let dc_ma = -1000 * i(vdd)
 set dc_ma = "$&dc_ma"
 

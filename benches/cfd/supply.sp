@@ -44,10 +44,13 @@ Xdut inp inn outp outn iref t0 t1 t2 t3 ts vdd 0 cfd_comparator
 * Measurement
 * ----------------------------------------------------------------------
 .control
-* A 1 TOhm shunt on every node keeps the DC sweeps off a non-physical
-* solution (nodes at tens of volts) that one Monte Carlo sample of the
-* comparator study converged to without it.
+* A 1 TOhm shunt on every node keeps DC solutions off a non-physical
+* branch (nodes at tens to hundreds of volts, an ampere from vdd), and
+* dc_guard.ctl stops the run if one is still reached. By hand the guard is
+* found from the project's root, two folders up.
 option rshunt=1e12
+setcs sourcepath = ( $sourcepath ../.. )
+set guard_nets = ( outp outn xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n )
 * The coarse crossing lies within one 2 mV step of the true one, so a
 * window of 1.25 steps either side always holds it.
 let step = 2m
@@ -55,12 +58,14 @@ let half = 1.25 * step
 
 * coarse sweep
 dc Vid -0.4 0.4 $&step
+source benches/cfd/dc_guard.ctl
 meas dc trip_coarse when v(outp)=v(outn)
 
 * fine sweep
 let lo = trip_coarse - half
 let hi = trip_coarse + half
 dc Vid $&lo $&hi 10u
+source benches/cfd/dc_guard.ctl
 meas dc trip when v(outp)=v(outn)
 
 * Each op opens a plot of its own, so the levels are kept as variables.
@@ -73,17 +78,20 @@ set trip  = $&trip
 * Current out of the source's positive node, so the reference is included.
 alter Vid dc = $below
 op
+source benches/cfd/dc_guard.ctl
 let idd_ma = -1000 * i(vdd)
 print idd_ma
 
 alter Vid dc = $above
 op
+source benches/cfd/dc_guard.ctl
 let idd_ma = -1000 * i(vdd)
 print idd_ma
 
 * tail headroom with the pair balanced
 alter Vid dc = $trip
 op
+source benches/cfd/dc_guard.ctl
 let tail1_headroom_v = v(vdd) - v(xdut.x1.tail)
 print tail1_headroom_v
 .endc

@@ -4,9 +4,11 @@
 # ----------------------------------------------------------------------
 import argparse
 import csv
+import math
 import re
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 CONFIG = "signoff/study_comparator.toml"
@@ -21,10 +23,129 @@ CANDIDATES = {
     "E": ("cfd/cfd_comparator.spice", "10u", 1),
 }
 
-FIGURE = re.compile(r"^(\w+) (\S+)(?: \w+=\S+)*: (.*)$")
-SPREAD = re.compile(r"^offset (\w+)(?: \w+=\S+)* mismatch: .*vos_mv=(\S+?)\.\.(\S+?)\(sigma (\S+)\)")
+# worst value of each tabulated figure over the runs and edges of a corner
+WORST = {
+    "gain_db":          min,
+    "tpd_10mv_ns":      max,
+    "dispersion_ns":    max,
+    "idd_ma":           max,
+    "tail1_headroom_v": min,
+}
+
+# ----------------------------------------------------------------------
+# Lines of `signoff sim`
+# ----------------------------------------------------------------------
+NUMBER = r"-?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+RUN = re.compile(r"(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+)*)(?P<mismatch> mismatch)?: (?P<summary>.*)")
+PAIR = re.compile(rf"(?P<name>[A-Za-z_]\w*)=(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER})(?:\(sigma (?P<sigma>{NUMBER})\))?)?",
+                  re.I)
+# lines that carry no figure: a row's verdict, the closing line, blank lines
+PLAIN = re.compile(r"row \w+, .*|Not a sign-off\. .*|")
 
 
+class StudyError(Exception):
+    """A run, a line or a file that the study can't read."""
+
+
+@dataclass
+class Figure:
+    least: float
+    greatest: float
+    sigma: float = None
+
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    mismatch: bool
+    figures: dict = field(default_factory=dict)
+
+
+def parse_sim(text):
+    """Every run line of a `signoff sim` output; any other line must carry no figure."""
+    runs = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        match = RUN.fullmatch(stripped)
+        if not match:
+            if PLAIN.fullmatch(stripped):
+                continue
+            raise StudyError(f"a line of signoff sim that is no run and no verdict: '{stripped}'")
+        if match["corner"] not in CORNERS:
+            raise StudyError(f"a run at a corner the study does not know: '{stripped}'")
+        run = Run(match["bench"], match["corner"], bool(match["mismatch"]))
+        for pair in match["summary"].split(", "):
+            figure = PAIR.fullmatch(pair)
+            if not figure:
+                raise StudyError(f"a run whose figures can't be read ('{pair}'): '{stripped}'")
+            low = float(figure["low"])
+            high = float(figure["high"]) if figure["high"] is not None else low
+            sigma = float(figure["sigma"]) if figure["sigma"] is not None else None
+            if figure["name"] in run.figures:
+                raise StudyError(f"a figure named twice in one run: '{stripped}'")
+            run.figures[figure["name"]] = Figure(low, high, sigma)
+        runs.append(run)
+    if not runs:
+        raise StudyError("signoff sim printed no run")
+    return runs
+
+
+def corner_figures(runs):
+    """corner -> {figure: [values]} of the runs without mismatch, each figure's least and greatest."""
+    found = {}
+    for run in runs:
+        if run.mismatch:
+            continue
+        figures = found.setdefault(run.corner, {})
+        for name, figure in run.figures.items():
+            figures.setdefault(name, []).extend([figure.least, figure.greatest])
+    return found
+
+
+def worst(name, values):
+    """The worst of a figure's values, in the sense its row is judged."""
+    if not values:
+        raise StudyError(f"no value of {name}")
+    return WORST[name](values)
+
+
+def offset_spread(runs, values_csv):
+    """corner -> (sigma, abs(mean) + 3 sigma) of vos_mv, from the mismatch runs and values.csv."""
+    sigma = {}
+    for run in runs:
+        if run.mismatch and run.bench == "offset":
+            figure = run.figures.get("vos_mv")
+            if figure is None or figure.sigma is None:
+                raise StudyError(f"the offset runs at {run.corner} give no sigma of vos_mv")
+            sigma[run.corner] = figure.sigma
+
+    bounds = {}
+    try:
+        with open(values_csv, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except FileNotFoundError:
+        raise StudyError(f"no {values_csv}") from None
+    for number, row in enumerate(rows, start=2):
+        try:
+            if row["row"] != "offset":
+                continue
+            corner = row["where"].split(",")[0].split()[0]
+            value = float(row["value"])
+        except (KeyError, AttributeError, IndexError, TypeError, ValueError):
+            raise StudyError(f"{values_csv}, line {number} can't be read: {row}") from None
+        if not math.isfinite(value):
+            raise StudyError(f"{values_csv}, line {number} holds no number: {row}")
+        bounds.setdefault(corner, []).append(abs(value))
+
+    if set(bounds) != set(sigma):
+        raise StudyError(f"offset corners differ between the runs ({sorted(sigma)}) and {values_csv} ({sorted(bounds)})")
+    return {corner: (sigma[corner], max(bounds[corner])) for corner in sigma}
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
 def sim(out, netlist, bench, extra, reuse=False):
     out.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "-D", f"candidate={netlist}",
@@ -33,48 +154,31 @@ def sim(out, netlist, bench, extra, reuse=False):
     # an earlier run of the same command, kept with its output
     kept = out / "sim.txt"
     if reuse and kept.is_file() and (out / "runs" / "spec" / "values.csv").is_file():
-        text = kept.read_text()
-        if text.splitlines()[0] == " ".join(command):
+        head, _, text = kept.read_text().partition("\n")
+        if head == " ".join(command):
             return text
     result = subprocess.run(command, capture_output=True, text=True)
-    (out / "sim.txt").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    kept.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     # signoff sim exits 1 when a row is missed, which the study reports
-    if result.returncode not in (0, 1) or "gave no value" in result.stdout or "runs failed" in result.stdout:
-        sys.exit(f"comparator_study: {' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    values = out / "runs" / "spec" / "values.csv"
-    if not values.is_file():
-        sys.exit(f"comparator_study: no {values}")
+    if result.returncode not in (0, 1):
+        raise StudyError(f"{' '.join(command)} ended with exit code {result.returncode}:\n"
+                         f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return result.stdout
 
 
-def corner_figures(text):
-    """corner -> {figure: [values]} from the lines signoff sim prints for each run."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(2) not in CORNERS:
-            continue
-        figures = found.setdefault(match.group(2), {})
-        for pair in match.group(3).split(", "):
-            name, _, value = pair.partition("=")
-            # a figure printed twice in one run shows as least..greatest
-            figures.setdefault(name, []).extend(float(v) for v in value.split(".."))
-    return found
+def table(rows):
+    def show(value, digits):
+        return "-" if value is None else f"{value:.{digits}f}"
 
-
-def offset_spread(text, folder):
-    """corner -> (sigma, abs(mean) + 3 sigma) of vos_mv from signoff's summary and values.csv."""
-    spread = {}
-    for line in text.splitlines():
-        match = SPREAD.match(line.strip())
-        if match:
-            spread[match.group(1)] = [float(match.group(4))]
-    with open(folder / "runs" / "spec" / "values.csv") as handle:
-        for row in csv.DictReader(handle):
-            corner = row["where"].split(",")[0].split()[0]
-            if row["row"] == "offset" and corner in spread:
-                spread[corner].append(abs(float(row["value"])))
-    return {corner: (values[0], max(values[1:])) for corner, values in spread.items() if len(values) > 1}
+    lines = ["| Candidate | Corner | Gain, least (dB) | Delay 10 mV, worse edge (ns) | Dispersion, worse edge (ns) "
+             "| Supply, greater (mA) | Tail headroom (V) | Offset sigma (mV) | abs(mean) + 3 sigma (mV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, corner, figures, sigma, bound in rows:
+        picked = {figure: worst(figure, figures.get(figure, [])) for figure in WORST}
+        lines.append(f"| {name} | {corner} | {show(picked['gain_db'], 2)} | {show(picked['tpd_10mv_ns'], 3)} "
+                     f"| {show(picked['dispersion_ns'], 3)} | {show(picked['idd_ma'], 3)} "
+                     f"| {show(picked['tail1_headroom_v'], 3)} | {show(sigma, 2)} | {show(bound, 2)} |")
+    return "\n".join(lines)
 
 
 def main():
@@ -100,30 +204,24 @@ def main():
             for bench in ("gain", "delay", "supply"):
                 text = sim(folder / bench, netlist, bench,
                            ["--corner", corners, "--samples", "0", "--at", f"iref={iref}", *jobs], args.reuse)
-                for corner, figures in corner_figures(text).items():
-                    dynamic.setdefault(corner, {}).update(figures)
+                for corner, figures in corner_figures(parse_sim(text)).items():
+                    for figure, values in figures.items():
+                        dynamic.setdefault(corner, {}).setdefault(figure, []).extend(values)
         dynamic = dynamics[(netlist, iref)]
         text = sim(folder / "offset", netlist, "offset",
                    ["--samples", str(args.samples), "--at", f"iref={iref}", "--at", f"search={search}", *jobs],
                    args.reuse)
-        spread = offset_spread(text, folder / "offset")
+        spread = offset_spread(parse_sim(text), folder / "offset" / "runs" / "spec" / "values.csv")
         for corner in CORNERS:
-            figures = dynamic.get(corner, {})
-            sigma, worst = spread.get(corner, (None, None))
-            rows.append((name, corner, figures, sigma, worst))
-
-    def show(values, scale=1.0, digits=2):
-        return "/".join(f"{v * scale:.{digits}f}" for v in values) if values else "-"
-
-    print("| Candidate | Corner | Gain (dB) | Delay 10 mV, rise/fall (ns) | Dispersion, rise/fall (ns) "
-          "| Supply (mA) | Tail headroom (V) | Offset sigma (mV) | abs(mean) + 3 sigma (mV) |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    for name, corner, figures, sigma, worst in rows:
-        print(f"| {name} | {corner} | {show(figures.get('gain_db'))} | {show(figures.get('tpd_10mv_ns'), digits=3)} "
-              f"| {show(figures.get('dispersion_ns'), digits=3)} | {show(figures.get('idd_ma')[:1] if figures.get('idd_ma') else None, digits=3)} "
-              f"| {show(figures.get('tail1_headroom_v'), digits=3)} "
-              f"| {'-' if sigma is None else f'{sigma:.2f}'} | {'-' if worst is None else f'{worst:.2f}'} |")
+            if corner not in dynamic:
+                raise StudyError(f"candidate {name} has no run at {corner}")
+            sigma, bound = spread.get(corner, (None, None))
+            rows.append((name, corner, dynamic[corner], sigma, bound))
+    print(table(rows))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except StudyError as error:
+        sys.exit(f"comparator_study: {error}")

@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------
+# test_comparator_study.py: the study's reading of signoff sim output
+# ----------------------------------------------------------------------
+import importlib.util
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES_DIR = ROOT / "tests" / "cases" / "study"
+CASES = tomllib.loads((CASES_DIR / "cases.toml").read_text())
+GOOD_SIM = (CASES_DIR / "sim_good.txt").read_text()
+GOOD_VALUES = (CASES_DIR / "values_good.csv").read_text()
+
+spec = importlib.util.spec_from_file_location("comparator_study", ROOT / "doc" / "studies" / "comparator_study.py")
+study = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(study)
+
+
+def changed(text, case):
+    if "whole" in case:
+        return case["whole"]
+    old, new = case["replace"]
+    assert old in text, f"case {case['name']} replaces text that sim_good.txt or values_good.csv lacks"
+    return text.replace(old, new)
+
+
+def values_file(folder, text):
+    path = folder / "values.csv"
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------
+# A good output
+# ----------------------------------------------------------------------
+def test_good_output(tmp_path):
+    runs = study.parse_sim(GOOD_SIM)
+    assert len(runs) == 8
+    figures = study.corner_figures(runs)
+    assert set(figures) == {"tt", "ss"}
+    assert figures["ss"]["gain_db"] == [44.878, 44.878]
+    assert study.worst("tpd_10mv_ns", figures["tt"]["tpd_10mv_ns"]) == 1.6618
+    assert study.worst("idd_ma", figures["tt"]["idd_ma"]) == 0.82011
+
+    spread = study.offset_spread(runs, values_file(tmp_path, GOOD_VALUES))
+    assert spread == {"tt": (0.234, 1.715659956845502), "ss": (0.67, 3.1087831469607607)}
+
+
+def test_table_shows_the_worst(tmp_path):
+    runs = study.parse_sim(GOOD_SIM)
+    figures = study.corner_figures(runs)
+    spread = study.offset_spread(runs, values_file(tmp_path, GOOD_VALUES))
+    rows = [("E", corner, figures[corner], *spread[corner]) for corner in ("tt", "ss")]
+    lines = study.table(rows).splitlines()
+    assert lines[2] == "| E | tt | 47.15 | 1.662 | 1.122 | 0.820 | 0.652 | 0.23 | 1.72 |"
+    assert lines[3] == "| E | ss | 44.88 | 1.874 | 1.239 | 0.829 | 0.471 | 0.67 | 3.11 |"
+
+
+# ----------------------------------------------------------------------
+# Worst values in both orders
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("name, values, expected", [
+    ("gain_db", [44.1, 47.2], 44.1), ("gain_db", [47.2, 44.1], 44.1),
+    ("tpd_10mv_ns", [1.66, 1.87], 1.87), ("tpd_10mv_ns", [1.87, 1.66], 1.87),
+    ("dispersion_ns", [1.09, 1.24], 1.24), ("dispersion_ns", [1.24, 1.09], 1.24),
+    ("idd_ma", [0.816, 0.870], 0.870), ("idd_ma", [0.870, 0.816], 0.870),
+    ("tail1_headroom_v", [0.65, 0.47], 0.47), ("tail1_headroom_v", [0.47, 0.65], 0.47),
+])
+def test_worst_in_both_orders(name, values, expected):
+    assert study.worst(name, values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(study.StudyError):
+        study.worst("gain_db", [])
+
+
+def test_offset_bound_in_both_orders(tmp_path):
+    rows = GOOD_VALUES.splitlines()
+    swapped = "\n".join([rows[0], rows[2], rows[1], rows[4], rows[3]]) + "\n"
+    forward = study.offset_spread(study.parse_sim(GOOD_SIM), values_file(tmp_path, GOOD_VALUES))
+    backward = study.offset_spread(study.parse_sim(GOOD_SIM), values_file(tmp_path, swapped))
+    assert forward == backward
+    # the negative bound is the larger at ss, the positive one at tt
+    assert forward["ss"][1] == 3.1087831469607607
+    assert forward["tt"][1] == 1.715659956845502
+
+
+# ----------------------------------------------------------------------
+# Outputs that must fail
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("case", CASES["sim"], ids=[case["name"] for case in CASES["sim"]])
+def test_unreadable_output_fails(tmp_path, case):
+    with pytest.raises(study.StudyError) as error:
+        runs = study.parse_sim(changed(GOOD_SIM, case))
+        study.offset_spread(runs, values_file(tmp_path, GOOD_VALUES))
+    assert case["quoted"] in str(error.value)
+
+
+@pytest.mark.parametrize("case", CASES["values"], ids=[case["name"] for case in CASES["values"]])
+def test_unreadable_values_fail(tmp_path, case):
+    with pytest.raises(study.StudyError) as error:
+        study.offset_spread(study.parse_sim(GOOD_SIM), values_file(tmp_path, changed(GOOD_VALUES, case)))
+    assert case["quoted"] in str(error.value)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(study.StudyError) as error:
+        study.offset_spread(study.parse_sim(GOOD_SIM), tmp_path / "values.csv")
+    assert "no " in str(error.value)
+
+
+def test_missing_figure_fails(tmp_path):
+    text = GOOD_SIM.replace(", tail1_headroom_v=0.47076", "")
+    figures = study.corner_figures(study.parse_sim(text))
+    spread = study.offset_spread(study.parse_sim(text), values_file(tmp_path, GOOD_VALUES))
+    with pytest.raises(study.StudyError):
+        study.table([("E", "ss", figures["ss"], *spread["ss"])])
