@@ -2,10 +2,10 @@
 Koral design review
 ===================
 
-The table below holds the fifteen findings of "Design review of the Koral plan" (R1 to R10 from the
-first round, R11 to R15 from the second). Each row gives the failing case, its severity, the fix made
-in "Koral: architecture and plan" and the test or run that covers it now, or the step of that plan
-(section 3) that will.
+The table below holds the nineteen findings of "Design review of the Koral plan": R1 to R10 from
+the first round, R11 to R15 from the second and R16 to R19 from the third, on the comparator's
+layout. Each row gives the failing case, its severity, the fix made in "Koral: architecture and
+plan" and the test or run that covers it now, or the step of that plan (section 3) that will.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -173,6 +173,51 @@ in "Koral: architecture and plan" and the test or run that covers it now, or the
      - benches/cfd/supply.sp prints ``tail1_headroom_v`` from the labelled net xdut.x1.tail and
        no device current; it runs on the schematic in ``signoff run signoff/cfd.toml``. Open: step 5
        (values on the extracted netlist).
+   * - R16
+     - Pair couplings set the extracted speed. outp-outn (8.1 fF) and inp-inn (3.0 fF) ran on
+       neighbouring minimum-pitch Metal2 for about 25 um, and the extracted stage in a schematic
+       cascade gave 3.50 ns delay and 2.19 ns dispersion at ss (schematic 1.87 and 1.24 ns), 1.99
+       and 1.26 ns with only those two couplings removed.
+     - high
+     - The two nets of a pair run parallel 0.6 to 1 um apart, the loads sit beside the pair's
+       drains and the stages abut, within a wiring budget (section 2.1, Wiring; section 3, step 5a).
+     - Open: step 5a (the stage drawn for speed, its extracted netlist in the schematic cascade at
+       every corner and crossing, and the capacitance report).
+   * - R17
+     - At ss, 4 of 120 Monte Carlo samples of the extracted stage in the cascade, in a trip search
+       without a shunt, solved their DC points on a non-physical branch (outp 226 V, outn 107 V, a
+       tail at 67 V, 1.2 A from vdd). A trim search on such a branch could pick a wrong code
+       without an error.
+     - high
+     - ``option rshunt=1e12`` in every DC bench, and a range guard that fails the run when a DC
+       solution it uses puts a labelled net outside -0.3 V to vdd + 0.3 V or draws over 5 mA
+       (section 1.2, DC solutions).
+     - benches/cfd/dc_guard.ctl, sourced after every DC solution of the offset (with its trim
+       search), gain, supply, noise, delay, op_points and start-up benches, and after the delay's
+       transient. tests/test_dc_guard.py runs it on operating points and sweeps of
+       tests/cases/ forced just inside and just outside each bound, at 226 V, with a missing net
+       and with no net list, and checks that every cfd bench guards each DC solution and names
+       outp, outn and o1p to o4n (commit f72a239). The extracted offset row at ss with 40 samples:
+       open, step 5c.
+   * - R18
+     - The 14 fF budget was written per stage output, but a node between abutting stages is stage
+       k's outputs and stage k+1's inputs. With 7 fF of pair coupling on the outputs and the input
+       side as drawn, ss gave 2.78 ns and 1.75 ns.
+     - high
+     - The budget is per inter-stage node, and the capacitance report sums a stage's output nets
+       with the next stage's input nets (section 2.1, Wiring; section 3, step 5a).
+     - Open: step 5a (the capacitance report's node table) and step 5c (the extracted comparator's
+       delay row).
+   * - R19
+     - Matched groups of one instance can never share a centroid (the bias mirror XG6, XG7 and XG8
+       are one 2u/2u line each), the loads are one 16.5 um line in the schematic and two 8.25 um
+       segments in the layout, and the intent was said to hold five pairs where there are six.
+     - medium
+     - Every matched group is at least two instances (XG6 to XG8 as two 1u/2u fingers each, placed
+       as a centroid with dummies), a segmented device is written in segments with a named middle
+       node, and the comparator's intent declares six pairs (section 2.3).
+     - Open: step 5b (proof_bias) and step 5c (proof_comparator's centroid row, the schematic
+       against the extracted gain at tt).
 
 A run named in the table by its commit alone is ``bash .ci/run`` on a clean clone of that commit, which
 ends in the sign-offs. Runs of the comparator study are the commands given in its sections. Severity is high where the fault voids sign-off or puts a

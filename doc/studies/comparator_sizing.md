@@ -70,48 +70,49 @@ device whose saturation voltage was 0.49 V).
 ## 3. Results
 
 The table below was made by `.venv/bin/python doc/studies/comparator_study.py` (200 samples a
-corner, 6 cores) at commit 8801115; candidate E's offset was run again by the same command with `--reuse` at
-commit 367e43b, whose schematics and benches are those of 8801115. Gain, delay, dispersion, supply and tail headroom come from one
-run a corner without mismatch; the offset from 200 Monte Carlo samples at tt, ss and ff. Delay and
-dispersion are given for the rising and the falling edge.
+corner, 6 cores) at commit f72a239, whose schematics are those of commits 8801115 and 367e43b, at
+which the same command had given the same figures. Gain, delay, dispersion, supply and tail
+headroom come from one run a corner without mismatch; the offset from 200 Monte Carlo samples at
+tt, ss and ff. Each column gives the worst value at the corner: the least gain and tail headroom,
+and the greater of the two edges' delays and dispersions and of the two supply points.
 
-| Candidate | Corner | Gain (dB) | Delay 10 mV, rise/fall (ns) | Dispersion, rise/fall (ns) | Supply (mA) | Tail headroom (V) | Offset sigma (mV) | abs(mean) + 3 sigma (mV) |
+| Candidate | Corner | Gain, least (dB) | Delay 10 mV, worse edge (ns) | Dispersion, worse edge (ns) | Supply, greater (mA) | Tail headroom (V) | Offset sigma (mV) | abs(mean) + 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|---|
-| A | tt | 45.05 | 1.869/1.874 | 1.244/1.254 | 1.058 | 0.650 | 4.06 | 12.60 |
-| A | ss | 41.48 | 2.121/2.124 | 1.366/1.372 | 1.040 | 0.487 | 4.51 | 14.00 |
-| A | ff | 46.36 | 1.674/1.680 | 1.132/1.143 | 1.073 | 0.847 | 3.82 | 11.87 |
-| A | slow_cold | 51.58 | 1.900/1.908 | 1.316/1.331 | 1.044 | 0.403 | - | - |
-| A | fast_hot_low | 35.59 | 1.846/1.848 | 1.146/1.149 | 1.053 | 0.630 | - | - |
-| A | slow_mos_fast_res | 33.20 | 1.772/1.775 | 1.082/1.087 | 1.040 | 0.488 | - | - |
-| A | fast_mos_slow_res | 54.61 | 1.996/2.001 | 1.400/1.410 | 1.072 | 0.846 | - | - |
-| B | tt | 47.15 | 1.644/1.662 | 1.089/1.122 | 0.816 | 0.652 | 4.42 | 13.40 |
-| B | ss | 44.88 | 1.865/1.874 | 1.224/1.239 | 0.829 | 0.471 | 4.68 | 14.15 |
-| B | ff | 49.13 | 1.478/1.495 | 0.990/1.022 | 0.870 | 0.845 | 4.37 | 13.25 |
-| B | slow_cold | 46.90 | 1.656/1.696 | 1.078/1.152 | 0.612 | 0.452 | - | - |
-| B | fast_hot_low | 44.49 | 1.612/1.615 | 1.059/1.067 | 1.077 | 0.560 | - | - |
-| B | slow_mos_fast_res | 42.68 | 1.568/1.571 | 1.011/1.015 | 1.107 | 0.395 | - | - |
-| B | fast_mos_slow_res | 51.03 | 1.737/1.763 | 1.172/1.219 | 0.660 | 0.897 | - | - |
-| C | tt | 45.05 | 1.869/1.874 | 1.244/1.254 | 1.058 | 0.650 | 0.72 | 2.25 |
-| C | ss | 41.48 | 2.121/2.124 | 1.366/1.372 | 1.040 | 0.487 | 0.74 | 2.24 |
-| C | ff | 46.36 | 1.674/1.680 | 1.132/1.143 | 1.073 | 0.847 | 0.99 | 3.05 |
-| C | slow_cold | 51.58 | 1.900/1.908 | 1.316/1.331 | 1.044 | 0.403 | - | - |
-| C | fast_hot_low | 35.59 | 1.846/1.848 | 1.146/1.149 | 1.053 | 0.630 | - | - |
-| C | slow_mos_fast_res | 33.20 | 1.772/1.775 | 1.082/1.087 | 1.040 | 0.488 | - | - |
-| C | fast_mos_slow_res | 54.61 | 1.996/2.001 | 1.400/1.410 | 1.072 | 0.846 | - | - |
-| D | tt | 50.19 | 1.888/1.891 | 1.283/1.288 | 1.360 | 0.599 | 0.64 | 1.92 |
-| D | ss | 47.52 | 2.133/2.134 | 1.420/1.420 | 1.408 | 0.425 | 0.85 | 2.63 |
-| D | ff | 52.04 | 1.697/1.701 | 1.169/1.176 | 1.408 | 0.796 | 0.65 | 1.96 |
-| D | slow_cold | 50.31 | 1.893/1.902 | 1.308/1.324 | 1.008 | 0.413 | - | - |
-| D | fast_hot_low | 47.26 | 1.845/1.847 | 1.232/1.236 | 1.847 | 0.496 | - | - |
-| D | slow_mos_fast_res | 44.98 | 1.792/1.793 | 1.166/1.169 | 1.885 | 0.369 | - | - |
-| D | fast_mos_slow_res | 53.36 | 1.988/1.994 | 1.388/1.399 | 1.039 | 0.856 | - | - |
-| E | tt | 47.15 | 1.644/1.662 | 1.089/1.122 | 0.816 | 0.652 | 0.93 | 2.81 |
-| E | ss | 44.88 | 1.865/1.874 | 1.224/1.239 | 0.829 | 0.471 | 1.06 | 3.20 |
-| E | ff | 49.13 | 1.478/1.495 | 0.990/1.022 | 0.870 | 0.845 | 1.26 | 3.87 |
-| E | slow_cold | 46.90 | 1.656/1.696 | 1.078/1.152 | 0.612 | 0.452 | - | - |
-| E | fast_hot_low | 44.49 | 1.612/1.615 | 1.059/1.067 | 1.077 | 0.560 | - | - |
-| E | slow_mos_fast_res | 42.68 | 1.568/1.571 | 1.011/1.015 | 1.107 | 0.395 | - | - |
-| E | fast_mos_slow_res | 51.03 | 1.737/1.763 | 1.172/1.219 | 0.660 | 0.897 | - | - |
+| A | tt | 45.05 | 1.874 | 1.254 | 1.058 | 0.650 | 4.06 | 12.60 |
+| A | ss | 41.48 | 2.124 | 1.372 | 1.040 | 0.487 | 4.51 | 14.00 |
+| A | ff | 46.36 | 1.680 | 1.143 | 1.073 | 0.847 | 3.82 | 11.87 |
+| A | slow_cold | 51.58 | 1.908 | 1.331 | 1.044 | 0.403 | - | - |
+| A | fast_hot_low | 35.59 | 1.848 | 1.149 | 1.053 | 0.630 | - | - |
+| A | slow_mos_fast_res | 33.20 | 1.775 | 1.087 | 1.040 | 0.488 | - | - |
+| A | fast_mos_slow_res | 54.61 | 2.001 | 1.410 | 1.072 | 0.846 | - | - |
+| B | tt | 47.15 | 1.662 | 1.122 | 0.816 | 0.652 | 4.42 | 13.40 |
+| B | ss | 44.88 | 1.874 | 1.239 | 0.829 | 0.471 | 4.68 | 14.15 |
+| B | ff | 49.13 | 1.495 | 1.022 | 0.870 | 0.845 | 4.37 | 13.25 |
+| B | slow_cold | 46.90 | 1.696 | 1.152 | 0.612 | 0.452 | - | - |
+| B | fast_hot_low | 44.49 | 1.615 | 1.067 | 1.077 | 0.560 | - | - |
+| B | slow_mos_fast_res | 42.68 | 1.571 | 1.015 | 1.107 | 0.395 | - | - |
+| B | fast_mos_slow_res | 51.03 | 1.763 | 1.219 | 0.660 | 0.897 | - | - |
+| C | tt | 45.05 | 1.874 | 1.254 | 1.058 | 0.650 | 0.72 | 2.25 |
+| C | ss | 41.48 | 2.124 | 1.372 | 1.040 | 0.487 | 0.74 | 2.24 |
+| C | ff | 46.36 | 1.680 | 1.143 | 1.073 | 0.847 | 0.99 | 3.05 |
+| C | slow_cold | 51.58 | 1.908 | 1.331 | 1.044 | 0.403 | - | - |
+| C | fast_hot_low | 35.59 | 1.848 | 1.149 | 1.053 | 0.630 | - | - |
+| C | slow_mos_fast_res | 33.20 | 1.775 | 1.087 | 1.040 | 0.488 | - | - |
+| C | fast_mos_slow_res | 54.61 | 2.001 | 1.410 | 1.072 | 0.846 | - | - |
+| D | tt | 50.19 | 1.891 | 1.288 | 1.360 | 0.599 | 0.64 | 1.92 |
+| D | ss | 47.52 | 2.134 | 1.420 | 1.408 | 0.425 | 0.85 | 2.63 |
+| D | ff | 52.04 | 1.701 | 1.176 | 1.408 | 0.796 | 0.65 | 1.96 |
+| D | slow_cold | 50.31 | 1.902 | 1.324 | 1.008 | 0.413 | - | - |
+| D | fast_hot_low | 47.26 | 1.847 | 1.236 | 1.847 | 0.496 | - | - |
+| D | slow_mos_fast_res | 44.98 | 1.793 | 1.169 | 1.885 | 0.369 | - | - |
+| D | fast_mos_slow_res | 53.36 | 1.994 | 1.399 | 1.039 | 0.856 | - | - |
+| E | tt | 47.15 | 1.662 | 1.122 | 0.816 | 0.652 | 0.93 | 2.81 |
+| E | ss | 44.88 | 1.874 | 1.239 | 0.829 | 0.471 | 1.06 | 3.20 |
+| E | ff | 49.13 | 1.495 | 1.022 | 0.870 | 0.845 | 1.26 | 3.87 |
+| E | slow_cold | 46.90 | 1.696 | 1.152 | 0.612 | 0.452 | - | - |
+| E | fast_hot_low | 44.49 | 1.615 | 1.067 | 1.077 | 0.560 | - | - |
+| E | slow_mos_fast_res | 42.68 | 1.571 | 1.015 | 1.107 | 0.395 | - | - |
+| E | fast_mos_slow_res | 51.03 | 1.763 | 1.219 | 0.660 | 0.897 | - | - |
 
 ## 4. Gate
 
@@ -147,12 +148,29 @@ signoff/study_comparator.toml op_points --samples 0 --corner ...` at commit 8801
 | Offset sigma, untrimmed, tt    | kit mismatch terms, below                                        | 4.35 mV   | 4.42 mV (B, 200 samples) | 0.98 |
 | wide_input_device offset, tt   | 0.3 / (gm/Id), gm/Id = 4.61 /V (first order)                     | 65 mV     | 71.8 mV (untrimmed) | 1.10 |
 | Trim step, tt                  | 0.607 uA / (4 x 90.0 uS)                                         | 1.69 mV   | 1.70 mV (op_points) | 1.01 |
+| Input-referred noise, tt       | stage 1's thermal density over five poles of 743 MHz, below      | 171 uV    | 217.5 uV (noise bench) | 1.27 |
 
 The delay estimate takes each stage as a single pole. The cascade output after a step from trip
 - 100 mV to trip + Vod crosses zero when P(5, x) = 100 / (100 + Vod), P being the regularized
 lower incomplete gamma function, x = t / tau. For 10 mV this gives x = 8.16, and tau = 1 / (2 pi
 743 MHz) = 0.214 ns. The estimate leaves out the limiting of the early stages, which makes the
 real output recover faster, so it comes out above the simulated delay.
+
+The noise estimate takes stage 1 alone. Its differential input-referred density is twice, for the
+two sides, the pair's channel noise 4kT gamma / gm and the load's 4kT / (gm^2 RL), with gm = 4 x
+90.0 uS = 360 uS a side, RL = 8.52 kOhm and gamma = 2/3: 3.07e-17 plus 1.50e-17 V^2/Hz a side,
+9.56 nV/sqrt(Hz) in all, two thirds of it from the pair. Five real poles at 743 MHz (the stage's
+measured pole) have a noise bandwidth of 743 MHz x pi/2 x 35/128 = 319 MHz, which gives 171 uV rms.
+The bench (`benches/cfd/noise.sp`: the fifth stage's differential output noise integrated from
+10 kHz to 10 GHz, 49.5 mV rms at tt, divided by the 47.15 dB gain at 10 kHz) printed 217.5 uV at
+tt, 269.5 uV at ss and 179.9 uV at ff (`signoff sim signoff/cfd.toml noise`, commit f72a239). The
+estimate leaves out the later stages, which at the same density, each referred through the gains
+before it and shaped by fewer poles, raise it to 183 uV; the fifth stage's pole, which sits higher
+in the noise bench because its outputs carry no 20 fF load; channel noise above gamma = 2/3 and
+gate resistance noise in the short pair fingers; flicker noise above 10 kHz; and the noise of the
+tail and bias, which reaches the output only through the pair's mismatch. The operating point and
+the pole are those of the op_points run named above; the same run at commit f72a239 printed the
+same figures.
 
 The untrimmed offset estimate adds, for stage 1, the pair's threshold term (4.5 mV um / sqrt(W L)
 a finger, 3.18 mV for the pair), its mobility and length terms through Id/gm = 0.217 V (0.61 and
@@ -209,7 +227,7 @@ figure; the square law gives 2 / 4.61 /V x (1 - 1 / sqrt(1.3)) = 53 mV. Both sit
 (73 mV at ss with 40 samples, commit 367e43b).
 
 half_tail draws every tail finger half as wide (4u). Its figures at every corner are below (same
-copy, patch half_tail). The stage current halves, the gain falls by 13 to 15 dB, and the delay at
+copy, patch half_tail); each delay and dispersion gives the lesser and the greater of the two edges. The stage current halves, the gain falls by 13 to 15 dB, and the delay at
 10 mV stays between 1.51 and 1.90 ns, well inside 3 ns, so the delay row does not catch half_tail. With rppd loads the delay is set by R C and a smaller gain
 shortens it (design review R7, R14). The gain row would catch it (28.5 to 35.7 dB), but the locked
 fault names the delay row. No design of this study meets the binding rows with a delay that
