@@ -118,3 +118,60 @@ def test_missing_figure_fails(tmp_path):
     spread = study.offset_spread(study.parse_sim(text), values_file(tmp_path, GOOD_VALUES))
     with pytest.raises(study.StudyError):
         study.table([("E", "ss", figures["ss"], *spread["ss"])])
+
+
+# ----------------------------------------------------------------------
+# The study's copies of a candidate
+# ----------------------------------------------------------------------
+def device_widths(text):
+    return {line.split()[0]: line.split("w=")[1].split()[0] for line in text.splitlines() if "w=" in line}
+
+
+def copy_case(folder, stage_change=None, comparator_change=None):
+    stage = (CASES_DIR / "variant_stage.spice").read_text()
+    comparator = (CASES_DIR / "variant_comparator.spice").read_text()
+    if stage_change:
+        stage = stage.replace(*stage_change)
+    if comparator_change:
+        comparator = comparator.replace(*comparator_change)
+    (folder / "variant_stage.spice").write_text(stage)
+    (folder / "variant_comparator.spice").write_text(comparator)
+    return folder / "variant_comparator.spice"
+
+
+def test_half_tail_halves_every_tail_finger_alone(tmp_path):
+    copy = study.variant(CASES_DIR / "variant_comparator.spice", "half_tail", tmp_path)
+    stage = (tmp_path / "variant_stage_half_tail.spice").read_text()
+    assert device_widths(stage) == {"XT1": "4u", "XT2": "3.2u", "XA1": "2.5u", "XB1": "2.5u", "XRA": "0.5u", "XRB": "0.5u"}
+    assert ".subckt variant_stage_half_tail " in stage and ".ends variant_stage_half_tail" in stage
+    text = copy.read_text()
+    assert ".include variant_stage_half_tail.spice" in text
+    assert text.count("variant_stage_half_tail") == 3
+    assert "variant_stage " not in text
+
+
+def test_wiring_adds_one_capacitor_a_side(tmp_path):
+    study.variant(CASES_DIR / "variant_comparator.spice", "wiring", tmp_path)
+    stage = (tmp_path / "variant_stage_wiring.spice").read_text()
+    capacitors = [line.split() for line in stage.splitlines() if line.startswith("C")]
+    assert capacitors == [["CWIREP", "outp", "vss", f"{study.WIRING_FF}f"], ["CWIREN", "outn", "vss", f"{study.WIRING_FF}f"]]
+    assert device_widths(stage)["XT1"] == "8u"
+
+
+def test_design_is_left_alone(tmp_path):
+    before = [(CASES_DIR / name).read_text() for name in ("variant_stage.spice", "variant_comparator.spice")]
+    study.variant(CASES_DIR / "variant_comparator.spice", "half_tail", tmp_path)
+    assert [(CASES_DIR / name).read_text() for name in ("variant_stage.spice", "variant_comparator.spice")] == before
+
+
+@pytest.mark.parametrize("kind, stage_change, comparator_change", [
+    ("half_tail", ("XT", "XQ"), None),
+    ("wiring", (".ends variant_stage", ""), None),
+    ("half_tail", None, (".include variant_stage.spice", ".include variant_stage.spice\n.include other.spice")),
+    ("half_tail", None, (".include variant_stage.spice", "")),
+    ("wide_tail", None, None),
+])
+def test_copy_that_cant_be_made_fails(tmp_path, kind, stage_change, comparator_change):
+    source = copy_case(tmp_path, stage_change, comparator_change)
+    with pytest.raises(study.StudyError):
+        study.variant(source, kind, tmp_path / "out")

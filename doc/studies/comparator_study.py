@@ -21,7 +21,13 @@ CANDIDATES = {
     "C": ("cfd/study/cfd_comparator_mirror.spice", "20u", 1),
     "D": ("cfd/study/cfd_comparator_cgm_l045.spice", "20u", 1),
     "E": ("cfd/cfd_comparator.spice", "10u", 1),
+    "F": ("cfd/study/cfd_comparator_diode_bleed.spice", "10u", 1),
+    "G": ("cfd/study/cfd_comparator_diode_rppd.spice", "10u", 1),
+    "H": ("cfd/study/cfd_comparator_diode_rppd_bleed.spice", "10u", 1),
 }
+
+# wiring added to each stage output in the study's copy, for the sensitivity
+WIRING_FF = 5
 
 # worst value of each tabulated figure over the runs and edges of a corner
 WORST = {
@@ -144,6 +150,53 @@ def offset_spread(runs, values_csv):
 
 
 # ----------------------------------------------------------------------
+# Copies of a candidate
+# ----------------------------------------------------------------------
+def variant(netlist, kind, folder):
+    """A copy of a candidate and its stage, the tail halved or wiring added to each stage output.
+
+    half_tail draws every tail finger (XT) half as wide, as tests/faults/half_tail.patch does to the
+    design. wiring puts WIRING_FF femtofarads from each stage output to vss. The stage's subcircuit is
+    renamed in the copy, so that it can't be taken for the design's.
+    """
+    source = Path(netlist)
+    text = source.read_text()
+    includes = re.findall(r"(?m)^\.include[ \t]+(\S+)[ \t]*$", text)
+    if len(includes) != 1:
+        raise StudyError(f"{netlist} must include exactly one stage file, not {len(includes)}")
+    stage_text = (source.parent / includes[0]).read_text()
+    names = re.findall(r"(?m)^\.subckt\s+(\S+)", stage_text)
+    if len(names) != 1:
+        raise StudyError(f"{includes[0]} must hold exactly one subcircuit, not {len(names)}")
+    name, renamed = names[0], f"{names[0]}_{kind}"
+
+    if kind == "half_tail":
+        def halve(match):
+            width = float(match["width"]) / 2
+            return f"{match['head']}w={width:g}u"
+        stage_text, count = re.subn(r"(?m)^(?P<head>XT\w*\s.*?)w=(?P<width>[\d.]+)u", halve, stage_text)
+        if count == 0:
+            raise StudyError(f"{includes[0]} has no tail finger XT to halve")
+    elif kind == "wiring":
+        stage_text, count = re.subn(rf"(?m)^\.ends\b.*$",
+                                    f"CWIREP outp vss {WIRING_FF}f\nCWIREN outn vss {WIRING_FF}f\n.ends {renamed}",
+                                    stage_text)
+        if count != 1:
+            raise StudyError(f"{includes[0]} has no single .ends")
+    else:
+        raise StudyError(f"no variant {kind}")
+
+    stage_text = re.sub(rf"\b{re.escape(name)}\b", renamed, stage_text)
+    text = re.sub(r"(?m)^\.include[ \t]+\S+[ \t]*$", f".include {renamed}.spice", text)
+    text = re.sub(rf"\b{re.escape(name)}\b", renamed, text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{renamed}.spice").write_text(stage_text)
+    copy = folder / f"{source.stem}_{kind}.spice"
+    copy.write_text(text)
+    return copy
+
+
+# ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
 def sim(out, netlist, bench, extra, reuse=False):
@@ -166,10 +219,11 @@ def sim(out, netlist, bench, extra, reuse=False):
     return result.stdout
 
 
-def table(rows):
-    def show(value, digits):
-        return "-" if value is None else f"{value:.{digits}f}"
+def show(value, digits):
+    return "-" if value is None else f"{value:.{digits}f}"
 
+
+def table(rows):
     lines = ["| Candidate | Corner | Gain, least (dB) | Delay 10 mV, worse edge (ns) | Dispersion, worse edge (ns) "
              "| Supply, greater (mA) | Tail headroom (V) | Offset sigma (mV) | abs(mean) + 3 sigma (mV) |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -181,43 +235,84 @@ def table(rows):
     return "\n".join(lines)
 
 
+def half_tail_table(rows):
+    lines = ["| Candidate | Corner | Gain, least (dB) | Delay 10 mV, worse edge (ns) | Dispersion, worse edge (ns) "
+             "| Supply, greater (mA) |",
+             "|---|---|---|---|---|---|"]
+    for name, corner, figures in rows:
+        picked = {figure: worst(figure, figures.get(figure, [])) for figure in ("gain_db", "tpd_10mv_ns", "dispersion_ns", "idd_ma")}
+        lines.append(f"| {name} | {corner} | {show(picked['gain_db'], 2)} | {show(picked['tpd_10mv_ns'], 3)} "
+                     f"| {show(picked['dispersion_ns'], 3)} | {show(picked['idd_ma'], 3)} |")
+    return "\n".join(lines)
+
+
+def wiring_table(rows):
+    lines = [f"| Candidate | Corner | Dispersion, worse edge (ns) | With {WIRING_FF} fF on each stage output (ns) "
+             "| Sensitivity (ns/fF) |",
+             "|---|---|---|---|---|"]
+    for name, corner, plain, wired in rows:
+        before, after = worst("dispersion_ns", plain), worst("dispersion_ns", wired)
+        lines.append(f"| {name} | {corner} | {show(before, 3)} | {show(after, 3)} | {show((after - before) / WIRING_FF, 4)} |")
+    return "\n".join(lines)
+
+
+def dynamic_figures(folder, netlist, iref, benches, jobs, reuse):
+    """corner -> {figure: [values]} of the benches at every corner, without mismatch."""
+    found = {}
+    for bench in benches:
+        text = sim(folder / bench, netlist, bench,
+                   ["--corner", ",".join(CORNERS), "--samples", "0", "--at", f"iref={iref}", *jobs], reuse)
+        for corner, figures in corner_figures(parse_sim(text)).items():
+            for figure, values in figures.items():
+                found.setdefault(corner, {}).setdefault(figure, []).extend(values)
+    if missing := [corner for corner in CORNERS if corner not in found]:
+        raise StudyError(f"{netlist} has no run at {', '.join(missing)}")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="comparator candidates on the schematic")
     parser.add_argument("--samples", type=int, default=200)
     parser.add_argument("--cores", type=int, default=6)
     parser.add_argument("--out", default="build/study/comparator")
     parser.add_argument("--only", default="ABCDE")
+    parser.add_argument("--variants", action="store_true",
+                        help=f"also each candidate with its tail halved, and with {WIRING_FF} fF on each stage output")
     parser.add_argument("--reuse", action="store_true", help="read runs already in --out made by the same command")
     args = parser.parse_args()
     root = Path(args.out)
     jobs = ["-j", str(args.cores)]
-    rows = []
+    rows, half_rows, wiring_rows = [], [], []
     dynamics = {}
     for name in args.only:
         netlist, iref, search = CANDIDATES[name]
         folder = root / name
-        corners = ",".join(CORNERS)
 
         # the trim search touches the offset bench alone
         if (netlist, iref) not in dynamics:
-            dynamic = dynamics[(netlist, iref)] = {}
-            for bench in ("gain", "delay", "supply"):
-                text = sim(folder / bench, netlist, bench,
-                           ["--corner", corners, "--samples", "0", "--at", f"iref={iref}", *jobs], args.reuse)
-                for corner, figures in corner_figures(parse_sim(text)).items():
-                    for figure, values in figures.items():
-                        dynamic.setdefault(corner, {}).setdefault(figure, []).extend(values)
+            dynamics[(netlist, iref)] = dynamic_figures(folder, netlist, iref, ("gain", "delay", "supply"), jobs, args.reuse)
         dynamic = dynamics[(netlist, iref)]
         text = sim(folder / "offset", netlist, "offset",
                    ["--samples", str(args.samples), "--at", f"iref={iref}", "--at", f"search={search}", *jobs],
                    args.reuse)
         spread = offset_spread(parse_sim(text), folder / "offset" / "runs" / "spec" / "values.csv")
         for corner in CORNERS:
-            if corner not in dynamic:
-                raise StudyError(f"candidate {name} has no run at {corner}")
             sigma, bound = spread.get(corner, (None, None))
             rows.append((name, corner, dynamic[corner], sigma, bound))
+
+        if args.variants:
+            half = variant(netlist, "half_tail", folder / "variants")
+            figures = dynamic_figures(folder / "half_tail", str(half), iref, ("gain", "delay", "supply"), jobs, args.reuse)
+            half_rows += [(name, corner, figures[corner]) for corner in CORNERS]
+            wired = variant(netlist, "wiring", folder / "variants")
+            figures = dynamic_figures(folder / "wiring", str(wired), iref, ("delay",), jobs, args.reuse)
+            wiring_rows += [(name, corner, dynamic[corner].get("dispersion_ns", []), figures[corner].get("dispersion_ns", []))
+                            for corner in CORNERS]
+
     print(table(rows))
+    if args.variants:
+        print("\nhalf_tail\n\n" + half_tail_table(half_rows))
+        print("\nwiring\n\n" + wiring_table(wiring_rows))
 
 
 if __name__ == "__main__":
