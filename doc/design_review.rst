@@ -122,7 +122,8 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        73905ce (the machine shared with other jobs). With the cfd sign-off on the schematic: 39 min
        at commit 3f16b15 and 8 min 5 s at commit 367e43b, both held to two cores on a machine
        busy with study runs, and 13 min 43 s at commit 3b5a9aa held to two cores with the cfd_stage
-       layout in the faults' builds. Open: read at each landing.
+       layout in the faults' builds. 6 min 49 s at commit 4b9798f, held to two cores, with the DC
+       range guard in every cfd bench. Open: read at each landing.
    * - R11
      - No resistor-loaded sizing passes the gate at ss. 10 fingers with 2 um loads gave 7.55 mV and
        1.59 ns, 12 fingers 6.83 mV and 1.72 ns, 10 fingers with 1 um loads 8.32 mV (200 samples) and

@@ -16,7 +16,7 @@ GUARD_LINE = "source benches/cfd/dc_guard.ctl"
 SHUNT_LINE = "option rshunt=1e12"
 
 # every cfd deck that solves a DC point, and the nets it can reach
-GUARDED = ["offset.sp", "gain.sp", "supply.sp", "noise.sp", "delay.sp", "op_points.sp", "startup.sp"]
+GUARDED = ["offset.sp", "gain.sp", "supply.sp", "noise.sp", "delay.sp", "op_points.sp", "startup.sp", "load_points.sp"]
 STAGE_NETS = [f"xdut.o{stage}{side}" for stage in range(1, 5) for side in "pn"]
 
 # transients that start from no DC solution, with the reason

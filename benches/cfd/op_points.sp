@@ -55,6 +55,10 @@ let load_kohm     = v(xdut.o2n) / (fingers * finger_id_ua) * 1e3
 let out_cm_v      = v(xdut.o2n)
 print finger_gm_us finger_id_ua finger_gds_us load_kohm out_cm_v
 
+* stage 2 tail, whose headroom the output common mode of stage 1 sets
+let tail2_headroom_v = v(vdd) - v(xdut.x2.tail)
+print tail2_headroom_v
+
 * constant-gm loop: its reference finger and resistor
 let ref_gm_us  = 1e6 * @n.xdut.xg1.nsg13_hv_pmos[gm]
 let loop_ua    = 1e6 * @n.xdut.xg1.nsg13_hv_pmos[ids]
