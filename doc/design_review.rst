@@ -85,8 +85,11 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        delay row is chosen. The design is never slowed to catch the fault. If no design does both,
        half_tail is listed in signoff/pending with its figures.
      - The sizing study applied half_tail at all seven corners: the 10 mV delay stays at 1.51 to
-       1.90 ns (commit 8801115, doc/studies/comparator_sizing.md, section 7), so
-       cfd:faults:half_tail stays pending with those figures.
+       1.90 ns (commit 8801115, doc/studies/comparator_sizing.md, section 7). Three attempts with
+       loads that follow the tail current (a diode with a bleed, a diode beside the rppd, both)
+       each miss the gate where half_tail breaks their delay row
+       (``comparator_study.py --only EFGH --variants`` at commit 5e9d380, section 9), so
+       cfd:faults:half_tail stays pending as out of reach with G's figures.
    * - R8
      - The kit's length mismatch is 3 nm per instance, not scaled by area, and dominates at
        L = 0.45 um. The extracted netlist has one instance per finger, so the Monte Carlo depends on
@@ -164,7 +167,10 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        design is never slowed to catch a fault.
      - Both faults in the study (section 7) and in ``signoff run signoff/cfd.toml``:
        wide_input_device is caught on the schematic; half_tail is not (its delay stays under 1.9 ns)
-       and stays in signoff/pending. Open: step 6 on the extracted cascade.
+       and stays in signoff/pending. The diode loads of the half_tail study (section 9, commit
+       5e9d380) ran into this bound: the diode with a bleed lifts the output to 1.65 V at ss and
+       leaves stage 2's tail 0.12 V at ss transistors with bcs resistors (op_points, commit
+       0ef0a7e). Open: step 6 on the extracted cascade.
    * - R15
      - ``itail1_ua`` cannot be printed on an extracted netlist. signoff renumbers devices, a device
        reference gives "no such device", and the error voids the supply run at every corner.

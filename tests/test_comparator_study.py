@@ -175,3 +175,24 @@ def test_copy_that_cant_be_made_fails(tmp_path, kind, stage_change, comparator_c
     source = copy_case(tmp_path, stage_change, comparator_change)
     with pytest.raises(study.StudyError):
         study.variant(source, kind, tmp_path / "out")
+
+
+# ----------------------------------------------------------------------
+# Tables of the copies
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("plain, wired", [([1.122, 1.089], [1.315, 1.280]), ([1.089, 1.122], [1.280, 1.315])])
+def test_wiring_sensitivity_from_the_worse_edges(plain, wired):
+    line = study.wiring_table([("E", "tt", plain, wired)]).splitlines()[2]
+    assert line == "| E | tt | 1.122 | 1.315 | 0.0386 |"
+
+
+def test_wiring_without_a_figure_fails():
+    with pytest.raises(study.StudyError):
+        study.wiring_table([("E", "tt", [1.122], [])])
+
+
+@pytest.mark.parametrize("delays", [[1.691, 1.673], [1.673, 1.691]])
+def test_half_tail_table_shows_the_worst(delays):
+    figures = {"gain_db": [32.5, 31.99], "tpd_10mv_ns": delays, "dispersion_ns": [1.048, 1.073], "idd_ma": [0.442]}
+    line = study.half_tail_table([("E", "tt", figures)]).splitlines()[2]
+    assert line == "| E | tt | 31.99 | 1.691 | 1.073 | 0.442 |"

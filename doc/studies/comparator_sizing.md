@@ -254,12 +254,209 @@ with a 1 us and with a 100 us ramp (scratch runs at commit ccb0e58): the beta mu
 gain at very low current exceeds one, so leakage alone starts it in simulation. The start-up is
 kept as the usual guard against the zero-current state.
 
-## 9. Out of reach and open
+## 9. Loads that follow the tail current
 
-This study is the first of the out-of-reach attempts only for the half_tail fault: no candidate
-with rppd loads lets half_tail break the delay row, and the MOS-loaded stages of the earlier study
-outside the project were 2.4 times too slow (design review R11, R14). Every row of the gate is met by
-candidate E on the schematic.
+half_tail can't lengthen candidate E's delay (section 7): a resistor-loaded cascade's zero crossing
+comes from its poles, and the fault lowers gm without touching R C. A load whose conductance falls
+with the stage's current makes the pole follow the tail. Three such loads were tried on E's pair,
+tail, bias and trim, each against the gate of section 4 and with the further conditions that its
+wiring sensitivity (the change of ss dispersion with 5 fF more from each stage output to vss) is no
+worse than E's by more than 10 % and that half_tail pushes its 10 mV delay past 3 ns at tt, ss or
+ff, the corners at which the fault is checked. The attempts are listed below; each stage is its own
+file beside its comparator.
+
+| Attempt | Netlist                                         | Loads, a side                                                             |
+|---------|-------------------------------------------------|---------------------------------------------------------------------------|
+| F       | cfd/study/cfd_comparator_diode_bleed.spice       | nmos diode 0.6u/0.45u, bleed of two 2u/2u nmos fingers mirrored from nb    |
+| G       | cfd/study/cfd_comparator_diode_rppd.spice        | nmos diode 0.6u/0.45u beside an rppd 0.5u x 36u                             |
+| H       | cfd/study/cfd_comparator_diode_rppd_bleed.spice  | nmos diode 0.8u/0.45u beside an rppd 0.5u x 30u, bleed as in F              |
+
+Each attempt was picked from a sizing sweep of its kind, run as `signoff sim
+signoff/study_comparator.toml gain delay supply -D candidate=COPY --samples 0` (commit 4b9798f) on
+copies outside the project, at tt, ss, slow_cold and the two crossings of mixed process, and with
+half_tail at tt, ss and ff: for F the diode from 0.6u/0.45u to 1u/0.6u against a bleed of 17 to 35 uA, for G
+the diode from 0.6u/0.45u to 1u/0.8u against rppd lengths of 25 to 50 um, for H the diode and rppd
+of G's range with a bleed of 17 to 26 uA. F's bleed is two fingers of the bias loop's own 2u/2u
+size, so that it matches its reference; a single 1.2u/0.5u bleed finger was 7 % faster at ss with
+the same common mode. Of the sizings on which half_tail passed 3 ns at ss, G came nearest to the
+gate on gain and dispersion together: a longer diode (0.6u/0.6u beside 36 um) kept 45.9 dB but
+had 1.57 ns of dispersion at ss, and a wider one (1u/0.6u beside 36 um) met 1.3 ns at ss (1.299
+ns) but fell to 35.6 dB. H has the least dispersion at ss of the sizings with a bleed. The sweeps are not kept; the figures
+below come from the committed netlists.
+
+### 9.1 Figures
+
+The table below was made by `.venv/bin/python doc/studies/comparator_study.py --only EFGH
+--variants --cores 7` at commit 5e9d380, in the form of section 3. E's rows equal section 3's and
+are left out.
+
+| Candidate | Corner | Gain, least (dB) | Delay 10 mV, worse edge (ns) | Dispersion, worse edge (ns) | Supply, greater (mA) | Tail headroom (V) | Offset sigma (mV) | abs(mean) + 3 sigma (mV) |
+|---|---|---|---|---|---|---|---|---|
+| F | tt | 46.46 | 2.312 | 1.483 | 0.802 | 0.645 | 1.03 | 3.20 |
+| F | ss | 47.82 | 2.704 | 1.761 | 0.797 | 0.460 | 1.50 | 4.56 |
+| F | ff | 45.25 | 1.970 | 1.242 | 0.858 | 0.840 | 2.16 | 6.66 |
+| F | slow_cold | 44.68 | 2.577 | 1.600 | 0.599 | 0.446 | - | - |
+| F | fast_hot_low | 47.09 | 2.165 | 1.397 | 1.043 | 0.549 | - | - |
+| F | slow_mos_fast_res | 48.73 | 2.447 | 1.639 | 0.956 | 0.380 | - | - |
+| F | fast_mos_slow_res | 41.94 | 2.241 | 1.399 | 0.651 | 0.892 | - | - |
+| G | tt | 41.59 | 1.870 | 1.179 | 0.811 | 0.649 | 0.91 | 2.74 |
+| G | ss | 42.03 | 2.141 | 1.359 | 0.822 | 0.467 | 1.10 | 3.31 |
+| G | ff | 39.60 | 1.589 | 0.982 | 0.865 | 0.842 | 1.84 | 5.60 |
+| G | slow_cold | 44.25 | 2.147 | 1.339 | 0.607 | 0.449 | - | - |
+| G | fast_hot_low | 39.78 | 1.710 | 1.064 | 1.069 | 0.556 | - | - |
+| G | slow_mos_fast_res | 41.31 | 1.804 | 1.130 | 1.093 | 0.390 | - | - |
+| G | fast_mos_slow_res | 39.61 | 1.882 | 1.163 | 0.657 | 0.894 | - | - |
+| H | tt | 45.76 | 2.090 | 1.354 | 0.816 | 0.651 | 1.00 | 3.07 |
+| H | ss | 44.82 | 2.382 | 1.546 | 0.829 | 0.469 | 1.22 | 3.69 |
+| H | ff | 42.65 | 1.776 | 1.128 | 0.870 | 0.844 | 1.50 | 4.71 |
+| H | slow_cold | 62.08 | 2.476 | 1.752 | 0.611 | 0.451 | - | - |
+| H | fast_hot_low | 40.16 | 1.863 | 1.169 | 1.078 | 0.559 | - | - |
+| H | slow_mos_fast_res | 42.52 | 1.985 | 1.258 | 1.106 | 0.393 | - | - |
+| H | fast_mos_slow_res | 45.20 | 2.121 | 1.363 | 0.660 | 0.895 | - | - |
+
+Under half_tail, made by the same run on the study's copy of each netlist with every tail finger
+half as wide, the figures are given below.
+
+| Candidate | Corner | Gain, least (dB) | Delay 10 mV, worse edge (ns) | Dispersion, worse edge (ns) | Supply, greater (mA) |
+|---|---|---|---|---|---|
+| E | tt | 31.99 | 1.691 | 1.073 | 0.442 |
+| E | ss | 29.91 | 1.901 | 1.175 | 0.447 |
+| E | ff | 34.07 | 1.523 | 0.984 | 0.474 |
+| E | slow_cold | 31.32 | 1.774 | 1.132 | 0.330 |
+| E | fast_hot_low | 29.97 | 1.641 | 1.000 | 0.584 |
+| E | slow_mos_fast_res | 28.47 | 1.591 | 0.960 | 0.598 |
+| E | fast_mos_slow_res | 35.66 | 1.802 | 1.189 | 0.361 |
+| F | tt | 45.11 | 3.750 | 2.442 | 0.436 |
+| F | ss | 48.24 | 4.266 | 2.910 | 0.441 |
+| F | ff | 42.20 | 3.173 | 2.017 | 0.469 |
+| F | slow_cold | 41.65 | 4.339 | 2.756 | 0.326 |
+| F | fast_hot_low | 48.24 | 3.351 | 2.288 | 0.576 |
+| F | slow_mos_fast_res | 50.14 | 3.601 | 2.475 | 0.587 |
+| F | fast_mos_slow_res | 39.78 | 3.706 | 2.362 | 0.358 |
+| G | tt | 51.58 | 2.657 | 1.812 | 0.440 |
+| G | ss | 47.76 | 3.009 | 2.019 | 0.445 |
+| G | ff | 49.62 | 2.269 | 1.518 | 0.472 |
+| G | slow_cold | 63.65 | 3.152 | 2.334 | 0.329 |
+| G | fast_hot_low | 41.10 | 2.368 | 1.521 | 0.581 |
+| G | slow_mos_fast_res | 44.78 | 2.498 | 1.641 | 0.594 |
+| G | fast_mos_slow_res | 55.01 | 2.730 | 1.878 | 0.360 |
+| H | tt | 54.30 | 2.932 | 2.114 | 0.442 |
+| H | ss | 50.95 | 3.330 | 2.338 | 0.447 |
+| H | ff | 57.12 | 2.595 | 1.902 | 0.474 |
+| H | slow_cold | 53.84 | 3.116 | 2.246 | 0.330 |
+| H | fast_hot_low | 48.59 | 2.718 | 1.859 | 0.584 |
+| H | slow_mos_fast_res | 48.80 | 2.806 | 1.937 | 0.598 |
+| H | fast_mos_slow_res | 58.92 | 3.046 | 2.248 | 0.361 |
+
+The wiring sensitivity, from the same run with 5 fF from each stage output to vss in the study's
+copy, is listed below. On E a hand estimate gives 0.047 ns/fF at ss: 5 fF on a node of 26 fF (the
+stage's conductance of 122 uS over its 743 MHz pole at tt) lengthens its time constant by 19 %, and
+with it the 1.239 ns dispersion, by 0.24 ns. The run gave 0.043 ns/fF.
+
+| Candidate | Corner | Dispersion, worse edge (ns) | With 5 fF on each stage output (ns) | Sensitivity (ns/fF) |
+|---|---|---|---|---|
+| E | tt | 1.122 | 1.315 | 0.0386 |
+| E | ss | 1.239 | 1.453 | 0.0427 |
+| E | ff | 1.022 | 1.193 | 0.0342 |
+| E | slow_cold | 1.152 | 1.374 | 0.0445 |
+| E | fast_hot_low | 1.067 | 1.237 | 0.0341 |
+| E | slow_mos_fast_res | 1.015 | 1.190 | 0.0350 |
+| E | fast_mos_slow_res | 1.219 | 1.426 | 0.0415 |
+| F | tt | 1.483 | 1.702 | 0.0439 |
+| F | ss | 1.761 | 2.023 | 0.0524 |
+| F | ff | 1.242 | 1.426 | 0.0366 |
+| F | slow_cold | 1.600 | 1.863 | 0.0527 |
+| F | fast_hot_low | 1.397 | 1.597 | 0.0400 |
+| F | slow_mos_fast_res | 1.639 | 1.882 | 0.0485 |
+| F | fast_mos_slow_res | 1.399 | 1.616 | 0.0435 |
+| G | tt | 1.179 | 1.376 | 0.0393 |
+| G | ss | 1.359 | 1.580 | 0.0442 |
+| G | ff | 0.982 | 1.147 | 0.0329 |
+| G | slow_cold | 1.339 | 1.602 | 0.0526 |
+| G | fast_hot_low | 1.064 | 1.228 | 0.0329 |
+| G | slow_mos_fast_res | 1.130 | 1.312 | 0.0364 |
+| G | fast_mos_slow_res | 1.163 | 1.370 | 0.0412 |
+| H | tt | 1.354 | 1.581 | 0.0454 |
+| H | ss | 1.546 | 1.788 | 0.0485 |
+| H | ff | 1.128 | 1.323 | 0.0390 |
+| H | slow_cold | 1.752 | 2.045 | 0.0587 |
+| H | fast_hot_low | 1.169 | 1.339 | 0.0341 |
+| H | slow_mos_fast_res | 1.258 | 1.451 | 0.0386 |
+| H | fast_mos_slow_res | 1.363 | 1.613 | 0.0498 |
+
+The output common mode of stage 2 and the headroom that stage 1's output leaves stage 2's tail
+(`signoff sim signoff/study_comparator.toml op_points -D candidate=NETLIST --samples 0` at all seven
+corners, commit 0ef0a7e) are given below. E's stage 1 tail, which runs at 0.47 V of headroom at
+ss, keeps 0.22 V above its saturation voltage there, so a tail needs about 0.25 V.
+
+| Corner | E: common mode (V) | E: stage 2 tail headroom (V) | F: common mode (V) | F: stage 2 tail headroom (V) | G: common mode (V) | G: stage 2 tail headroom (V) | H: common mode (V) | H: stage 2 tail headroom (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.666 | 1.643 | 1.459 | 0.838 | 1.065 | 1.237 | 0.833 | 1.473 |
+| ss | 0.759 | 1.222 | 1.654 | 0.285 | 1.206 | 0.766 | 0.928 | 1.051 |
+| ff | 0.634 | 2.018 | 1.301 | 1.341 | 0.976 | 1.668 | 0.778 | 1.870 |
+| slow_cold | 0.540 | 1.420 | 1.345 | 0.603 | 0.970 | 0.984 | 0.749 | 1.218 |
+| fast_hot_low | 0.812 | 1.256 | 1.629 | 0.412 | 1.194 | 0.866 | 0.912 | 1.153 |
+| slow_mos_fast_res | 0.837 | 1.076 | 1.536 | 0.117 | 1.311 | 0.590 | 1.002 | 0.909 |
+| fast_mos_slow_res | 0.584 | 2.121 | 1.189 | 1.504 | 0.912 | 1.784 | 0.735 | 1.965 |
+
+### 9.2 Estimates for G
+
+G is the attempt closest to the gate, so its gain and pole were estimated by hand at tt from the
+operating point of `signoff sim signoff/study_comparator.toml load_points -D
+candidate=cfd/study/cfd_comparator_diode_rppd.spice --corner tt --samples 0` (commit 0ef0a7e): a
+pair finger 89.4 uS and 1.06 uS at 19.28 uA, the diode 76.3 uS and 2.98 uS at 19.34 uA, the output
+at 1.065 V. The rppd carries 4 x 19.28 - 19.34 = 57.8 uA, so it is 18.4 kOhm (54.3 uS). The stage
+gain is the pair's gm over the load's conductance, 4 x 89.4 / (54.3 + 76.3 + 2.98 + 4 x 1.06) =
+2.60, against 2.596 from op_points' ac run.
+
+The output node holds the next stage's four input fingers, each 3.31 fF of channel (two thirds of
+2.5u x 0.4u at 4.97 fF/um2, the kit's 6.945 nm pmos oxide), 0.43 fF of gate-source overlap and 0.43
+fF of gate-drain overlap (34.7 nm) taken 3.6 times for the next stage's gain, 21.2 fF in all; the
+stage's own four drains, 0.56 fF of junction (0.90 fF at zero bias, 1.2 V reverse) and 0.60 fF of
+overlap each, 4.6 fF; the diode, 1.45 fF; and half the rppd's 3.45 fF to the substrate (90 aF/um2,
+25 aF/um), 1.7 fF. That is 29.0 fF, and with 137.8 uS a pole at 756 MHz, against 803 MHz from the
+ac run (0.94). The estimate leaves out the kit's pre-layout gate resistance and the trim's switch
+on stage 1.
+
+### 9.3 Outcome
+
+No attempt passes. Each misses the gate as follows.
+
+- F catches half_tail at every corner (3.17 to 4.34 ns), but its bleed leaves the diode a
+  current at which its gate-source voltage lifts the output to 1.65 V at ss, past the 1.57 V bound
+  of design review R14: stage 2's tail keeps 0.28 V at ss and 0.12 V at the slow-transistor,
+  fast-resistor crossing, where it leaves saturation. It is also slow (2.70 ns and 1.76 ns
+  dispersion at ss) and 23 % more sensitive to wiring than E. The reading here is that a saturated
+  stage's low side, pulled to vss by the bleed, must climb to the common mode (1.65 V at ss) where
+  E's climbs to 0.76 V.
+- G is nearly as fast as E and no more sensitive to wiring (0.044 against 0.043 ns/fF at ss), but
+  it misses the gain at ff, at the fast hot crossing and at fast transistors with slow resistors
+  (39.6 to 39.8 dB, under the specification's 40 dB), and its dispersion is 1.34 to 1.36 ns at ss
+  and slow_cold. half_tail reaches 3.009 ns at ss, 9 ps past the limit.
+- H adds a bleed to G. half_tail is caught more firmly (3.33 ns at ss), but the bleed costs speed
+  (1.55 ns dispersion at ss, 1.75 ns at slow_cold) and 14 % of wiring sensitivity.
+
+The attempts show why none can pass. In G and H half_tail lengthens the 10 mV delay at ss only 1.40
+to 1.41 times, although G's stage pole falls from 687 to 419 MHz at ss and from 803 to 435 MHz at tt
+(op_points on the study's half_tail copy of G, commit 0ef0a7e). The reading here is that a saturated
+stage's low side, near vss with its diode off, recovers through its rppd, whose R C the fault does
+not touch, and that the higher gain under the fault (2.98 against 2.62 at ss) speeds the early
+stages' limiting. For the delay row to fail at ss the design's own delay there must then be at
+least 3 / 1.41 = 2.13 ns. The dispersion of every candidate is 0.63 to 0.66 of its 10 mV delay,
+which puts it at 1.34 ns or more, past the gate's 1.3 ns, and the gate's margin is what the layout's
+wiring needs (about 0.043 ns for each femtofarad, design review R16, R18). A
+bleed (F, H) breaks the 1.4 ratio, since the low side must then climb with the pair's current less
+the bleed, but it costs the nominal speed by the same mechanism and, in F, the common mode.
+
+E therefore stays the design, and these three attempts stand as the out-of-reach record of the
+half_tail fault, which stays in signoff/pending with its best figures (G: caught at ss by 9 ps, at
+the cost of 39.6 dB and 1.36 ns).
+
+## 10. Out of reach and open
+
+Every row of the gate is met by candidate E on the schematic. The half_tail fault is out of reach:
+no candidate with rppd loads lets half_tail break the delay row (section 7), and the three attempts
+with loads that follow the tail current (section 9) each miss the gate where they catch it.
 
 The layout costs more than the gate's 10 % allowance. The first stage layout (cfd_stage, commit
 367e43b, 1196 um2, 65 fF of wiring) was extracted and run in a schematic cascade outside CI: gain
