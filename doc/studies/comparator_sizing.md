@@ -274,15 +274,15 @@ file beside its comparator.
 Each attempt was picked from a sizing sweep of its kind, run as `signoff sim
 signoff/study_comparator.toml gain delay supply -D candidate=COPY --samples 0` (commit 4b9798f) on
 copies outside the project, at tt, ss, slow_cold and the two crossings of mixed process, and with
-half_tail at tt, ss and ff: for F the diode from 0.6u/0.45u to 1u/0.6u against a bleed of 17 to 35 uA, for G
-the diode from 0.6u/0.45u to 1u/0.8u against rppd lengths of 25 to 50 um, for H the diode and rppd
-of G's range with a bleed of 17 to 26 uA. F's bleed is two fingers of the bias loop's own 2u/2u
-size, so that it matches its reference; a single 1.2u/0.5u bleed finger was 7 % faster at ss with
-the same common mode. Of the sizings on which half_tail passed 3 ns at ss, G came nearest to the
-gate on gain and dispersion together: a longer diode (0.6u/0.6u beside 36 um) kept 45.9 dB but
-had 1.57 ns of dispersion at ss, and a wider one (1u/0.6u beside 36 um) met 1.3 ns at ss (1.299
-ns) but fell to 35.6 dB. H has the least dispersion at ss of the sizings with a bleed. The sweeps are not kept; the figures
-below come from the committed netlists.
+half_tail at tt, ss and ff: for F the diode from 0.6u/0.45u to 1u/0.6u against a bleed of 17 to 35
+uA, for G the diode from 0.6u/0.45u to 1u/0.8u against rppd lengths of 25 to 50 um, for H the diode
+and rppd of G's range with a bleed of 17 to 26 uA. F's bleed is two fingers of the bias loop's own
+2u/2u size, so that it matches its reference; a single 1.2u/0.5u bleed finger was 7 % faster at ss
+with the same common mode. Of the sizings on which half_tail passed 3 ns at ss, G came nearest to
+the gate on gain and dispersion together: a longer diode (0.6u/0.6u beside 36 um) kept 45.9 dB but
+had 1.57 ns of dispersion at ss, and a wider one (1u/0.6u beside 36 um) met 1.3 ns at ss (1.299 ns)
+but fell to 35.6 dB. H has the least dispersion at ss of the sizings with a bleed. The sweeps are
+not kept; the figures below come from the committed netlists.
 
 ### 9.1 Figures
 
