@@ -12,14 +12,28 @@ from spicelib import SpiceEditor
 from koral import block, kit, primitives
 from koral.build import build
 from koral.leaves import LeafError, MosLeaf
+from koral.patterns import PatternError
+from koral.router import RouteError
 
 SCHEMATIC = Path(__file__).with_name("cfd_stage.spice")
 CELL      = "cfd_stage"
 COMMAND   = "make cfd"
 
 TAIL_PATTERN = "D{fingers}D"
-PAIR_PATTERN = "DABBAD/DBAABD"
 LOAD_PATTERN = "DABBAD"
+
+# The pair in one row, the leaves of its even columns (from 0) mirrored: every drain then faces a
+# drain of its own group, not a source on tail. The slots stand 0.4 um apart to shorten the trunks.
+PAIR_PATTERN = "DAABBBBAAD"
+PAIR_MIRROR  = "even"
+PAIR_GAP_X   = 400
+
+# Pairs stand 0.7 um apart edge to edge, under the 0.72 um that would fit another track between them
+# and a third of the coupling of a minimum-space pair; the next net's track stands 0.7 um farther.
+PAIR_GAP    = 700
+PAIR_GUARD  = 700
+RING_MARGIN = 800    # array to ring, for the pair and the loads alike, so that their trunks align
+RAIL_DROP   = 1200   # the vss rail's centre below the lowest ring frame
 
 SCALE = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"), "u": Decimal("1e-6"),
          "m": Decimal("1e-3"), "": Decimal(1)}
@@ -82,6 +96,25 @@ def group(devices, prefix, model, nodes):
 
 # ---------------------------------------------------------------- layout
 
+def load_chain(devices, prefix, output, rail):
+    """Size of a load drawn as two equal segments in series, output to middle node to rail."""
+    first, second = devices.get(f"{prefix}1"), devices.get(f"{prefix}2")
+    mine = sorted(name for name in devices if re.fullmatch(prefix + r"\d*", name))
+    if mine != [f"{prefix}1", f"{prefix}2"]:
+        raise StageError(f"load {prefix} is drawn as two segments {prefix}1 and {prefix}2, the schematic has "
+                         f"{', '.join(mine) or 'none'}")
+    for name, (model, nodes, _, _) in ((f"{prefix}1", first), (f"{prefix}2", second)):
+        if model != "rppd":
+            raise StageError(f"{name} is {model}, a load segment is rppd")
+    middle = first[1][1]
+    if list(first[1]) != [output, middle, rail] or list(second[1]) != [middle, rail, rail] or middle in (output, rail):
+        raise StageError(f"{prefix}1 and {prefix}2 must run {output} to a middle node to {rail}, with the body on "
+                         f"{rail}; the schematic has {' '.join(first[1])} and {' '.join(second[1])}")
+    if first[2:] != second[2:]:
+        raise StageError(f"the segments of load {prefix} differ in size")
+    return first[2], first[3]
+
+
 def stage(path=SCHEMATIC):
     ports, devices = read_schematic(path)
 
@@ -89,14 +122,14 @@ def stage(path=SCHEMATIC):
     tail_count, tail_w, tail_l = group(devices, "XT", "sg13_hv_pmos", ["tail", "pbias", "vdd", "vdd"])
     a_count, a_w, a_l = group(devices, "XA", "sg13_hv_pmos", ["outn", "inp", "tail", "tail"])
     b_count, b_w, b_l = group(devices, "XB", "sg13_hv_pmos", ["outp", "inn", "tail", "tail"])
-    _, ra_w, ra_l = group(devices, "XRA", "rppd", ["outn", "vss", "vss"])
-    _, rb_w, rb_l = group(devices, "XRB", "rppd", ["outp", "vss", "vss"])
+    ra_w, ra_l = load_chain(devices, "XRA", "outn", "vss")
+    rb_w, rb_l = load_chain(devices, "XRB", "outp", "vss")
     if (a_count, b_count) != (4, 4) or a_l != b_l:
         raise StageError(f"the input pair is drawn as 4 + 4 fingers of one length, the schematic has "
                          f"{a_count} x {a_l} nm and {b_count} x {b_l} nm")
     if (ra_w, ra_l) != (rb_w, rb_l):
         raise StageError("the two loads differ in size")
-    if len(devices) != tail_count + a_count + b_count + 2:
+    if len(devices) != tail_count + a_count + b_count + 4:
         raise StageError(f"the schematic holds {len(devices)} devices, more than tail, pair and loads")
 
     # Tail, its n-well on vdd
@@ -105,30 +138,46 @@ def stage(path=SCHEMATIC):
                             {"T": (tail_leaf, {"d": "tail", "g": "pbias", "s": "vdd"})},
                             "vdd", "nwell", ["tail", "pbias", "vdd"])
 
-    # Input pair, its n-well on tail
+    # Input pair in one row, its n-well on tail
     leaf_a, leaf_b = MosLeaf("pmos", a_w, a_l), MosLeaf("pmos", b_w, b_l)
     groups = {"A": (leaf_a, {"d": "outn", "g": "inp", "s": "tail"}),
               "B": (leaf_b, {"d": "outp", "g": "inn", "s": "tail"})}
     pair = primitives.array("pair", PAIR_PATTERN, groups, "tail", "nwell", ["inp", "inn", "outn", "outp", "tail"],
-                            pairs=[("inp", "inn"), ("outn", "outp")], dummy=max(leaf_a, leaf_b, key=lambda x: x.w))
+                            pairs=[("inp", "inn"), ("outn", "outp")], dummy=max(leaf_a, leaf_b, key=lambda x: x.w),
+                            gap_x=PAIR_GAP_X, ring_margin=RING_MARGIN, mirror=PAIR_MIRROR,
+                            pair_gap=PAIR_GAP, pair_guard=PAIR_GUARD, rail_stubs=True)
 
-    # Loads in a p-tap ring on vss, each as two halves in series so that both share a centroid
-    if ra_l % (2 * kit.GRID):
-        raise StageError(f"load length {ra_l} nm does not halve onto the {kit.GRID} nm grid")
-    loads = block.load_pair("loads", ra_w, ra_l // 2, pattern=LOAD_PATTERN, series=True)
+    # Loads in a p-tap ring on vss, their output trunks at the height of the pair's drain trunks
+    loads = block.load_pair("loads", ra_w, ra_l, pattern=LOAD_PATTERN, series=True, ring_margin=RING_MARGIN,
+                            pair_gap=PAIR_GAP, pair_guard=PAIR_GUARD, rail_stubs=True)
 
-    # The proof finds the pair's well and dummies on tail by its label
-    drawn = block.Block(CELL, ports, pairs=[("outn", "outp"), ("inp", "inn")], labels=["tail"])
-    drawn.add("tail", tail, at=(0, 0))
-    drawn.add("pair", pair, right_of="tail")
+    # The loads stand beside the pair's drains, the tail above both, over the pair's west end. The
+    # proof finds the pair's well and dummies on tail by its label.
+    drawn = block.Block(CELL, ports, pairs=[("outn", "outp"), ("inp", "inn")], labels=["tail"],
+                        routes="direct", pair_gap=PAIR_GAP)
+    drawn.add("pair", pair, at=(0, 0))
     drawn.add("loads", loads, right_of="pair")
+    drawn.add("tail", tail, above="pair", align="left")
+
+    # Inputs in on the west edge at their gate trunks, outputs out on the east edge at the same
+    # heights, outp beside inp and outn beside inn, so that stages abut
+    inp_y, inn_y = drawn.placed_trunk_y("pair", "inp"), drawn.placed_trunk_y("pair", "inn")
+    drawn.edge("inp", "west", inp_y).edge("inn", "west", inn_y)
+    drawn.edge("outp", "east", inp_y).edge("outn", "east", inn_y)
+
+    # Rails across the cell: vdd and pbias on the tail's trunks, vss below every ring
+    tail_vdd = max(t.center().y for t in block._trunks(tail, "vdd")) + drawn.placed_frame("tail").bottom - \
+        block._frame(tail).bottom
+    drawn.rail("vdd", tail_vdd).rail("pbias", drawn.placed_trunk_y("tail", "pbias"))
+    bottom = min(drawn.placed_frame(name).bottom for name in ("pair", "loads"))
+    drawn.rail("vss", bottom - RAIL_DROP)
     return drawn.record()
 
 
 if __name__ == "__main__":
     try:
         record = stage()
-    except (StageError, LeafError, block.BlockError) as error:
+    except (StageError, LeafError, block.BlockError, PatternError, RouteError) as error:
         print(f"cfd_stage: {error}", file=sys.stderr)
         sys.exit(1)
     # The primitives' [[rebuilt]] check compares every netlist under build/netlists with the

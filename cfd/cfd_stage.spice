@@ -24,8 +24,10 @@ XB2  outp inn   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
 XB3  outp inn   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
 XB4  outp inn   tail tail sg13_hv_pmos w=2.5u l=0.4u ng=1
 
-* loads
-XRA  outn vss   vss       rppd w=0.5u l=16.5u b=0
-XRB  outp vss   vss       rppd w=0.5u l=16.5u b=0
+* loads, each drawn as two segments in series
+XRA1 outn mida  vss       rppd w=0.5u l=8.25u b=0
+XRA2 mida vss   vss       rppd w=0.5u l=8.25u b=0
+XRB1 outp midb  vss       rppd w=0.5u l=8.25u b=0
+XRB2 midb vss   vss       rppd w=0.5u l=8.25u b=0
 
 .ends cfd_stage

@@ -3,67 +3,32 @@
 # ----------------------------------------------------------------------
 
 import copy
-import dataclasses
 import re
 
 import klayout.db as db
 
-from . import kit, patterns, rings, router
+from . import kit, links, patterns, rings, router
 from .leaves import RppdLeaf
-from .primitives import GAP_X_RPPD, array, check_cell_name
-from .record import Pin, Record, Shape
+from .links import (CHANNEL_GAP, EDGE_MARGIN, EXIT_PITCH, EXIT_W, METAL_SPACE, METALS, SIDES, BlockError, Edge, Exit, Rail,
+                    Route, check_spacing, outline as _outline, frame as _frame, trunks as _trunks)
+from .primitives import GAP_X_RPPD, RING_MARGIN, array, check_cell_name
+from .record import Pin, Record
 
-ARRAY_GAP   = 1800   # outline to outline of arrays in separate rings (NW.b1, wells on different nets)
-CHANNEL_GAP = 1000   # highest ring top to the first channel track centre
-EXIT_W      = router.RISER_W
-EXIT_PITCH  = router.RISER_PITCH
-METAL_SPACE = {"Metal1": kit.RULES["M1.b"], "Metal2": kit.RULES["Mn.b"], "Metal3": kit.RULES["Mn.b"],
-               "Via1": kit.RULES["V1.b"], "Via2": 220}     # V2.b
-METALS      = ("Metal1", "Metal2", "Metal3")
+ARRAY_GAP = 1800     # outline to outline of arrays in separate rings (NW.b1, wells on different nets)
+ROUTES    = ("channel", "direct")
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9]*")
 
 
-class BlockError(ValueError):
-    """A block that can't be drawn as asked. Nothing is written."""
-
-
-@dataclasses.dataclass
-class Exit:
-    array: str
-    x: int               # riser centre
-    y: int               # where the riser leaves the array (trunk or ring top)
-
-
-@dataclasses.dataclass
-class Route:
-    net: str
-    y: int               # channel track centre
-    left: int
-    right: int
-    exits: list          # Exit, one for every piece of the net
-
-
-@dataclasses.dataclass
 class _Placed:
-    name: str
-    source: Record
-    at: tuple            # ring frame lower left corner
-    rename: dict         # array port -> block net
+    def __init__(self, name, source, at, rename):
+        self.name = name
+        self.source = source
+        self.at = at                 # ring frame lower left corner
+        self.rename = rename         # array port -> block net
 
 
 # ---------------------------------------------------------------- geometry of one array
-
-def _frame(record):
-    hole = record.rings[0].hole
-    return db.Box(hole[0] - rings.WIDTH, hole[1] - rings.WIDTH, hole[2] + rings.WIDTH, hole[3] + rings.WIDTH)
-
-
-def _outline(record):
-    boxes = [s.box for s in record.wires] + [s.box for ring in record.rings for s in ring.shapes]
-    region = db.Region([db.Box(*box) for box in boxes])
-    return region.bbox()
-
 
 def _moved(box, dx, dy):
     return [box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy]
@@ -77,34 +42,41 @@ def _ring_key(ring, rename=None):
     return ring.kind, (rename or {}).get(ring.net, ring.net), _thick_oxide(ring)
 
 
-def _trunks(record, net):
-    # Horizontal Metal2 wires of the router's trunk width
-    return [db.Box(*s.box) for s in record.wires if s.net == net and s.layer == "Metal2"
-            and s.box[3] - s.box[1] == router.TRUNK_W and s.box[2] - s.box[0] > router.TRUNK_W]
-
-
 # ---------------------------------------------------------------- the block
 
 class Block:
     """Arrays placed in one cell, their shared nets routed on Metal2 and Metal3.
 
-    Every net that two arrays hold is routed, through a channel of Metal2 tracks above the arrays.
     An array's ports are block nets, under their own names or renamed with nets={port: net}; its
-    other nets stay private to it. Arrays side by side whose rings are of one kind on one net share
-    the facing side of their rings. Nets in labels are inner nets that get a label as a port does,
-    for a check that reads the GDS alone. After record(), routes holds each routed net's channel
-    track and the exits of its risers.
+    other nets stay private to it. With routes="channel" every net that two arrays hold runs through
+    a channel of Metal2 tracks above the arrays. With routes="direct" a net is joined straight across
+    the gap between neighbours where it can be (trunks at one height side by side, or a riser from an
+    array down to the one below it), and through the channel otherwise. Arrays side by side whose
+    rings are of one kind on one net share the facing side of their rings. Nets in labels are inner
+    nets that get a label as a port does, for a check that reads the GDS alone. pair_gap sets the
+    edge-to-edge gap of a declared pair's risers beyond the arrays, as the arrays' own router does
+    for their trunks. After record(), routes holds each channel route, edges the exits on the
+    cell's sides, and the record's boundary the cell's outline for abutment.
     """
 
-    def __init__(self, cell, ports, pairs=(), labels=(), kit_name=kit.KIT):
+    def __init__(self, cell, ports, pairs=(), labels=(), kit_name=kit.KIT, routes="channel", pair_gap=None):
         self.cell = check_cell_name(cell)
         kit.check_kit(kit_name)
+        if routes not in ROUTES:
+            raise BlockError(f"{cell}: routes={routes!r}: one of {', '.join(ROUTES)}")
         self.kit = kit_name
         self.ports = list(ports)
         self.pairs = [tuple(pair) for pair in pairs]
         self.labels = list(labels)
+        self.mode = routes
+        try:
+            self.pair_gap = router.check_gap(pair_gap)
+        except router.RouteError as error:
+            raise BlockError(f"{cell}: {error}") from None
         self.placed = []
         self.routes = []
+        self.edges = []
+        self.rails = []
 
     def _find(self, name):
         for placed in self.placed:
@@ -113,11 +85,14 @@ class Block:
         raise BlockError(f"{self.cell}: no array {name!r} is placed (placed: "
                          f"{', '.join(p.name for p in self.placed) or 'none'})")
 
-    def add(self, name, record, at=None, right_of=None, nets=None):
-        """Place an array with its ring frame's lower left corner at (x, y) nm, or right of another array.
+    def add(self, name, record, at=None, right_of=None, above=None, align="left", nets=None):
+        """Place an array with its ring frame's lower left corner at (x, y) nm, right of another array,
+        or above another array.
 
         Right of an array whose ring has the same kind, net and oxide, the two rings share a side.
         Otherwise the outlines (wells and implants included) stand ARRAY_GAP apart, bottoms aligned.
+        Above an array, its outline's left or right edge (align) is that array's, and it stands
+        ARRAY_GAP above the outline of every array already placed under it.
         """
         if not isinstance(name, str) or not NAME.fullmatch(name):
             raise BlockError(f"{self.cell}: array name {name!r}: a letter followed by letters or digits")
@@ -127,8 +102,8 @@ class Block:
             raise BlockError(f"{self.cell}: array {name!r} must be the record of one array in one ring")
         if record.kit != self.kit:
             raise BlockError(f"{self.cell}: array {name!r} is drawn for kit {record.kit!r}, the block for {self.kit!r}")
-        if (at is None) == (right_of is None):
-            raise BlockError(f"{self.cell}: array {name!r} needs exactly one of at=(x, y) or right_of=NAME")
+        if [at, right_of, above].count(None) != 2:
+            raise BlockError(f"{self.cell}: array {name!r} needs exactly one of at=(x, y), right_of=NAME or above=NAME")
 
         # Port renames
         rename = dict(nets or {})
@@ -151,11 +126,56 @@ class Block:
                 left_outline = _outline(left.source).moved(*self._shift(left))
                 x = left_outline.right + ARRAY_GAP + (frame.left - outline.left)
             at = (x, left_frame.bottom)
+        if above is not None:
+            if align not in ("left", "right"):
+                raise BlockError(f"{self.cell}: array {name!r} align={align!r}: left or right")
+            below = self._find(above)
+            below_outline = _outline(below.source).moved(*self._shift(below))
+            frame, outline = _frame(record), _outline(record)
+            x = below_outline.left - outline.left if align == "left" else below_outline.right - outline.right
+            under = [_outline(p.source).moved(*self._shift(p)) for p in self.placed]
+            top = max(o.top for o in under if o.left < outline.right + x and o.right > outline.left + x)
+            at = (x + frame.left, top + ARRAY_GAP - outline.bottom + frame.bottom)
         if not isinstance(at, (tuple, list)) or len(at) != 2 or any(not isinstance(v, int) or v % kit.GRID for v in at):
             raise BlockError(f"{self.cell}: array {name!r} at {at!r}: a position is two integers in nm "
                              f"on the {kit.GRID} nm grid")
         self.placed.append(_Placed(name, record, tuple(at), rename))
         return self
+
+    def edge(self, net, side, y):
+        """Bring a net out to the cell's west or east edge on Metal2 at height y, in block nm."""
+        if side not in SIDES:
+            raise BlockError(f"{self.cell}: edge side {side!r}: one of {', '.join(SIDES)}")
+        if not isinstance(y, int) or y % kit.GRID:
+            raise BlockError(f"{self.cell}: edge of {net} at y = {y!r}: an integer in nm on the {kit.GRID} nm grid")
+        if any(e.net == net and e.side == side for e in self.edges):
+            raise BlockError(f"{self.cell}: net {net} is brought to the {side} edge twice")
+        self.edges.append(Edge(net, side, y))
+        return self
+
+    def rail(self, net, y):
+        """A Metal2 rail of a net across the whole cell at height y, met by its nearest trunk or ring."""
+        if not isinstance(y, int) or y % kit.GRID:
+            raise BlockError(f"{self.cell}: rail {net} at y = {y!r}: an integer in nm on the {kit.GRID} nm grid")
+        if any(r.net == net for r in self.rails):
+            raise BlockError(f"{self.cell}: rail {net} is asked twice")
+        self.rails.append(Rail(net, y))
+        return self
+
+    def placed_frame(self, name):
+        """The ring frame of a placed array, in block nm."""
+        placed = self._find(name)
+        return _frame(placed.source).moved(*self._shift(placed))
+
+    def placed_trunk_y(self, name, net):
+        """The height of an array's one Metal2 trunk of a net, in block nm."""
+        placed = self._find(name)
+        rename = {port: placed.rename.get(port, port) for port in placed.source.ports}
+        source = next((port for port, block_net in rename.items() if block_net == net), net)
+        found = _trunks(placed.source, source)
+        if len(found) != 1:
+            raise BlockError(f"{self.cell}: array {name} holds {len(found)} trunks of {net}, not one")
+        return found[0].center().y + self._shift(placed)[1]
 
     def _shift(self, placed):
         frame = _frame(placed.source)
@@ -202,14 +222,32 @@ class Block:
         routed = sorted(net for net, found in pieces.items() if len(found) > 1)
         self._check_pairs(pieces, arrays, routed)
 
-        # Channel tracks above the arrays, each pair on adjacent tracks
+        # Links between neighbours, then channel tracks above the arrays, each pair on adjacent tracks
+        wires = []
+        if self.mode == "direct":
+            pitch = EXIT_W + (self.pair_gap if self.pair_gap is not None else EXIT_PITCH - EXIT_W)
+            partner = {a: b for pair in self.pairs for a, b in (pair, pair[::-1])}
+            linked = set()
+            for net in routed:
+                if net in linked:
+                    continue
+                nets = [net] + ([partner[net]] if partner.get(net) in routed else [])
+                if links.direct(self.cell, arrays, pieces[net], nets, wires, pitch):
+                    linked |= set(nets)
+            routed = [net for net in routed if net not in linked]
         order = list(dict.fromkeys([net for pair in self.pairs for net in pair] + self.ports))
         tracks = router.track_order(routed, order)
-        base = max(_frame(a).top for a in arrays.values()) + CHANNEL_GAP
-        track_y = {net: base + k * router.TRACK_PITCH for k, net in enumerate(tracks)}
+        self.routes = links.channel(self.cell, arrays, pieces, tracks, self.pairs, wires)
 
-        wires = []
-        self.routes = self._route(arrays, pieces, tracks, track_y, wires)
+        # Exits on the cell's sides and rails across it
+        boundary = None
+        if self.edges or self.rails:
+            gap = self.pair_gap if self.pair_gap is not None else EXIT_PITCH - EXIT_W
+            gaps = {tuple(sorted(pair)): gap for pair in self.pairs}
+            for asked in self.edges + self.rails:
+                if asked.net not in holders:
+                    raise BlockError(f"{self.cell}: edge or rail of {asked.net!r}, a net that no array has")
+            boundary = links.edges(self.cell, arrays, self.edges, self.rails, gaps, wires)
 
         # Devices, slots, wires and rings of every array, then the routes
         out = Record(cell=self.cell, kit=self.kit, ports=list(self.ports),
@@ -227,8 +265,9 @@ class Block:
             out.rings.append(ring)
         out.wires += wires
 
-        out.pins = self._pins(arrays, pieces)
-        _check_spacing(out)
+        out.boundary = boundary
+        out.pins = self._pins(arrays, pieces, boundary)
+        check_spacing(out)
         return out
 
     # ------------------------------------------------------------ arrays in block coordinates
@@ -374,65 +413,23 @@ class Block:
                 if rails:
                     raise BlockError(f"{self.cell}: pair {a}/{b}: {net} is the ring net of {', '.join(rails)}")
 
-    # ------------------------------------------------------------ routing
-
-    def _route(self, arrays, pieces, tracks, track_y, wires):
-        # Every piece of a routed net gets a Metal3 riser up to the net's channel track. The two
-        # risers of a pair stand on adjacent columns and span the same height, as their tracks do.
-        blocked = [db.Box(*s.box) for a in arrays.values() for s in a.wires if s.layer == "Metal3"]
-        partner = {}
-        for a, b in self.pairs:
-            partner[a], partner[b] = b, a
-        exits = {net: [] for net in tracks}
-        for net in tracks:
-            if exits[net]:
-                continue
-            together = [net] + ([partner[net]] if net in partner else [])
-            for piece in pieces[net]:
-                starts = [self._start(arrays, piece, n) for n in together]
-                top = max(track_y[n] for n in together) + router.PAD
-                bottom = min(y for _, _, _, y in starts) - router.PAD
-                x = _free_column(blocked, starts, bottom, top, self.cell, net)
-                for k, (n, (kind, name, _, y)) in enumerate(zip(together, starts)):
-                    column = x + k * EXIT_PITCH
-                    wires.extend(_stack(kind, column, y, n))
-                    riser = db.Box(column - EXIT_W // 2, bottom, column + EXIT_W // 2, top)
-                    wires.append(Shape("Metal3", _box(riser), n))
-                    wires.extend(router._via2(column, track_y[n], n))
-                    blocked.append(riser)
-                    exits[n].append(Exit(name, column, y))
-
-        routes = []
-        for net in tracks:
-            columns = [e.x for n in [net] + ([partner[net]] if net in partner else []) for e in exits[n]]
-            left = min(columns) - router.PAD - 50
-            right = max(max(columns) + router.PAD + 50, left + router.MIN_TRUNK)
-            y = track_y[net]
-            wires.append(Shape("Metal2", [left, y - router.TRUNK_W // 2, right, y + router.TRUNK_W // 2], net))
-            routes.append(Route(net, y, left, right, exits[net]))
-        return routes
-
-    def _start(self, arrays, piece, net):
-        # A ring net leaves from its ring's top side, any other net from its highest trunk
-        name = piece[0]
-        a = arrays[name]
-        ring = a.rings[0]
-        if ring.net == net:
-            hole = ring.hole
-            return ("ring", name, (hole[0] + router.PAD, hole[2] - router.PAD), hole[3] + rings.WIDTH // 2)
-        trunks = _trunks(a, net)
-        if not trunks:
-            raise BlockError(f"{self.cell}: net {net} has no Metal2 trunk in array {name} to route from")
-        trunk = max(trunks, key=lambda t: (t.center().y, t.width(), -t.left))
-        span = (trunk.left + router.PAD, trunk.right - router.PAD)
-        return ("trunk", name, span, trunk.center().y)
-
     # ------------------------------------------------------------ port labels
 
-    def _pins(self, arrays, pieces):
+    def _pins(self, arrays, pieces, boundary):
         routes = {route.net: route for route in self.routes}
+        edges = {}
+        for edge in self.edges:
+            edges.setdefault(edge.net, edge)
+        rails = {rail.net: rail for rail in self.rails}
         pins = []
         for net in self.ports + self.labels:
+            if net in edges:
+                edge = edges[net]
+                pins.append(Pin(net, "Metal2", edge.x + (200 if edge.side == "west" else -200), edge.y))
+                continue
+            if net in rails:
+                pins.append(Pin(net, "Metal2", boundary[0] + 200, rails[net].y))
+                continue
             if net in routes:
                 route = routes[net]
                 pins.append(Pin(net, "Metal2", route.left + 200, route.y))
@@ -472,86 +469,20 @@ def _text(box):
     return f"[{box.left}, {box.bottom}, {box.right}, {box.top}]"
 
 
-def _free_column(blocked, starts, bottom, top, cell, net):
-    """The rightmost grid column whose risers, EXIT_PITCH apart, keep Metal3 space to all that is blocked."""
-    low = max(span[0] - k * EXIT_PITCH for k, (_, _, span, _) in enumerate(starts))
-    high = min(span[1] - k * EXIT_PITCH for k, (_, _, span, _) in enumerate(starts))
-    space = METAL_SPACE["Metal3"]
-    keep = space + EXIT_W // 2
-
-    # Open intervals of the first column that a blocked box forbids
-    taken = []
-    for box in blocked:
-        if box.bottom < top + space and box.top > bottom - space:
-            taken += [(box.left - keep - k * EXIT_PITCH, box.right + keep - k * EXIT_PITCH) for k in range(len(starts))]
-
-    x = high // kit.GRID * kit.GRID
-    while True:
-        inside = [lo for lo, hi in taken if lo < x < hi]
-        if not inside:
-            break
-        x = min(inside) // kit.GRID * kit.GRID
-    if x < low:
-        raise BlockError(f"{cell}: no free Metal3 column to route net {net} out of its array")
-    return x
-
-
-def _stack(kind, x, y, net):
-    # Via2 on a trunk, or Via1 and Via2 on a ring's Metal1. On the ring the Metal2 landing is
-    # a short trunk, because a bare via pad is under the Metal2 area rule (M2.d).
-    shapes = router._via2(x, y, net)
-    if kind == "ring":
-        half = router.MIN_TRUNK // 2
-        shapes = router._via1(x, y, net) + shapes
-        shapes.append(Shape("Metal2", [x - half, y - router.TRUNK_W // 2, x + half, y + router.TRUNK_W // 2], net))
-    return shapes
-
-
-def _check_spacing(record):
-    # Shapes of different nets on one metal or via layer must keep the layer's space, and the vias
-    # of all nets must stay square and apart. A route that breaks either would be a short or a DRC
-    # error, so the block is refused before anything is written.
-    by_layer = {}
-    for shape in record.wires + [s for ring in record.rings for s in ring.shapes]:
-        if shape.layer in METAL_SPACE and shape.net:
-            by_layer.setdefault(shape.layer, {}).setdefault(shape.net, db.Region()).insert(db.Box(*shape.box))
-    for layer, nets in sorted(by_layer.items()):
-        space = METAL_SPACE[layer]
-        for net in sorted(nets):
-            mine = nets[net].merged()
-            others = db.Region()
-            for other in nets:
-                if other != net:
-                    others += nets[other]
-            others.merge()
-            touching = mine & others
-            close = mine.separation_check(others, space)
-            if not touching.is_empty() or not close.is_empty():
-                where = touching.bbox() if not touching.is_empty() else close.bbox()
-                raise BlockError(f"{record.cell}: {layer} of net {net} comes within {space} nm of another net "
-                                 f"near {_text(where)}")
-
-        # Vias of every net together
-        if layer.startswith("Via"):
-            every = db.Region()
-            for region in nets.values():
-                every += region
-            every.merge()
-            for polygon in every.each():
-                box = polygon.bbox()
-                if not polygon.is_box() or box.width() != 2 * router.HALF_VIA or box.height() != 2 * router.HALF_VIA:
-                    raise BlockError(f"{record.cell}: {layer} at {_text(box)} is not one {2 * router.HALF_VIA} nm square")
-            close = every.space_check(space)
-            if not close.is_empty():
-                raise BlockError(f"{record.cell}: two {layer} stand closer than {space} nm near {_text(close.bbox())}")
+# Kept under their old names for the tests that call them
+_free_column = links.free_column
+_stack = links.stack
+_check_spacing = check_spacing
 
 
 # ---------------------------------------------------------------- load resistors
 
-def load_pair(cell, w, l, outputs=("outn", "outp"), rail="vss", pattern="DABBAD", series=False):
+def load_pair(cell, w, l, outputs=("outn", "outp"), rail="vss", pattern="DABBAD", series=False, pair_gap=None,
+              pair_guard=0, rail_stubs=False, ring_margin=RING_MARGIN):
     """Matched rppd loads, one group for each output to the rail, interleaved between end dummies
     in a p-tap ring, as the string is. The units of a group are in parallel, or with series=True
-    in series in column order, each unit w by l in nm."""
+    in series in column order, each unit w by l in nm. The outputs' trunks stand pair_gap nm apart
+    where it is given."""
     leaf = RppdLeaf(w, l)
     first, second = outputs
     if not series:
@@ -567,4 +498,5 @@ def load_pair(cell, w, l, outputs=("outn", "outp"), rail="vss", pattern="DABBAD"
                      for k in range(count)]
             groups[letter] = (leaf, units)
     return array(cell, pattern, groups, rail, "ptap", [first, second, rail], pairs=[(first, second)],
-                 gap_x=GAP_X_RPPD, thick_oxide=False)
+                 gap_x=GAP_X_RPPD, thick_oxide=False, pair_gap=pair_gap, pair_guard=pair_guard, rail_stubs=rail_stubs,
+                 ring_margin=ring_margin)

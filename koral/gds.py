@@ -25,13 +25,18 @@ def layout_of(record):
             variants[key] = layout.create_cell(device.pcell, "SG13_dev", dict(device.params))
             if variants[key] is None:
                 raise kit.KitError(f"the kit has no PCell {device.pcell}")
-        top.insert(db.CellInstArray(variants[key].cell_index(), db.Trans(device.x, device.y)))
+        turn = db.Trans.M90 if device.mirror else db.Trans.R0
+        top.insert(db.CellInstArray(variants[key].cell_index(), db.Trans(turn, device.x, device.y)))
 
     # Wires and rings
     for shape in record.wires + [s for ring in record.rings for s in ring.shapes]:
         if shape.layer not in layers:
             raise kit.KitError(f"{record.cell}: layer {shape.layer!r} is not one of the kit's layers Koral draws")
         top.shapes(layers[shape.layer]).insert(db.Box(*shape.box))
+
+    # Outline for abutment
+    if record.boundary:
+        top.shapes(layers["prBoundary"]).insert(db.Box(*record.boundary))
 
     # Port labels on their metal, in the top cell
     for pin in record.pins:

@@ -31,6 +31,7 @@ LAYERS = {
     "NWell":       (31, 0),
     "ThickGateOx": (44, 0),
     "EXTBlock":    (111, 0),
+    "prBoundary":  (189, 0),
 }
 LABEL_PURPOSE = 25   # net labels sit on their metal's layer with this datatype
 

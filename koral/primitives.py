@@ -59,12 +59,21 @@ def _unit_nets(letters, groups, leaf_of, rail):
 
 
 def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, kit_name=kit.KIT,
-          gap_x=GAP_X, thick_oxide=True):
+          gap_x=GAP_X, thick_oxide=True, pair_gap=None, pair_guard=0, rail_stubs=False,
+          ring_margin=RING_MARGIN, mirror=None):
     """A matched array of one kind of leaf in a guard ring.
 
     groups maps a letter to (leaf, nets), where nets gives the leaf's terminals other than the bulk,
     either one dict for every unit of the group or a list with one dict a unit. The bulk is the rail.
+    The two nets of a pair take neighbouring tracks, pair_gap nm apart edge to edge where it is given,
+    and any other track beside them stands pair_guard nm farther off. With rail_stubs, each rail strap
+    reaches the nearer ring side instead of a trunk across the whole ring. mirror="odd" or "even"
+    mirrors the leaves of those columns (counted from 0), so that neighbours face each other source to
+    source and drain to drain; in an AABBBBAA row with the even columns mirrored, every drain then
+    faces a drain of its own group.
     """
+    if mirror not in (None, "odd", "even"):
+        raise patterns.PatternError(f"mirror={mirror!r}: odd, even or None")
     check_cell_name(cell)
     kit.check_kit(kit_name)
 
@@ -86,8 +95,9 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
                 (up if tap.sense > 0 else down).add(pattern_nets[k][t])
             k += 1
         rows_nets.append((up, down))
+    net_order = [n for n in ports if n != rail]
     _, height = tiler.pitch([leaf_of[x] for row in rows for x in row], gap_x)
-    placed = tiler.tile(rows, leaf_of, gap_x, router.row_pitch(height, rows_nets))
+    placed = tiler.tile(rows, leaf_of, gap_x, router.row_pitch(height, rows_nets, net_order, pairs, pair_gap, pair_guard))
     unit_nets = _unit_nets([p.letter for p in placed], groups, leaf_of, rail)
 
     # Devices and their terminal taps
@@ -97,21 +107,26 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
         leaf = leaf_of[p.letter]
         count[p.letter] = count.get(p.letter, 0) + 1
         name = f"X{p.letter}{count[p.letter]}"
+        # A mirrored leaf keeps its core on the slot: local x goes to core.left + core.right - x
+        flipped = mirror is not None and p.col % 2 == (1 if mirror == "odd" else 0)
+        axis = leaf.core.left + leaf.core.right
+        flip = db.Trans(db.Trans.M90, axis, 0) if flipped else db.Trans()
         record.slots.append(Slot(p.row, p.col, p.letter, name, p.x, p.y))
         record.devices.append(Device(name, p.letter, leaf.kind, leaf.model, leaf.pcell, leaf.params,
-                                     leaf.spice_params(), {t: nets[t] for t in leaf.terminals}, p.ox, p.oy))
+                                     leaf.spice_params(), {t: nets[t] for t in leaf.terminals},
+                                     p.ox + (axis if flipped else 0), p.oy, flipped))
         for layer, box in leaf.extra_shapes():
-            moved = box.moved(p.ox, p.oy)
+            moved = flip.trans(box).moved(p.ox, p.oy)
             record.wires.append(Shape(layer, [moved.left, moved.bottom, moved.right, moved.top], nets["g"]))
             row_box[p.row] = row_box.get(p.row, db.Box()) + moved
         for terminal, tap in leaf.taps().items():
-            taps.append((p.row, p.y, nets[terminal], type(tap)(tap.x + p.ox, tap.y + p.oy, tap.width, tap.sense)))
+            x = axis - tap.x if flipped else tap.x
+            taps.append((p.row, p.y, nets[terminal], type(tap)(x + p.ox, tap.y + p.oy, tap.width, tap.sense)))
         drawn.insert(leaf.core.moved(p.ox, p.oy))
         row_box[p.row] = row_box.get(p.row, db.Box()) + leaf.core.moved(p.ox, p.oy)
 
     # Trunks and risers
-    net_order = [n for n in ports if n != rail]
-    wires, trunks, _ = router.route(taps, height, net_order, rail, pairs)
+    wires, trunks, _ = router.route(taps, height, net_order, rail, pairs, pair_gap, pair_guard)
     record.wires += wires
     for shape in record.wires:
         drawn.insert(_shape_box(shape))
@@ -123,11 +138,11 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
 
     # Guard ring and rail
     bbox = drawn.bbox()
-    hole = [bbox.left - RING_MARGIN, bbox.bottom - RING_MARGIN, bbox.right + RING_MARGIN, bbox.top + RING_MARGIN]
+    hole = [bbox.left - ring_margin, bbox.bottom - ring_margin, bbox.right + ring_margin, bbox.top + ring_margin]
     hole = [kit.snap(v) for v in hole]
     ring = rings.ring(ring_kind, rail, hole, thick_oxide=thick_oxide)
     record.rings.append(ring)
-    record.wires += router.route_rail(trunks, rail, hole[0] - rings.WIDTH // 2, hole[2] + rings.WIDTH // 2)
+    record.wires += router.route_rail(trunks, rail, hole[0] - rings.WIDTH // 2, hole[2] + rings.WIDTH // 2, rail_stubs)
 
     # Port labels
     for net in ports:

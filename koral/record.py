@@ -30,6 +30,7 @@ class Device:
     nets: dict           # terminal -> net, in the model's pin order
     x: int               # PCell origin
     y: int
+    mirror: bool = False # PCell mirrored about its vertical axis (x to -x) before the move
 
 
 @dataclasses.dataclass
@@ -66,6 +67,7 @@ class Record:
     wires: list = dataclasses.field(default_factory=list)
     rings: list = dataclasses.field(default_factory=list)
     pins: list = dataclasses.field(default_factory=list)
+    boundary: list = None  # the cell's outline for abutment, [left, bottom, right, top]
 
     # JSON under build/records, for inspection
     def to_json(self):

@@ -58,8 +58,9 @@ def test_stage_draws_every_schematic_device():
                       ("Xloads", "A"), ("Xloads", "B"), ("Xloads", "D")}
     _, _, w, l = devices["XA1"]
     assert sizes(record, "A", "pair") == {(f"{w / 1000:g}u", f"{l / 1000:g}u")}
-    _, _, w, l = devices["XRA"]
-    assert sizes(record, "A", "loads") == {(f"{w / 1000:g}u", f"{l / 2000:g}u")}
+    _, _, w, l = devices["XRA1"]
+    assert sizes(record, "A", "loads") == {(f"{w / 1000:g}u", f"{l / 1000:g}u")}
+    assert len([d for d in record.devices if d.name.startswith("Xloads_") and d.group in "AB"]) == 4
     assert len([d for d in record.devices if d.group == "T"]) == len([n for n in devices if n.startswith("XT")])
 
 
@@ -95,12 +96,22 @@ def test_schematic_without_ends_fails(tmp_path):
 
 @pytest.mark.parametrize("prefix, old, new, words", [
     ("XA", "outn inp", "outp inp", "drawn for"),
-    ("XRB", "l=16.5u", "l=17u", "the two loads differ"),
-    ("XR[AB]", "l=16.5u", "l=16.505u", "does not halve"),
+    ("XRB", "l=8.25u", "l=8.5u", "the two loads differ"),
+    ("XRA2", "l=8.25u", "l=8.5u", "segments of load XRA differ"),
+    ("XRA2", "mida vss", "midb vss", "must run outn to a middle node"),
+    ("XRB1", "outp midb", "outp outp", "must run outp to a middle node"),
+    ("XRA1", "rppd", "rhigh", "a load segment is rppd"),
 ])
 def test_schematic_edits_that_are_refused(tmp_path, prefix, old, new, words):
     with pytest.raises(cfd_stage.StageError, match=words):
         cfd_stage.stage(edited(tmp_path, prefix, old, new))
+
+
+def test_load_in_one_segment_refused(tmp_path):
+    path = tmp_path / "cfd_stage.spice"
+    path.write_text("\n".join(line for line in SCHEMATIC.read_text().splitlines() if not line.startswith("XRA2")) + "\n")
+    with pytest.raises(cfd_stage.StageError, match="two segments"):
+        cfd_stage.stage(path)
 
 
 def test_three_fingers_a_side_refused(tmp_path):

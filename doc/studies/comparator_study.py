@@ -152,11 +152,12 @@ def offset_spread(runs, values_csv):
 # ----------------------------------------------------------------------
 # Copies of a candidate
 # ----------------------------------------------------------------------
-def variant(netlist, kind, folder):
-    """A copy of a candidate and its stage, the tail halved or wiring added to each stage output.
+def variant(netlist, kind, folder, extracted=None):
+    """A copy of a candidate and its stage, the tail halved, wiring added or the stage extracted.
 
     half_tail draws every tail finger (XT) half as wide, as tests/faults/half_tail.patch does to the
-    design. wiring puts WIRING_FF femtofarads from each stage output to vss. The stage's subcircuit is
+    design. wiring puts WIRING_FF femtofarads from each stage output to vss. extracted puts the
+    stage's extracted netlist (signoff extract) in place of its schematic. The stage's subcircuit is
     renamed in the copy, so that it can't be taken for the design's.
     """
     source = Path(netlist)
@@ -169,6 +170,13 @@ def variant(netlist, kind, folder):
     if len(names) != 1:
         raise StudyError(f"{includes[0]} must hold exactly one subcircuit, not {len(names)}")
     name, renamed = names[0], f"{names[0]}_{kind}"
+    if kind == "extracted":
+        try:
+            stage_text = Path(extracted).read_text()
+        except (TypeError, OSError) as error:
+            raise StudyError(f"no extracted stage to copy: {error}") from None
+        if re.findall(r"(?m)^\.subckt\s+(\S+)", stage_text) != [name]:
+            raise StudyError(f"{extracted} must hold the one subcircuit {name}")
 
     if kind == "half_tail":
         def halve(match):
@@ -183,7 +191,7 @@ def variant(netlist, kind, folder):
                                     stage_text)
         if count != 1:
             raise StudyError(f"{includes[0]} has no single .ends")
-    else:
+    elif kind != "extracted":
         raise StudyError(f"no variant {kind}")
 
     stage_text = re.sub(rf"\b{re.escape(name)}\b", renamed, stage_text)
@@ -278,12 +286,22 @@ def main():
     parser.add_argument("--only", default="ABCDE")
     parser.add_argument("--variants", action="store_true",
                         help=f"also each candidate with its tail halved, and with {WIRING_FF} fF on each stage output")
+    parser.add_argument("--extracted", metavar="NETLIST",
+                        help="only the candidates' gain, delay and supply with this extracted stage (signoff extract)")
     parser.add_argument("--reuse", action="store_true", help="read runs already in --out made by the same command")
     args = parser.parse_args()
     root = Path(args.out)
     jobs = ["-j", str(args.cores)]
     rows, half_rows, wiring_rows = [], [], []
     dynamics = {}
+    if args.extracted:
+        for name in args.only:
+            netlist, iref, _ = CANDIDATES[name]
+            copy = variant(netlist, "extracted", root / name / "variants", args.extracted)
+            figures = dynamic_figures(root / name / "extracted", str(copy), iref, ("gain", "delay", "supply"), jobs, args.reuse)
+            rows += [(name, corner, figures[corner], None, None) for corner in CORNERS]
+        print(table(rows))
+        return
     for name in args.only:
         netlist, iref, search = CANDIDATES[name]
         folder = root / name
