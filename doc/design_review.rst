@@ -46,7 +46,7 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        widest leaf), tests/test_patterns.py (finger width off the 10 nm grid refused) and
        tests/test_cfd_stage.py (both stage patches build and move the layout). The offset bench
        sweeps +-400 mV coarse, then 0.5 mV, then 10 uV, and prints 71.8 mV untrimmed for
-       wide_input_device at tt (commit 8801115, doc/studies/comparator_sizing.md, section 7).
+       wide_input_device at tt (commit 8801115, "Comparator sizing study", section 7).
    * - R4
      - signoff plants a patch in a copy that keeps file times, so a Makefile rule that trusts
        timestamps keeps the clean GDS and the fault is never caught.
@@ -85,7 +85,7 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        delay row is chosen. The design is never slowed to catch the fault. If no design does both,
        half_tail is listed in signoff/pending with its figures.
      - The sizing study applied half_tail at all seven corners: the 10 mV delay stays at 1.51 to
-       1.90 ns (commit 8801115, doc/studies/comparator_sizing.md, section 7). Three attempts with
+       1.90 ns (commit 8801115, "Comparator sizing study", section 7). Three attempts with
        loads that follow the tail current (a diode with a bleed, a diode beside the rppd, both)
        each miss the gate where half_tail breaks their delay row
        (``comparator_study.py --only EFGH --variants`` at commit 5e9d380, section 9), so
@@ -99,7 +99,7 @@ plan" and the test or run that covers it now, or the step of that plan (section 
      - The stage schematic writes one line per drawn finger. The sizing study uses 200 samples or
        more and targets 7.5 mV, as a go/no-go gate before layout (sections 2.1, 3).
      - cfd/cfd_stage.spice writes one line per finger. The study's 200-sample offset at tt, ss and
-       ff for five candidates (doc/studies/comparator_sizing.md, section 3). The chosen design
+       ff for five candidates ("Comparator sizing study", section 3). The chosen design
        carries an offset trim, searched for each sample.
    * - R9
      - With the inputs at vdd/2, a pmos first stage keeps 0.35 V for its tail at 3.0 V (ss). Its
@@ -110,7 +110,7 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        (sections 1.2, 3).
      - The supply bench prints ``tail1_headroom_v`` and op_points.sp the tail's saturation margin,
        0.12 V least, at ss transistors with bcs resistors (commit 8801115). Gain 42.7 dB least over
-       the corners and crossings (doc/studies/comparator_sizing.md, section 3).
+       the corners and crossings ("Comparator sizing study", section 3).
    * - R10
      - On 2 cores the cfd sign-off was estimated at about 50 min and CI at about 70 min, over the
        60 minutes allowed for CI. A delay deck that saves every node of the extracted cascade
@@ -156,7 +156,7 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        gain must be a ratio of like devices, or its tail current must follow 1/R (section 2.1).
      - The study's crossing runs: candidate C (fixed bias) 33.2 dB at ss transistors with bcs
        resistors, the chosen constant-gm design 42.7 to 51.0 dB over all seven corners
-       (doc/studies/comparator_sizing.md, section 3).
+       ("Comparator sizing study", section 3).
    * - R14
      - With rppd loads half_tail cannot fail the delay row (2.455 to 2.465 ns at ss). Diode loads
        sized for the gain lift the output common mode past the next stage's headroom at ss (1.98 V
@@ -188,8 +188,12 @@ plan" and the test or run that covers it now, or the step of that plan (section 
      - high
      - The two nets of a pair run parallel 0.6 to 1 um apart, the loads sit beside the pair's
        drains and the stages abut, within a wiring budget (section 2.1, Wiring; section 3, step 5a).
-     - Open: step 5a (the stage drawn for speed, its extracted netlist in the schematic cascade at
-       every corner and crossing, and the capacitance report).
+     - The stage drawn for speed ("Comparator sizing study", section 10): pairs 0.7 um apart
+       edge to edge, loads beside the drains, abutting edges. outp-outn 2.17 fF and inp-inn 1.16 fF
+       (``python -m koral.caps`` on ``signoff extract``, commit 749417c); its extracted netlist in
+       the schematic cascade gives 2.125 ns and 1.345 ns at ss and meets both rows at every corner
+       and crossing (``comparator_study.py --only E --extracted``, commit 749417c).
+       tests/test_router.py (pair gap limits), tests/test_links.py (links, edges, mirrored leaves).
    * - R17
      - At ss, 4 of 120 Monte Carlo samples of the extracted stage in the cascade, in a trip search
        without a shunt, solved their DC points on a non-physical branch (outp 226 V, outn 107 V, a
@@ -213,8 +217,10 @@ plan" and the test or run that covers it now, or the step of that plan (section 
      - high
      - The budget is per inter-stage node, and the capacitance report sums a stage's output nets
        with the next stage's input nets (section 2.1, Wiring; section 3, step 5a).
-     - Open: step 5a (the capacitance report's node table) and step 5c (the extracted comparator's
-       delay row).
+     - koral.caps sums a stage's output with the next stage's input, each pair coupling twice:
+       12.86 fF (outp+inp) and 12.44 fF (outn+inn) for the stage at commit 749417c, against 33.30
+       fF for the first layout. tests/test_caps.py (a node just past the budget, nets in both
+       orders, garbled and missing input). Open: step 5c (the extracted comparator's delay row).
    * - R19
      - Matched groups of one instance can never share a centroid (the bias mirror XG6, XG7 and XG8
        are one 2u/2u line each), the loads are one 16.5 um line in the schematic and two 8.25 um
@@ -223,8 +229,10 @@ plan" and the test or run that covers it now, or the step of that plan (section 
      - Every matched group is at least two instances (XG6 to XG8 as two 1u/2u fingers each, placed
        as a centroid with dummies), a segmented device is written in segments with a named middle
        node, and the comparator's intent declares six pairs (section 2.3).
-     - Open: step 5b (proof_bias) and step 5c (proof_comparator's centroid row, the schematic
-       against the extracted gain at tt).
+     - cfd/cfd_stage.spice writes each load as its two 8.25 um segments with a middle node: the
+       schematic gain at tt is 47.83 dB against 47.65 dB for the extracted stage in the cascade
+       (commit 749417c), where the single 16.5 um line gave 47.15 against 47.91 dB. Open: step 5b
+       (proof_bias) and step 5c (proof_comparator's centroid row).
 
 A run named in the table by its commit alone is ``bash .ci/run`` on a clean clone of that commit, which
 ends in the sign-offs. Runs of the comparator study are the commands given in its sections. Severity is high where the fault voids sign-off or puts a

@@ -32,7 +32,7 @@ locked `signoff/*.limits.toml`, never edited here.
 ## Layout of the project
 
 - `koral/`: the library (kit, leaves, patterns, record, tiler, router, rings, gds, netlist, primitives,
-  block, proof)
+  block and its links, proof, build) and the capacitance report `python -m koral.caps NETLIST`
 - `cells/`: one script a primitive; `netlists/`: their generated netlists (the LVS schematics)
 - `cfd/`: the CFD front end's schematics (the designer's SPICE, the LVS reference) and layout scripts;
   `cfd/study/`: the candidates of the comparator study

@@ -452,19 +452,129 @@ E therefore stays the design, and these three attempts stand as the out-of-reach
 half_tail fault, which stays in signoff/pending with its best figures (G: caught at ss by 9 ps, at
 the cost of 39.6 dB and 1.36 ns).
 
-## 10. Out of reach and open
+## 10. The stage drawn for speed
+
+The first stage layout joined every net through a channel of Metal2 tracks above its three arrays,
+and its wiring made the extracted cascade miss both speed rows (design review R16). The stage is
+now drawn by `cfd/cfd_stage.py` as follows, from the same schematic sizes.
+
+- The input pair is one row, `DAABBBBAAD`, in its n-well ring on tail. The leaves of its even
+  columns (counted from 0) are mirrored, so that each drain faces a drain of its own group and each
+  source a source, and the slots stand 0.4 um apart.
+- The loads (`DABBAD`, each load two 8.25 um segments in series) stand in their p-tap ring beside
+  the pair's drains. Both arrays keep 0.8 um from their rows to their rings, so their output
+  trunks lie at one height and are joined by straight Metal2 across the gap.
+- The tail stands above both, over the pair's west end, and reaches the pair's ring by one Metal3
+  riser.
+- The inputs come in on the west edge at their gate trunks. The outputs leave on the east edge at
+  the same heights, outp beside inp and outn beside inn, after a pair of Metal3 risers beyond the
+  loads, so that copies abut.
+- The two nets of each pair stand 0.7 um apart edge to edge over their whole length, and the next
+  net's track 1.1 um away. The rail of the pair's dummy gates reaches only the ring sides, not
+  the middle of the row.
+- vdd and pbias run across the cell as rails on the tail's own trunks, vss 1.2 um below the lowest
+  ring.
+
+The cell is 34.1 um by 38.4 um (1309 um2, the prBoundary that copies abut on), against 1196 um2 for
+the first layout. drc, lvs and pex pass in `signoff run signoff/cfd.toml` at commit 749417c, and the
+stage's proof figures are 0.
+
+### 10.1 Capacitance
+
+The capacitance report below is `python -m koral.caps build/extracted/cfd_stage.spice --pair
+outp/outn --pair inp/inn --node outp+inp --node outn+inn --budget 14` on the netlist that `signoff
+extract signoff/cfd.toml cfd_stage` wrote at commit 749417c. A node is a stage's output with the
+next stage's input, which abutment joins; its load counts each pair coupling twice, and a
+capacitor between the output and the input of one stage once in each total. Values are wiring
+capacitance in fF.
+
+| Node      | Totals | Pair couplings again | Load  | Budget (R18) |
+|-----------|--------|----------------------|-------|--------------|
+| outp+inp  | 9.53   | 3.33                 | 12.86 | 14           |
+| outn+inn  | 9.11   | 3.33                 | 12.44 | 14           |
+
+The nets and pairs behind those loads are given below, with the first layout's (extracted at commit
+303cb5e from commit 367e43b's drawing, the same command) beside them.
+
+| Net or pair | Now (fF) | First layout (fF) | Mostly to                                   |
+|-------------|----------|-------------------|---------------------------------------------|
+| outp        | 6.25     | 16.52             | outn 2.17, tail 2.15, vss 1.50              |
+| outn        | 5.55     | 13.85             | outp 2.17, tail 1.56, vss 1.32              |
+| inp         | 3.28     | 5.71              | tail 1.68, inn 1.16                         |
+| inn         | 3.56     | 7.92              | tail 1.93, inp 1.16                         |
+| outp/outn   | 2.17     | 8.06              |                                             |
+| inp/inn     | 1.16     | 3.02              |                                             |
+| node outp+inp | 12.86  | 33.30             |                                             |
+
+What is left on an output goes mostly to tail (the pair's sources and its n-well) and to vss (the
+loads' ring and straps), and to its partner. The coupling of the pair
+was compared with the kit's Metal2 sidewall capacitance, 40.98 aF/um over (spacing in um - 0.033):
+outn and outp run side by side on Metal2 for 27.5 um at 0.7 um (from the pair's trunks through the
+link to the loads' trunks, read from build/records/cfd_stage.json) and on Metal3 for 4.3 um in
+their risers. At 61.4 aF/um that is 1.69 fF on Metal2, and with the risers taken at the same rate
+1.99 fF, against 2.17 fF extracted (0.92). The estimate leaves out the crossings of outp's drain
+straps under outn's trunk and the via landings.
+
+The layout reached these loads in steps, each a scratch build of the working tree between commits
+303cb5e and 749417c, extracted and reported as above and run in the cascade as in section 10.2.
+They are listed below.
+
+| Step                                                    | outp+inp (fF) | Dispersion at ss (ns) |
+|---------------------------------------------------------|---------------|-----------------------|
+| First layout, channel above the arrays                  | 33.30         | 2.192                 |
+| Loads beside the drains, straight links, edges, one-row pair `DABBAABBAD` | 16.75 | 1.497 |
+| Dummy-gate rail in stubs, 0.7 um guard to the next track | 14.92        | 1.427                 |
+| Tail moved over the pair's west end (shorter inputs)    | 14.45         | 1.410                 |
+| Slots 0.4 um apart, rings 0.8 um from the rows          | 14.01         | not run               |
+| Leaves mirrored in `DABBAABBAD` (odd columns)           | 13.13         | 1.367                 |
+| `DAABBBBAAD`, even columns mirrored (this layout)       | 12.86         | 1.345                 |
+
+A layout with the loads under the pair, their output heads turned up, gave 15.45 fF, because the
+riser from the pair's drains down to the loads was longer than the straight link it replaced.
+
+### 10.2 Extracted stage in the cascade
+
+The extracted stage was put in place of the stage's schematic in the five-stage comparator, whose
+bias and trim stay on the schematic, by `.venv/bin/python doc/studies/comparator_study.py --only E
+--extracted build/extracted/cfd_stage.spice` at commit 749417c. Its figures at the three corners
+and the four crossings are given below, each the worst of the two edges or supply points.
+
+| Candidate | Corner | Gain, least (dB) | Delay 10 mV, worse edge (ns) | Dispersion, worse edge (ns) | Supply, greater (mA) |
+| --- | --- | --- | --- | --- | --- |
+| E | tt | 47.65 | 1.861 | 1.190 | 0.802 |
+| E | ss | 45.31 | 2.125 | 1.345 | 0.817 |
+| E | ff | 49.70 | 1.650 | 1.064 | 0.852 |
+| E | slow_cold | 47.39 | 1.931 | 1.225 | 0.602 |
+| E | fast_hot_low | 45.01 | 1.779 | 1.129 | 1.057 |
+| E | slow_mos_fast_res | 43.23 | 1.788 | 1.113 | 1.087 |
+| E | fast_mos_slow_res | 51.47 | 1.941 | 1.256 | 0.649 |
+
+At ss the delay at 10 mV is 2.125 ns and the dispersion 1.345 ns, against the 2.3 ns and 1.35 ns
+that step 5a of "Koral: architecture and plan" asks, and both rows are met at every corner and
+crossing (1.650 to 2.125 ns, 1.064 to 1.345 ns). The first layout gave 3.495 ns and 2.192 ns at ss by
+the same command. The 5 ps left under 1.35 ns leaves the compiler's routes about 0.15 ns before the
+1.5 ns limit.
+
+The delay bench's current tolerance is 10 pA (`option abstol=1e-11`) from this commit. At 1 pA the
+transient of the cascade with the first scratch build of this layout stopped at ff with "timestep
+too small" on an rppd's internal node, 108 ns into the run; at 10 pA the same deck ran to the end,
+and its delays up to the stop were within 0.1 ps of those at 1 pA.
+
+With each load written as the two segments it is drawn as (design review R19), the schematic gain
+at tt is 47.83 dB (`signoff sim signoff/cfd.toml gain --schematic`, commit 749417c), against 47.65 dB
+extracted; with the single 16.5 um line it was 47.15 dB against 47.91 dB for the first layout.
+
+## 11. Out of reach and open
 
 Every row of the gate is met by candidate E on the schematic. The half_tail fault is out of reach:
 no candidate with rppd loads lets half_tail break the delay row (section 7), and the three attempts
 with loads that follow the tail current (section 9) each miss the gate where they catch it.
 
-The layout costs more than the gate's 10 % allowance. The first stage layout (cfd_stage, commit
-367e43b, 1196 um2, 65 fF of wiring) was extracted and run in a schematic cascade outside CI: gain
-47.9 dB at tt and 45.5 dB at ss, but delay 3.06 to 3.07 ns and dispersion 1.95 to 1.96 ns at tt, and
-3.49 ns and 2.19 ns at ss, past both limits. The outputs carry 14 to 17 fF of wiring each and the
-inputs 6 to 8 fF, because the block router takes every net up to one channel above the three
-arrays. A stage layout with short output routes is the next step; the margin of the schematic
-(1.24 ns of 1.5 ns dispersion at ss) does not cover wiring of this size.
+The first stage layout cost more than the gate's 10 % allowance (3.49 ns and 2.19 ns at ss after
+extraction). The stage drawn for speed (section 10) meets both rows at every corner and crossing
+with its extracted netlist in the schematic cascade, with 5 ps of dispersion left under the 1.35 ns
+of step 5a at ss. The comparator's own routes, between abutted stages, bias and trim, are not drawn
+yet.
 
 The start-up was not shown to be needed by the start-up bench (section 8), and the offset trim adds
 five control pins that the front end must drive from a static code.
