@@ -4,12 +4,9 @@
 
 import re
 import sys
-from decimal import Decimal
 from pathlib import Path
 
-from spicelib import SpiceEditor
-
-from koral import block, kit, primitives
+from koral import block, kit, primitives, schematic
 from koral.build import build
 from koral.leaves import LeafError, MosLeaf
 from koral.patterns import PatternError
@@ -35,47 +32,16 @@ PAIR_GUARD  = 700
 RING_MARGIN = 800    # array to ring, for the pair and the loads alike, so that their trunks align
 RAIL_DROP   = 1200   # the vss rail's centre below the lowest ring frame
 
-SCALE = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"), "u": Decimal("1e-6"),
-         "m": Decimal("1e-3"), "": Decimal(1)}
-
-
-class StageError(ValueError):
-    """A schematic that the stage's layout can't be drawn from."""
+# The reader's refusals and the stage's own are one kind of error to the caller.
+StageError = schematic.SchematicError
+nm = schematic.nm
 
 
 # ---------------------------------------------------------------- schematic
 
-def nm(value):
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)", str(value).strip().lower())
-    if not match:
-        raise StageError(f"size {value!r} is not a length such as 2.5u")
-    metres = Decimal(match.group(1)) * SCALE[match.group(2)]
-    length = metres * Decimal("1e9")
-    if length != length.to_integral_value():
-        raise StageError(f"size {value!r} is not a whole number of nm")
-    return int(length)
-
-
 def read_schematic(path=SCHEMATIC):
     """Ports and devices of the stage subcircuit: {name: (model, nodes, w_nm, l_nm)}."""
-    try:
-        editor = SpiceEditor(str(path), include_file=True)
-        circuit = editor.get_subcircuit_named(CELL)
-    except (OSError, SyntaxError, KeyError) as error:
-        raise StageError(f"{path}: {error}") from None
-    if circuit is None:
-        raise StageError(f"{path} holds no subcircuit {CELL}")
-    ports = str(circuit.netlist[0]).split()[2:]
-
-    devices = {}
-    for name in circuit.get_components():
-        parameters = circuit.get_component_parameters(name)
-        model = str(circuit.get_component_value(name))
-        nodes = circuit.get_component_nodes(name)
-        if "w" not in parameters or "l" not in parameters:
-            raise StageError(f"{path}: {name} has no w and l")
-        devices[name] = (model, nodes, nm(parameters["w"]), nm(parameters["l"]))
-    return ports, devices
+    return schematic.read(path, CELL)
 
 
 def group(devices, prefix, model, nodes):

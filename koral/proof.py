@@ -42,8 +42,10 @@ def read_intent(path):
             raise ProofError(f"intent {path}: matched set {matched.get('name')!r} needs two groups or more")
         for group in groups:
             if not (("net" in group and group.get("terminal") in ("g", "sd", "d", "s")) or
-                    (isinstance(group.get("between"), list) and len(group["between"]) == 2)):
-                raise ProofError(f"intent {path}: group {group} needs terminal (g, d, s, sd) and net, or between = [net, net]")
+                    (isinstance(group.get("between"), list) and len(group["between"]) == 2) or
+                    (isinstance(group.get("g"), str) and isinstance(group.get("sd"), list) and len(group["sd"]) == 2)):
+                raise ProofError(f"intent {path}: group {group} needs terminal (g, d, s, sd) and net, between = [net, net], "
+                                 f"or g = net and sd = [net, net]")
     for ring in intent.get("ring", []):
         if ring.get("kind") not in ("ptap", "nwell") or not isinstance(ring.get("net"), str):
             raise ProofError(f"intent {path}: ring {ring} needs kind 'ptap' or 'nwell' and a net")
@@ -57,6 +59,7 @@ def intent_nets(intent):
     for matched in intent.get("matched", []):
         for group in matched["groups"]:
             nets |= set(group.get("between", [])) | ({group["net"]} if "net" in group else set())
+            nets |= set(group.get("sd", [])) | ({group["g"]} if "g" in group else set())
     nets |= {ring["net"] for ring in intent.get("ring", [])}
     return nets
 
@@ -244,6 +247,10 @@ def snap_nm(distance):
 # ---------------------------------------------------------------- figures
 
 def members(extracted, group, labelled):
+    if "g" in group:
+        # A MOS device told by all three nets, where one terminal net is shared by other devices
+        return [d for d in extracted.devices if d["kind"] != "rppd" and d["g"] == group["g"] and
+                d["sd"] == sorted(group["sd"])]
     if "net" in group:
         net, terminal = group["net"], group["terminal"]
         if terminal == "g":

@@ -164,11 +164,21 @@ def test_design_is_left_alone(tmp_path):
     assert [(CASES_DIR / name).read_text() for name in ("variant_stage.spice", "variant_comparator.spice")] == before
 
 
+def test_other_includes_point_at_their_files(tmp_path):
+    source = copy_case(tmp_path, comparator_change=(".include variant_stage.spice",
+                                                    ".include variant_bias.spice\n.include variant_stage.spice"))
+    (tmp_path / "variant_bias.spice").write_text(".subckt variant_bias pbias vdd vss\n.ends variant_bias\n")
+    copy = study.variant(source, "half_tail", tmp_path / "out")
+    includes = [line.split()[1] for line in copy.read_text().splitlines() if line.startswith(".include")]
+    assert includes == [str((tmp_path / "variant_bias.spice").resolve()), "variant_stage_half_tail.spice"]
+
+
 @pytest.mark.parametrize("kind, stage_change, comparator_change", [
     ("half_tail", ("XT", "XQ"), None),
     ("wiring", (".ends variant_stage", ""), None),
     ("half_tail", None, (".include variant_stage.spice", ".include variant_stage.spice\n.include other.spice")),
     ("half_tail", None, (".include variant_stage.spice", "")),
+    ("half_tail", None, ("X2   o1p o1n   outp outn pbias vdd vss variant_stage", "")),
     ("wide_tail", None, None),
 ])
 def test_copy_that_cant_be_made_fails(tmp_path, kind, stage_change, comparator_change):

@@ -382,3 +382,41 @@ def test_block_ring_with_gap_is_open(tmp_path, array):
         if shape.box[0] <= right + 300 <= shape.box[2] and shape.box[1] < middle < shape.box[3] and shape.layer != "NWell":
             shape.box = [shape.box[0], shape.box[1], shape.box[2], middle - 500]
     assert block_proof(tmp_path, record)["open_rings"] == 1
+
+
+# ---------------------------------------------------------------- groups told by all three nets
+
+def mirror_proof(tmp_path, pattern, groups):
+    record = primitives.mirror("t_mirror", pattern=pattern, w=2000, l=1000)
+    layout = gds.write(record, tmp_path)
+    lines = ['rails = ["vss"]', "[[matched]]", 'name = "mirror"', "groups = [" + ", ".join(groups) + "]"]
+    (tmp_path / "t.proof.toml").write_text("\n".join(lines) + "\n")
+    return proof.prove(layout, tmp_path / "t.proof.toml", netlist.write(record, tmp_path))
+
+
+DIODE  = '{g = "ref", sd = ["ref", "vss"]}'
+OUTPUT = '{g = "ref", sd = ["vss", "out"]}'
+
+
+def test_mirror_sides_by_all_three_nets_interleaved(tmp_path):
+    assert mirror_proof(tmp_path, "DABBAD", [DIODE, OUTPUT])["centroid_nm"] == 0
+
+
+@pytest.mark.parametrize("groups", [[DIODE, OUTPUT], [OUTPUT, DIODE]])
+def test_mirror_sides_by_all_three_nets_apart(tmp_path, groups):
+    # Both sides share their gate net, so only the full set of nets tells them apart. AABB puts
+    # their centroids two slot pitches apart.
+    record = primitives.mirror("t_mirror", pattern="DAABBD", w=2000, l=1000)
+    pitch = record.slots[1].x - record.slots[0].x
+    assert mirror_proof(tmp_path, "DAABBD", groups)["centroid_nm"] == 2 * pitch
+
+
+@pytest.mark.parametrize("group", ['{g = "ref", sd = ["ref"]}', '{g = "ref", sd = "ref"}', '{g = 1, sd = ["ref", "vss"]}'])
+def test_garbled_three_net_group_fails(tmp_path, group):
+    with pytest.raises(proof.ProofError):
+        mirror_proof(tmp_path, "DABBAD", [DIODE, group])
+
+
+def test_three_net_group_with_no_device_fails(tmp_path):
+    with pytest.raises(proof.ProofError):
+        mirror_proof(tmp_path, "DABBAD", [DIODE, '{g = "ref", sd = ["out", "ref"]}'])

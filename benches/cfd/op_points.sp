@@ -60,9 +60,9 @@ let tail2_headroom_v = v(vdd) - v(xdut.x2.tail)
 print tail2_headroom_v
 
 * constant-gm loop: its reference finger and resistor
-let ref_gm_us  = 1e6 * @n.xdut.xg1.nsg13_hv_pmos[gm]
-let loop_ua    = 1e6 * @n.xdut.xg1.nsg13_hv_pmos[ids]
-let rs_kohm    = 1e3 * (v(vdd) - v(xdut.rs)) / loop_ua
+let ref_gm_us  = 1e6 * @n.xdut.xbias.xg1.nsg13_hv_pmos[gm]
+let loop_ua    = 1e6 * @n.xdut.xbias.xg1.nsg13_hv_pmos[ids]
+let rs_kohm    = 1e3 * (v(vdd) - v(xdut.xbias.rs)) / loop_ua
 print ref_gm_us loop_ua rs_kohm
 
 * stage 1 tail, drain-source voltage above its saturation voltage
@@ -76,13 +76,13 @@ alter Vts dc = $&v(vdd)
 alter Vt0 dc = $&v(vdd)
 op
 source benches/cfd/dc_guard.ctl
-let trim_step_ua = 1e6 * @n.xdut.xsn.nsg13_hv_nmos[ids]
+let trim_step_ua = 1e6 * @n.xdut.xtrim.xsn.nsg13_hv_nmos[ids]
 let trim_step_mv = trim_step_ua / $side_gm
 print trim_step_ua trim_step_mv
 alter Vtup dc = $&v(vdd)
 op
 source benches/cfd/dc_guard.ctl
-let trim_full_ua = 1e6 * @n.xdut.xsn.nsg13_hv_nmos[ids]
+let trim_full_ua = 1e6 * @n.xdut.xtrim.xsn.nsg13_hv_nmos[ids]
 let trim_full_mv = trim_full_ua / $side_gm
 print trim_full_ua trim_full_mv
 alter Vts dc = 0

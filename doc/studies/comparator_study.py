@@ -163,13 +163,28 @@ def variant(netlist, kind, folder, extracted=None):
     source = Path(netlist)
     text = source.read_text()
     includes = re.findall(r"(?m)^\.include[ \t]+(\S+)[ \t]*$", text)
-    if len(includes) != 1:
-        raise StudyError(f"{netlist} must include exactly one stage file, not {len(includes)}")
-    stage_text = (source.parent / includes[0]).read_text()
-    names = re.findall(r"(?m)^\.subckt\s+(\S+)", stage_text)
-    if len(names) != 1:
-        raise StudyError(f"{includes[0]} must hold exactly one subcircuit, not {len(names)}")
-    name, renamed = names[0], f"{names[0]}_{kind}"
+    if not includes:
+        raise StudyError(f"{netlist} includes no stage file")
+
+    # The stage is the one included subcircuit that the comparator places more than once
+    held = {}
+    for include in includes:
+        try:
+            included = (source.parent / include).read_text()
+        except OSError as error:
+            raise StudyError(f"{netlist} includes {include}, which can't be read: {error}") from None
+        names = re.findall(r"(?m)^\.subckt\s+(\S+)", included)
+        if len(names) != 1:
+            raise StudyError(f"{include} must hold exactly one subcircuit, not {len(names)}")
+        held[include] = (names[0], included)
+    stages = [include for include, (name, _) in held.items()
+              if len(re.findall(rf"(?m)^X\S*\s.*\s{re.escape(name)}\s*$", text)) > 1]
+    if len(stages) != 1:
+        raise StudyError(f"{netlist} must place exactly one included subcircuit more than once, "
+                         f"not {len(stages)}")
+    stage_include = stages[0]
+    name, stage_text = held[stage_include]
+    renamed = f"{name}_{kind}"
     if kind == "extracted":
         try:
             stage_text = Path(extracted).read_text()
@@ -184,18 +199,24 @@ def variant(netlist, kind, folder, extracted=None):
             return f"{match['head']}w={width:g}u"
         stage_text, count = re.subn(r"(?m)^(?P<head>XT\w*\s.*?)w=(?P<width>[\d.]+)u", halve, stage_text)
         if count == 0:
-            raise StudyError(f"{includes[0]} has no tail finger XT to halve")
+            raise StudyError(f"{stage_include} has no tail finger XT to halve")
     elif kind == "wiring":
         stage_text, count = re.subn(rf"(?m)^\.ends\b.*$",
                                     f"CWIREP outp vss {WIRING_FF}f\nCWIREN outn vss {WIRING_FF}f\n.ends {renamed}",
                                     stage_text)
         if count != 1:
-            raise StudyError(f"{includes[0]} has no single .ends")
+            raise StudyError(f"{stage_include} has no single .ends")
     elif kind != "extracted":
         raise StudyError(f"no variant {kind}")
 
     stage_text = re.sub(rf"\b{re.escape(name)}\b", renamed, stage_text)
-    text = re.sub(r"(?m)^\.include[ \t]+\S+[ \t]*$", f".include {renamed}.spice", text)
+
+    # The stage's copy beside the comparator's, every other include from where it is
+    def include(match):
+        if match[1] == stage_include:
+            return f".include {renamed}.spice"
+        return f".include {(source.parent / match[1]).resolve()}"
+    text = re.sub(r"(?m)^\.include[ \t]+(\S+)[ \t]*$", include, text)
     text = re.sub(rf"\b{re.escape(name)}\b", renamed, text)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{renamed}.spice").write_text(stage_text)

@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------
+* cfd_trim.spice: offset trim of the comparator's first stage
+* ----------------------------------------------------------------------
+.subckt cfd_trim iref t0 t1 t2 t3 ts o1p o1n vdd vss
+
+* trim reference, from the bench's current
+XN1  iref  iref  vss vss sg13_hv_nmos w=1u l=2u ng=1
+
+* trim sinks, binary weighted
+XU1  sink0 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU2  sink1 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU3  sink1 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU4  sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU5  sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU6  sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU7  sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU8  sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU9  sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU10 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU11 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU12 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU13 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU14 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU15 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+
+* trim switches
+* The code t3..t0 sinks 0 to 15 steps of about 0.6 uA from one output of
+* stage 1, o1n while ts is high and o1p while it is low. Pulling o1n down
+* moves the trip point negative.
+XS0  trim  t0    sink0 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XS1  trim  t1    sink1 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XS2  trim  t2    sink2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XS3  trim  t3    sink3 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSN  o1n   ts    trim  vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XSP  o1p   tsb   trim  vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+XIP  tsb   ts    vdd   vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
+XIN  tsb   ts    vss   vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+
+.ends cfd_trim

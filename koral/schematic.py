@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+# schematic.py: device sizes read from a SPICE subcircuit
+# ----------------------------------------------------------------------
+
+import re
+from decimal import Decimal
+
+from spicelib import SpiceEditor
+
+SCALE = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"), "u": Decimal("1e-6"),
+         "m": Decimal("1e-3"), "": Decimal(1)}
+
+
+class SchematicError(ValueError):
+    """A schematic that a layout can't be drawn from."""
+
+
+def nm(value):
+    """A length such as 2.5u in whole nm."""
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)", str(value).strip().lower())
+    if not match:
+        raise SchematicError(f"size {value!r} is not a length such as 2.5u")
+    metres = Decimal(match.group(1)) * SCALE[match.group(2)]
+    length = metres * Decimal("1e9")
+    if length != length.to_integral_value():
+        raise SchematicError(f"size {value!r} is not a whole number of nm")
+    return int(length)
+
+
+def read(path, cell):
+    """Ports and devices of a subcircuit: (ports, {name: (model, nodes, w_nm, l_nm)})."""
+    try:
+        editor = SpiceEditor(str(path), include_file=True)
+        circuit = editor.get_subcircuit_named(cell)
+    except (OSError, SyntaxError, KeyError) as error:
+        raise SchematicError(f"{path}: {error}") from None
+    if circuit is None:
+        raise SchematicError(f"{path} holds no subcircuit {cell}")
+    ports = str(circuit.netlist[0]).split()[2:]
+
+    devices = {}
+    for name in circuit.get_components():
+        parameters = circuit.get_component_parameters(name)
+        model = str(circuit.get_component_value(name))
+        nodes = circuit.get_component_nodes(name)
+        if "w" not in parameters or "l" not in parameters:
+            raise SchematicError(f"{path}: {name} has no w and l")
+        devices[name] = (model, nodes, nm(parameters["w"]), nm(parameters["l"]))
+    return ports, devices
