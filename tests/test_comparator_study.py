@@ -173,6 +173,39 @@ def test_other_includes_point_at_their_files(tmp_path):
     assert includes == [str((tmp_path / "variant_bias.spice").resolve()), "variant_stage_half_tail.spice"]
 
 
+def with_bias(tmp_path):
+    source = copy_case(tmp_path, comparator_change=(".include variant_stage.spice",
+                                                    ".include variant_bias.spice\n.include variant_stage.spice"))
+    (tmp_path / "variant_bias.spice").write_text(".subckt variant_bias pbias vdd vss\n.ends variant_bias\n")
+    return source
+
+
+def test_extracted_block_takes_the_place_of_its_schematic(tmp_path):
+    source = with_bias(tmp_path)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt variant_bias pbias vdd vss\nC1 pbias vss 1f\n.ends variant_bias\n")
+    copy = study.variant(source, "extracted", tmp_path / "out", extracted)
+    includes = [line.split()[1] for line in copy.read_text().splitlines() if line.startswith(".include")]
+    assert includes == ["variant_bias_extracted.spice", str((tmp_path / "variant_stage.spice").resolve())]
+    assert "C1 pbias vss 1f" in (tmp_path / "out" / "variant_bias_extracted.spice").read_text()
+
+
+@pytest.mark.parametrize("text", [".subckt other a b\n.ends other\n", "C1 a b 1f\n",
+                                  ".subckt variant_bias a\n.ends\n.subckt variant_stage b\n.ends\n"])
+def test_extracted_block_that_is_not_included_fails(tmp_path, text):
+    source = with_bias(tmp_path)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(text)
+    with pytest.raises(study.StudyError):
+        study.variant(source, "extracted", tmp_path / "out", extracted)
+
+
+@pytest.mark.parametrize("values", [[0.5, -1.25, 0.75], [0.75, -1.25, 0.5]])
+def test_range_table_gives_least_and_greatest(values):
+    line = study.range_table([("E", "ss", {"settle_err_pct": values}, None, None)]).splitlines()[2]
+    assert line == "| E | ss | -1.25 to 0.75 |"
+
+
 @pytest.mark.parametrize("kind, stage_change, comparator_change", [
     ("half_tail", ("XT", "XQ"), None),
     ("wiring", (".ends variant_stage", ""), None),

@@ -153,12 +153,13 @@ def offset_spread(runs, values_csv):
 # Copies of a candidate
 # ----------------------------------------------------------------------
 def variant(netlist, kind, folder, extracted=None):
-    """A copy of a candidate and its stage, the tail halved, wiring added or the stage extracted.
+    """A copy of a candidate and its stage, the tail halved, wiring added or a block extracted.
 
     half_tail draws every tail finger (XT) half as wide, as tests/faults/half_tail.patch does to the
-    design. wiring puts WIRING_FF femtofarads from each stage output to vss. extracted puts the
-    stage's extracted netlist (signoff extract) in place of its schematic. The stage's subcircuit is
-    renamed in the copy, so that it can't be taken for the design's.
+    design. wiring puts WIRING_FF femtofarads from each stage output to vss. extracted puts a
+    block's extracted netlist (signoff extract) in place of the schematic of the same subcircuit,
+    the stage or another included block. The changed subcircuit is renamed in the copy, so that it
+    can't be taken for the design's.
     """
     source = Path(netlist)
     text = source.read_text()
@@ -184,14 +185,21 @@ def variant(netlist, kind, folder, extracted=None):
                          f"not {len(stages)}")
     stage_include = stages[0]
     name, stage_text = held[stage_include]
-    renamed = f"{name}_{kind}"
+
+    # An extracted block takes the place of the include that holds its subcircuit
     if kind == "extracted":
         try:
-            stage_text = Path(extracted).read_text()
+            extracted_text = Path(extracted).read_text()
         except (TypeError, OSError) as error:
-            raise StudyError(f"no extracted stage to copy: {error}") from None
-        if re.findall(r"(?m)^\.subckt\s+(\S+)", stage_text) != [name]:
-            raise StudyError(f"{extracted} must hold the one subcircuit {name}")
+            raise StudyError(f"no extracted block to copy: {error}") from None
+        found = re.findall(r"(?m)^\.subckt\s+(\S+)", extracted_text)
+        homes = [include for include, (held_name, _) in held.items() if found == [held_name]]
+        if len(found) != 1 or not homes:
+            raise StudyError(f"{extracted} must hold one subcircuit that {netlist} includes "
+                             f"({', '.join(held_name for held_name, _ in held.values())}), not {', '.join(found) or 'none'}")
+        stage_include = homes[0]
+        name, stage_text = held[stage_include][0], extracted_text
+    renamed = f"{name}_{kind}"
 
     if kind == "half_tail":
         def halve(match):
@@ -285,16 +293,27 @@ def wiring_table(rows):
     return "\n".join(lines)
 
 
-def dynamic_figures(folder, netlist, iref, benches, jobs, reuse):
-    """corner -> {figure: [values]} of the benches at every corner, without mismatch."""
+def range_table(rows):
+    names = sorted({figure for _, _, figures, _, _ in rows for figure in figures})
+    lines = ["| Candidate | Corner | " + " | ".join(f"{figure}, least to greatest" for figure in names) + " |",
+             "|---|---|" + "---|" * len(names)]
+    for name, corner, figures, _, _ in rows:
+        cells = [f"{min(figures[figure]):.4g} to {max(figures[figure]):.4g}" if figures.get(figure) else "-"
+                 for figure in names]
+        lines.append(f"| {name} | {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def dynamic_figures(folder, netlist, iref, benches, jobs, reuse, corners=CORNERS):
+    """corner -> {figure: [values]} of the benches at the corners, without mismatch."""
     found = {}
     for bench in benches:
         text = sim(folder / bench, netlist, bench,
-                   ["--corner", ",".join(CORNERS), "--samples", "0", "--at", f"iref={iref}", *jobs], reuse)
+                   ["--corner", ",".join(corners), "--samples", "0", "--at", f"iref={iref}", *jobs], reuse)
         for corner, figures in corner_figures(parse_sim(text)).items():
             for figure, values in figures.items():
                 found.setdefault(corner, {}).setdefault(figure, []).extend(values)
-    if missing := [corner for corner in CORNERS if corner not in found]:
+    if missing := [corner for corner in corners if corner not in found]:
         raise StudyError(f"{netlist} has no run at {', '.join(missing)}")
     return found
 
@@ -308,7 +327,10 @@ def main():
     parser.add_argument("--variants", action="store_true",
                         help=f"also each candidate with its tail halved, and with {WIRING_FF} fF on each stage output")
     parser.add_argument("--extracted", metavar="NETLIST",
-                        help="only the candidates' gain, delay and supply with this extracted stage (signoff extract)")
+                        help="only the candidates' dynamic benches with this extracted block (signoff extract)")
+    parser.add_argument("--benches", default="gain,delay,supply",
+                        help="the benches of an --extracted run; other than the default, each figure's range is printed")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="the corners of an --extracted run")
     parser.add_argument("--reuse", action="store_true", help="read runs already in --out made by the same command")
     args = parser.parse_args()
     root = Path(args.out)
@@ -316,12 +338,16 @@ def main():
     rows, half_rows, wiring_rows = [], [], []
     dynamics = {}
     if args.extracted:
+        benches, corners = args.benches.split(","), args.corners.split(",")
+        if unknown := [corner for corner in corners if corner not in CORNERS]:
+            raise StudyError(f"no corner {', '.join(unknown)} in the study")
         for name in args.only:
             netlist, iref, _ = CANDIDATES[name]
             copy = variant(netlist, "extracted", root / name / "variants", args.extracted)
-            figures = dynamic_figures(root / name / "extracted", str(copy), iref, ("gain", "delay", "supply"), jobs, args.reuse)
-            rows += [(name, corner, figures[corner], None, None) for corner in CORNERS]
-        print(table(rows))
+            block = Path(args.extracted).stem
+            figures = dynamic_figures(root / name / f"extracted_{block}", str(copy), iref, benches, jobs, args.reuse, corners)
+            rows += [(name, corner, figures[corner], None, None) for corner in corners]
+        print(table(rows) if benches == ["gain", "delay", "supply"] else range_table(rows))
         return
     for name in args.only:
         netlist, iref, search = CANDIDATES[name]
