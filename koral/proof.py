@@ -16,6 +16,12 @@ import klayout.db as db
 from . import kit
 
 
+# Layers above Metal3, which Koral never draws; the pair proof can't judge a wire on them.
+UPPER = {"Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+         "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
+BESIDE_NM = 1000     # partner's wire edge to edge, at most
+
+
 class ProofError(Exception):
     """The proof can't run: a missing or unreadable input, or an intent the GDS does not bear out."""
 
@@ -31,7 +37,7 @@ def read_intent(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ProofError(f"intent {path} is not readable TOML: {error}") from None
 
-    known = {"cell", "rails", "matched", "ring"}
+    known = {"cell", "rails", "matched", "ring", "pairs"}
     if unknown := set(intent) - known:
         raise ProofError(f"intent {path}: unknown keys {sorted(unknown)}")
     if not isinstance(intent.get("rails"), list) or not intent["rails"]:
@@ -49,6 +55,11 @@ def read_intent(path):
     for ring in intent.get("ring", []):
         if ring.get("kind") not in ("ptap", "nwell") or not isinstance(ring.get("net"), str):
             raise ProofError(f"intent {path}: ring {ring} needs kind 'ptap' or 'nwell' and a net")
+    pairs = intent.get("pairs", [])
+    if not isinstance(pairs, list) or not all(
+            isinstance(pair, list) and len(pair) == 2 and all(isinstance(n, str) for n in pair) and pair[0] != pair[1]
+            for pair in pairs):
+        raise ProofError(f"intent {path}: 'pairs' must list differential pairs as [net, net]")
     if not intent.get("matched") and not intent.get("ring"):
         raise ProofError(f"intent {path} declares neither a matched set nor a ring")
     return intent
@@ -61,6 +72,7 @@ def intent_nets(intent):
             nets |= set(group.get("between", [])) | ({group["net"]} if "net" in group else set())
             nets |= set(group.get("sd", [])) | ({group["g"]} if "g" in group else set())
     nets |= {ring["net"] for ring in intent.get("ring", [])}
+    nets |= {net for pair in intent.get("pairs", []) for net in pair}
     return nets
 
 
@@ -133,6 +145,13 @@ class Extracted:
         self.poly = poly
         self.body = polyres
         self.activ, self.psd, self.nwell, self.metal1 = activ, psd, nwell, metals[0]
+        self.metals = dict(zip(("Metal1", "Metal2", "Metal3"), metals))
+        self.upper = []
+        for name, (number, datatype) in UPPER.items():
+            index = layout.find_layer(number, datatype)
+            if index is not None and not top.begin_shapes_rec(index).at_end():
+                self.upper.append(name)
+        self.top = top.name
         for name, region in (("gate", self.gate), ("sd", self.sd)):
             l2n.register(region, name)
 
@@ -163,6 +182,14 @@ class Extracted:
         self.devices = self._mos() + self._resistors()
         if not self.devices:
             raise ProofError("the GDS holds no device that the proof recognises (hv MOS gate or rppd body)")
+
+    def net_shapes(self, name, layer):
+        """The merged shapes of a labelled net on one metal."""
+        circuit = self.l2n.netlist().circuit_by_name(self.top)
+        net = circuit.net_by_name(name) if circuit is not None else None
+        if net is None:
+            raise ProofError(f"net {name} is not one net of its own in the GDS (a short to another label, or no label)")
+        return db.Region(list(self.l2n.shapes_of_net(net, self.metals[layer], True).merged().each()))
 
     def net_at(self, region, polygon):
         point = _inside(polygon)
@@ -367,6 +394,62 @@ def _split(line, taps):
     return rows
 
 
+def side_by_side_pct(extracted, intent):
+    """The least share, over the declared pairs and both their nets, of a net's centre-line length on
+    Metal2 and Metal3 that runs beside its partner on the same layer, BESIDE_NM or less edge to edge."""
+    if extracted.upper:
+        raise ProofError(f"the GDS holds shapes on {', '.join(extracted.upper)}, above the metals the pair proof reads")
+    least = None
+    for pair in intent.get("pairs", []):
+        for net, partner in (pair, pair[::-1]):
+            length = beside = 0
+            for layer in ("Metal2", "Metal3"):
+                mine, theirs = extracted.net_shapes(net, layer), extracted.net_shapes(partner, layer)
+                run, covered = _beside(mine, theirs)
+                length += run
+                beside += covered
+            if length == 0:
+                raise ProofError(f"net {net} of pair {'/'.join(pair)} has no wire on Metal2 or Metal3")
+            share = 100 * beside / length
+            least = share if least is None else min(least, share)
+    return None if least is None else round(least, 2)
+
+
+def _beside(mine, theirs):
+    """Centre-line length of a net's wires on one layer, and the part of it with the partner alongside."""
+    length = covered = 0
+    strips = mine.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    for box in (polygon.bbox() for polygon in strips.each()):
+        # A band one nm past the limit, so that a wire at the limit overlaps it
+        along_x, reach = box.width() >= box.height(), BESIDE_NM + 1
+        if along_x:
+            bands = [db.Box(box.left, box.top, box.right, box.top + reach),
+                     db.Box(box.left, box.bottom - reach, box.right, box.bottom)]
+        else:
+            bands = [db.Box(box.right, box.bottom, box.right + reach, box.top),
+                     db.Box(box.left - reach, box.bottom, box.left, box.top)]
+        near = db.Region()
+        for band in bands:
+            near += theirs & db.Region(band)
+        spans = sorted((p.bbox().left, p.bbox().right) if along_x else (p.bbox().bottom, p.bbox().top)
+                       for p in near.each())
+        length += box.width() if along_x else box.height()
+        covered += _union(spans)
+    return length, covered
+
+
+def _union(spans):
+    total, end = 0, None
+    for low, high in spans:
+        if end is None or low > end:
+            total += high - low
+            end = high
+        elif high > end:
+            total += high - end
+            end = high
+    return total
+
+
 def open_rings(extracted, intent):
     declared = intent.get("ring", [])
     if not declared:
@@ -441,15 +524,19 @@ def prove(gds, intent_path, netlist, cell=None):
         raise ProofError(f"the intent names nets that the extracted netlist {netlist} lacks: {', '.join(missing_netlist)}")
 
     labelled = set(extracted.label_nets)
-    return {"centroid_nm": centroid_nm(extracted, intent, labelled),
-            "missing_dummies": missing_dummies(extracted, intent, labelled),
-            "open_rings": open_rings(extracted, intent)}
+    figures = {"centroid_nm": centroid_nm(extracted, intent, labelled),
+               "missing_dummies": missing_dummies(extracted, intent, labelled),
+               "open_rings": open_rings(extracted, intent)}
+    if intent.get("pairs"):
+        figures["side_by_side_pct"] = side_by_side_pct(extracted, intent)
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m koral.proof",
-        description="Prints centroid_nm, missing_dummies and open_rings of a cell, read from its GDS "
+        description="Prints centroid_nm, missing_dummies and open_rings of a cell, and side_by_side_pct where its "
+                    "intent declares pairs, read from its GDS "
                     "with klayout.db. Exits with status 2 and prints no figure when the proof can't run.")
     parser.add_argument("cell", help="cell name, for example koral_pair")
     parser.add_argument("--gds", help="layout (default build/gds/CELL.gds)")
