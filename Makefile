@@ -32,11 +32,15 @@ primitives:
 
 # CFD front end layouts
 #
-# Phony for the same reason as primitives. The stage reads its sizes from
-# cfd/cfd_stage.spice, so a planted fault in the schematic moves the layout.
+# Phony for the same reason as primitives. Each block reads its sizes from its
+# schematic under cfd/, so a planted fault in a schematic moves the layout.
 # The comparator is not drawn yet and its rows run on its schematic.
+CFD_BLOCKS := cfd_stage cfd_bias cfd_trim
+
 cfd:
-	@PYTHONPATH=$(CURDIR) $(if $(wildcard $(PY)),$(PY),$(PYTHON)) cfd/cfd_stage.py
+	@for block in $(CFD_BLOCKS); do \
+	  PYTHONPATH=$(CURDIR) $(if $(wildcard $(PY)),$(PY),$(PYTHON)) cfd/$$block.py || exit 1; \
+	done
 
 # Unit tests, then both sign-offs with the open items
 test: all

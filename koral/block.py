@@ -2,12 +2,11 @@
 # block.py: placed arrays in one cell, routed between them
 # ----------------------------------------------------------------------
 
-import copy
 import re
 
 import klayout.db as db
 
-from . import kit, links, patterns, rings, router
+from . import compose, kit, links, patterns, rings, router
 from .leaves import RppdLeaf
 from .links import (CHANNEL_GAP, EDGE_MARGIN, EXIT_PITCH, EXIT_W, METAL_SPACE, METALS, SIDES, BlockError, Edge, Exit, Rail,
                     Route, check_spacing, outline as _outline, frame as _frame, trunks as _trunks)
@@ -29,10 +28,6 @@ class _Placed:
 
 
 # ---------------------------------------------------------------- geometry of one array
-
-def _moved(box, dx, dy):
-    return [box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy]
-
 
 def _thick_oxide(ring):
     return any(s.layer == "ThickGateOx" for s in ring.shapes)
@@ -273,40 +268,7 @@ class Block:
     # ------------------------------------------------------------ arrays in block coordinates
 
     def _moved_array(self, placed):
-        dx, dy = self._shift(placed)
-        source = placed.source
-        ports = set(source.ports)
-
-        def net_of(net):
-            if not net:
-                return net
-            if net in ports:
-                return placed.rename.get(net, net)
-            return f"{placed.name}_{net}"
-
-        a = copy.deepcopy(source)
-        prefix = f"X{placed.name}_"
-        for device in a.devices:
-            device.name = prefix + device.name.removeprefix("X")
-            device.nets = {t: net_of(n) for t, n in device.nets.items()}
-            device.x += dx
-            device.y += dy
-        for slot in a.slots:
-            slot.device = prefix + slot.device.removeprefix("X")
-            slot.x += dx
-            slot.y += dy
-        for shape in a.wires + [s for ring in a.rings for s in ring.shapes]:
-            shape.box = _moved(shape.box, dx, dy)
-            shape.net = net_of(shape.net)
-        for ring in a.rings:
-            ring.hole = _moved(ring.hole, dx, dy)
-            ring.net = net_of(ring.net)
-        for pin in a.pins:
-            pin.net = net_of(pin.net)
-            pin.x += dx
-            pin.y += dy
-        a.ports = [net_of(port) for port in source.ports]
-        return a
+        return compose.moved(placed.source, placed.name, *self._shift(placed), placed.rename)
 
     def _share(self, arrays):
         # Arrays whose rings meet side to side on one kind and net share that side. Both rings

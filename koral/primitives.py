@@ -2,6 +2,7 @@
 # primitives.py: public generators of the matched primitives
 # ----------------------------------------------------------------------
 
+import dataclasses
 import re
 
 import klayout.db as db
@@ -13,6 +14,8 @@ from .record import Device, Pin, Record, Shape, Slot
 GAP_X       = 600    # Activ to Activ between MOS slots (Act.b 210), keeps strap pads 400 nm apart
 GAP_X_RPPD  = 1000   # poly to poly between resistor slots, pSD 640 nm apart (pSD.b 310), SalBlock 600 (Sal.b 420)
 RING_MARGIN = 1000   # array's outermost shape to the ring's inner edge
+TIE_W       = 300    # tie strip's Activ and Metal1, a 160 nm contact with 70 nm to spare (Cnt.c)
+TIE_ROOM    = 100    # added to the row gap under a tie strip, 205 nm from its Metal1 to the track pads (M1.b 180)
 
 # The name becomes the GDS structure and the .subckt, so it must be an identifier in both.
 # GDSII structure names hold at most 32 characters, and some readers still enforce it.
@@ -32,6 +35,10 @@ def check_cell_name(cell):
 
 def _shape_box(shape):
     return db.Box(*shape.box)
+
+
+def _box(box):
+    return [box.left, box.bottom, box.right, box.top]
 
 
 def _unit_nets(letters, groups, leaf_of, rail):
@@ -60,7 +67,7 @@ def _unit_nets(letters, groups, leaf_of, rail):
 
 def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, kit_name=kit.KIT,
           gap_x=GAP_X, thick_oxide=True, pair_gap=None, pair_guard=0, rail_stubs=False,
-          ring_margin=RING_MARGIN, mirror=None):
+          ring_margin=RING_MARGIN, mirror=None, ties=()):
     """A matched array of one kind of leaf in a guard ring.
 
     groups maps a letter to (leaf, nets), where nets gives the leaf's terminals other than the bulk,
@@ -70,7 +77,9 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
     reaches the nearer ring side instead of a trunk across the whole ring. mirror="odd" or "even"
     mirrors the leaves of those columns (counted from 0), so that neighbours face each other source to
     source and drain to drain; in an AABBBBAA row with the even columns mirrored, every drain then
-    faces a drain of its own group.
+    faces a drain of its own group. ties lists rows (counted from 0 at the top) under which a p+ tie
+    strip crosses a p-tap ring from side to side, for devices that would stand farther than the
+    latch-up distance (LU.b, 20 um) from the ring.
     """
     if mirror not in (None, "odd", "even"):
         raise patterns.PatternError(f"mirror={mirror!r}: odd, even or None")
@@ -98,6 +107,14 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
     net_order = [n for n in ports if n != rail]
     _, height = tiler.pitch([leaf_of[x] for row in rows for x in row], gap_x)
     placed = tiler.tile(rows, leaf_of, gap_x, router.row_pitch(height, rows_nets, net_order, pairs, pair_gap, pair_guard))
+    if ties and (ring_kind != "ptap" or any(not isinstance(k, int) or not 0 <= k < len(rows) - 1 for k in ties)):
+        raise patterns.PatternError(f"pattern {pattern!r}: ties={list(ties)}: tie strips run under rows 0 to "
+                                    f"{len(rows) - 2} of an array in a p-tap ring")
+    ties = sorted(set(ties))
+    if ties:
+        # Rows above a strip move up to make room for it
+        lift = {r: TIE_ROOM * sum(k >= r for k in ties) for r in range(len(rows))}
+        placed = [dataclasses.replace(p, y=p.y + lift[p.row], oy=p.oy + lift[p.row]) for p in placed]
     unit_nets = _unit_nets([p.letter for p in placed], groups, leaf_of, rail)
 
     # Devices and their terminal taps
@@ -143,6 +160,18 @@ def array(cell, pattern, groups, rail, ring_kind, ports, pairs=(), dummy=None, k
     ring = rings.ring(ring_kind, rail, hole, thick_oxide=thick_oxide)
     record.rings.append(ring)
     record.wires += router.route_rail(trunks, rail, hole[0] - rings.WIDTH // 2, hole[2] + rings.WIDTH // 2, rail_stubs)
+
+    # Tie strips, each in the middle of the gap between two rows' tracks
+    above, below = router.channels(rows_nets, net_order, pairs, pair_gap, pair_guard)
+    centre = {p.row: p.y for p in placed}
+    for k in ties:
+        middle = (centre[k] - height // 2 - below + centre[k + 1] + height // 2 + above) // 2
+        middle -= middle % kit.GRID
+        strip = db.Box(hole[0], middle - TIE_W // 2, hole[2], middle + TIE_W // 2)
+        implant = strip.enlarged(rings.PSD_OVER, rings.PSD_OVER)
+        record.wires += [Shape("Activ", _box(strip), rail), Shape("Metal1", _box(strip), rail),
+                         Shape("pSD", _box(implant), rail)]
+        record.wires += [Shape("Cont", _box(c), rail) for c in rings._contacts(strip, True)]
 
     # Port labels
     for net in ports:

@@ -47,11 +47,15 @@ def read_intent(path):
         if not isinstance(groups, list) or len(groups) < 2:
             raise ProofError(f"intent {path}: matched set {matched.get('name')!r} needs two groups or more")
         for group in groups:
-            if not (("net" in group and group.get("terminal") in ("g", "sd", "d", "s")) or
-                    (isinstance(group.get("between"), list) and len(group["between"]) == 2) or
-                    (isinstance(group.get("g"), str) and isinstance(group.get("sd"), list) and len(group["sd"]) == 2)):
-                raise ProofError(f"intent {path}: group {group} needs terminal (g, d, s, sd) and net, between = [net, net], "
-                                 f"or g = net and sd = [net, net]")
+            if "union" in group and (not isinstance(group["union"], list) or not group["union"] or
+                                     any(not isinstance(part, dict) or "union" in part for part in group["union"])):
+                raise ProofError(f"intent {path}: group {group}: union = [group, ...] lists plain groups")
+            for part in _parts(group):
+                if not (("net" in part and part.get("terminal") in ("g", "sd", "d", "s")) or
+                        (isinstance(part.get("between"), list) and len(part["between"]) == 2) or
+                        (isinstance(part.get("g"), str) and isinstance(part.get("sd"), list) and len(part["sd"]) == 2)):
+                    raise ProofError(f"intent {path}: group {part} needs terminal (g, d, s, sd) and net, between = "
+                                     f"[net, net], or g = net and sd = [net, net]")
     for ring in intent.get("ring", []):
         if ring.get("kind") not in ("ptap", "nwell") or not isinstance(ring.get("net"), str):
             raise ProofError(f"intent {path}: ring {ring} needs kind 'ptap' or 'nwell' and a net")
@@ -65,10 +69,15 @@ def read_intent(path):
     return intent
 
 
+def _parts(group):
+    # A union group stands for the devices of all its parts
+    return group["union"] if "union" in group else [group]
+
+
 def intent_nets(intent):
     nets = set(intent["rails"])
     for matched in intent.get("matched", []):
-        for group in matched["groups"]:
+        for group in (part for group in matched["groups"] for part in _parts(group)):
             nets |= set(group.get("between", [])) | ({group["net"]} if "net" in group else set())
             nets |= set(group.get("sd", [])) | ({group["g"]} if "g" in group else set())
     nets |= {ring["net"] for ring in intent.get("ring", [])}
@@ -274,6 +283,11 @@ def snap_nm(distance):
 # ---------------------------------------------------------------- figures
 
 def members(extracted, group, labelled):
+    if "union" in group:
+        found = {}
+        for part in group["union"]:
+            found.update((id(d), d) for d in members(extracted, part, labelled))
+        return list(found.values())
     if "g" in group:
         # A MOS device told by all three nets, where one terminal net is shared by other devices
         return [d for d in extracted.devices if d["kind"] != "rppd" and d["g"] == group["g"] and

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from koral import block, gds, netlist, primitives, proof
+from koral.leaves import MosLeaf
 from test_block import PAIRS, PORTS, input_pair, tail_array
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -420,3 +421,34 @@ def test_garbled_three_net_group_fails(tmp_path, group):
 def test_three_net_group_with_no_device_fails(tmp_path):
     with pytest.raises(proof.ProofError):
         mirror_proof(tmp_path, "DABBAD", [DIODE, '{g = "ref", sd = ["out", "ref"]}'])
+
+
+# ---------------------------------------------------------------- union groups
+
+def test_union_of_both_sides_against_one_side(tmp_path):
+    # DAABBD: the diode side's centroid stands one pitch from the centre of all four units.
+    record = primitives.mirror("t_mirror", pattern="DAABBD", w=2000, l=1000)
+    pitch = record.slots[1].x - record.slots[0].x
+    both = "{union = [" + DIODE + ", " + OUTPUT + "]}"
+    assert mirror_proof(tmp_path, "DAABBD", [DIODE, both])["centroid_nm"] == pitch
+
+
+@pytest.mark.parametrize("group", ["{union = []}", '{union = "ref"}', '{union = [{g = "ref", sd = ["ref"]}]}',
+                                   "{union = [" + DIODE + ", {union = [" + OUTPUT + "]}]}"])
+def test_garbled_union_fails(tmp_path, group):
+    with pytest.raises(proof.ProofError):
+        mirror_proof(tmp_path, "DABBAD", [DIODE, group])
+
+
+# ---------------------------------------------------------------- a ring crossed by a tie strip
+
+def test_ring_with_a_tie_strip_stays_closed(tmp_path):
+    # The strip splits the hole in two, each row still ends in dummies.
+    leaf = MosLeaf("nmos", 2000, 1000)
+    groups = {"A": (leaf, {"d": "ref", "g": "ref", "s": "vss"}), "B": (leaf, {"d": "out", "g": "ref", "s": "vss"})}
+    record = primitives.array("t_tied", "DABD/DBAD", groups, "vss", "ptap", ["ref", "out", "vss"], ties=[0])
+    lines = ['rails = ["vss"]', "[[matched]]", 'name = "mirror"', f"groups = [{DIODE}, {OUTPUT}]",
+             "[[ring]]", 'kind = "ptap"', 'net = "vss"']
+    (tmp_path / "t.proof.toml").write_text("\n".join(lines) + "\n")
+    figures = proof.prove(gds.write(record, tmp_path), tmp_path / "t.proof.toml", netlist.write(record, tmp_path))
+    assert (figures["missing_dummies"], figures["open_rings"]) == (0, 0)

@@ -121,3 +121,34 @@ def test_rail_of_dummy_gates_in_stubs(stubs, pieces):
     if stubs:
         (inn,) = trunks(record, "inn")
         assert found[0][2] < inn[0] and found[1][0] > inn[2]
+
+
+# ---------------------------------------------------------------- tie strips
+
+def mirror_rows(ties=(), kind="nmos"):
+    leaf = MosLeaf(kind, 2000, 1000)
+    rail, ring = ("vss", "ptap") if kind == "nmos" else ("vdd", "nwell")
+    groups = {"A": (leaf, {"d": "ref", "g": "ref", "s": rail}), "B": (leaf, {"d": "out", "g": "ref", "s": rail})}
+    return primitives.array("rows", "DABD/DBAD/DABD", groups, rail, ring, ["ref", "out", rail], ties=ties)
+
+
+def test_tie_strip_crosses_between_two_rows_tracks():
+    plain, tied = mirror_rows(), mirror_rows(ties=[0])
+    lifts = {s.row: t.y - s.y for s, t in zip(plain.slots, tied.slots)}
+    assert lifts == {0: primitives.TIE_ROOM, 1: 0, 2: 0}
+
+    # One strip from side to side of the hole, clear of every other Metal1 by M1.b
+    hole = tied.rings[0].hole
+    (strip,) = [s.box for s in tied.wires if s.layer == "Activ"]
+    assert (strip[0], strip[2], strip[3] - strip[1]) == (hole[0], hole[2], primitives.TIE_W)
+    row0, row1 = sorted({s.y for s in tied.slots}, reverse=True)[:2]
+    assert row1 < strip[1] < strip[3] < row0
+    metal1 = [s.box for s in tied.wires
+              if s.layer == "Metal1" and s.box != strip and s.box[0] < strip[2] and s.box[2] > strip[0]]
+    assert min(max(strip[1] - box[3], box[1] - strip[3]) for box in metal1) >= kit.RULES["M1.b"]
+
+
+@pytest.mark.parametrize("ties, kind", [([2], "nmos"), ([-1], "nmos"), (["0"], "nmos"), ([0], "pmos")])
+def test_tie_strip_refused(ties, kind):
+    with pytest.raises(primitives.patterns.PatternError, match="tie strips"):
+        mirror_rows(ties, kind)

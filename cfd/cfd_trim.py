@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------
+# cfd_trim.py: comparator offset trim drawn from its schematic
+# ----------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+from koral import block, primitives, schematic
+from koral.build import build
+from koral.leaves import LeafError, MosLeaf
+from koral.patterns import PatternError
+from koral.router import RouteError
+
+SCHEMATIC = Path(__file__).with_name("cfd_trim.spice")
+CELL      = "cfd_trim"
+COMMAND   = "make cfd"
+
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+
+# Sink groups by bit (D is the dummy letter): A holds the unit on sink0, B the two on sink1, C the
+# four on sink2, E the eight on sink3, R the reference XN1. Three columns of units between end
+# dummies, six rows, B, C and E about the centre. A and R share the middle column's two middle rows,
+# so each stands half a row pitch off its set's centre.
+BITS         = {"A": 0, "B": 1, "C": 2, "E": 3}
+SINK_PATTERN = "DEDED/DECED/DBACD/DCRBD/DECED/DEDED"
+SINK_TIES    = []
+
+SWITCH_PATTERN = "SSSSNPI"
+
+TrimError = schematic.SchematicError
+
+
+# ---------------------------------------------------------------- schematic
+
+def read_schematic(path=SCHEMATIC):
+    """Ports and devices of the trim subcircuit: {name: (model, nodes, w_nm, l_nm)}."""
+    return schematic.read(path, CELL)
+
+
+def device(devices, name, model, nodes):
+    """Size of one device, which must be model on exactly these nodes."""
+    if name not in devices:
+        raise TrimError(f"no device {name} in the schematic")
+    found_model, found_nodes, w, l = devices[name]
+    if found_model != model or list(found_nodes) != list(nodes):
+        raise TrimError(f"{name} is {found_model} on {' '.join(found_nodes)}, the trim is drawn for "
+                        f"{model} on {' '.join(nodes)}")
+    return w, l
+
+
+def units(devices):
+    """Size of the unit sinks XU*, each on the drain of its bit, 2**k units on sink k."""
+    mine = {name: d for name, d in devices.items() if re.fullmatch(r"XU\d+", name)}
+    counts = {k: 0 for k in BITS.values()}
+    for name, (model, nodes, _, _) in mine.items():
+        drain = nodes[0]
+        bit = re.fullmatch(r"sink(\d)", drain)
+        if model != NMOS or not bit or int(bit.group(1)) not in counts or list(nodes[1:]) != ["iref", "vss", "vss"]:
+            raise TrimError(f"{name} is {model} on {' '.join(nodes)}, a unit sink is drawn for {NMOS} on "
+                            f"sinkK iref vss vss (K from 0 to 3)")
+        counts[int(bit.group(1))] += 1
+    for k, count in counts.items():
+        if count != 2 ** k:
+            raise TrimError(f"sink{k} holds {count} units, a binary group k holds 2**k ({2 ** k})")
+    sizes = {(w, l) for _, _, w, l in mine.values()}
+    if len(sizes) != 1:
+        raise TrimError(f"unit sinks differ in size: {sorted(sizes)}")
+    (w, l), = sizes
+    return w, l
+
+
+# ---------------------------------------------------------------- layout
+
+def sinks(devices):
+    reference = MosLeaf("nmos", *device(devices, "XN1", NMOS, ["iref", "iref", "vss", "vss"]))
+    unit = MosLeaf("nmos", *units(devices))
+    groups = {"R": (reference, {"d": "iref", "g": "iref", "s": "vss"})}
+    for letter, k in BITS.items():
+        groups[letter] = (unit, {"d": f"sink{k}", "g": "iref", "s": "vss"})
+    return primitives.array("sinks", SINK_PATTERN, groups, "vss", "ptap",
+                            ["iref", "sink0", "sink1", "sink2", "sink3", "vss"], dummy=unit, ties=SINK_TIES)
+
+
+def switches(devices):
+    binary = {name: device(devices, name, NMOS, ["trim", f"t{k}", f"sink{k}", "vss"])
+              for k, name in enumerate(["XS0", "XS1", "XS2", "XS3"])}
+    if len(set(binary.values())) != 1:
+        raise TrimError(f"switches XS0 to XS3 differ in size: {sorted(set(binary.values()))}")
+    leaf = MosLeaf("nmos", *binary["XS0"])
+    groups = {"S": (leaf, [{"d": "trim", "g": f"t{k}", "s": f"sink{k}"} for k in range(4)]),
+              "N": (MosLeaf("nmos", *device(devices, "XSN", NMOS, ["o1n", "ts", "trim", "vss"])),
+                    {"d": "o1n", "g": "ts", "s": "trim"}),
+              "P": (MosLeaf("nmos", *device(devices, "XSP", NMOS, ["o1p", "tsb", "trim", "vss"])),
+                    {"d": "o1p", "g": "tsb", "s": "trim"}),
+              "I": (MosLeaf("nmos", *device(devices, "XIN", NMOS, ["tsb", "ts", "vss", "vss"])),
+                    {"d": "tsb", "g": "ts", "s": "vss"})}
+    # ts and tsb lead the track order, so that they take the first track above and below the row, as
+    # in the pmos array
+    ports = ["ts", "tsb", "o1n", "o1p", "sink0", "sink1", "sink2", "sink3", "t0", "t1", "t2", "t3", "trim", "vss"]
+    return primitives.array("switches", SWITCH_PATTERN, groups, "vss", "ptap", ports, pairs=[("o1n", "o1p")])
+
+
+def pmos(devices):
+    leaf = MosLeaf("pmos", *device(devices, "XIP", PMOS, ["tsb", "ts", "vdd", "vdd"]))
+    return primitives.array("pmos", "I", {"I": (leaf, {"d": "tsb", "g": "ts", "s": "vdd"})},
+                            "vdd", "nwell", ["ts", "tsb", "vdd"])
+
+
+def trim(path=SCHEMATIC):
+    ports, devices = read_schematic(path)
+    sink_array, switch_array, pmos_array = sinks(devices), switches(devices), pmos(devices)
+    drawn_devices = sum(d.group != "D" for array in (sink_array, switch_array, pmos_array) for d in array.devices)
+    if len(devices) != drawn_devices:
+        raise TrimError(f"the schematic holds {len(devices)} devices, the trim is drawn for {drawn_devices}")
+
+    # Switches over the sinks' west end, their sink and vss straps dropped straight onto the sinks
+    drawn = block.Block(CELL, ports, labels=["sink0", "sink1", "sink2", "sink3", "trim", "tsb"], routes="direct")
+    drawn.add("sinks", sink_array, at=(0, 0))
+    drawn.add("switches", switch_array, above="sinks", align="left")
+
+    # pmos east of the switches, its row at their row's height, so that ts and tsb run straight across
+    switch_right = drawn.placed_frame("switches").left + block._outline(switch_array).right - \
+        block._frame(switch_array).left
+    pmos_outline, pmos_frame = block._outline(pmos_array), block._frame(pmos_array)
+    ts_y = block._trunks(pmos_array, "ts")[0].center().y
+    drawn.add("pmos", pmos_array, at=(switch_right + block.ARRAY_GAP - pmos_outline.left + pmos_frame.left,
+                                      drawn.placed_trunk_y("switches", "ts") - ts_y + pmos_frame.bottom))
+
+    # Stage 1's outputs out on the west edge at their own tracks, towards the stage row's risers
+    drawn.edge("o1n", "west", drawn.placed_trunk_y("switches", "o1n"))
+    drawn.edge("o1p", "west", drawn.placed_trunk_y("switches", "o1p"))
+    return drawn.record()
+
+
+if __name__ == "__main__":
+    try:
+        record = trim()
+    except (TrimError, LeafError, block.BlockError, PatternError, RouteError) as error:
+        print(f"cfd_trim: {error}", file=sys.stderr)
+        sys.exit(1)
+    build(record, command=COMMAND, netlists="build/cfd/netlists")

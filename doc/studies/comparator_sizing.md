@@ -564,7 +564,47 @@ With each load written as the two segments it is drawn as (design review R19), t
 at tt is 47.83 dB (`signoff sim signoff/cfd.toml gain --schematic`, commit 749417c), against 47.65 dB
 extracted; with the single 16.5 um line it was 47.15 dB against 47.91 dB for the first layout.
 
-## 11. Out of reach and open
+## 11. Bias and trim as blocks
+
+The bias and the offset trim are subcircuits of their own, `cfd_bias` and `cfd_trim`, each drawn and
+checked alone (their datasheets give the layouts). Two changes of the bias schematic came with the
+drawing. The loop mirror and the tail reference (XG6, XG7 and XG8) are each two 1 um / 2 um fingers
+instead of one 2 um / 2 um device, so that the three groups can share a centroid. The loop resistor
+XRS is four rppd segments of 1 um by 19.8 um in series, whose six extra heads make up for the 0.8 um
+of body that they give up against one 80 um line (20.62 kohm at res_typ for both, by an operating
+point of each in ngspice at 27 C). The
+comparator's figures on the schematic before and after the change are given below, each the
+worst over tt, ss and ff.
+
+| Figure                         | Before (4e34285) | After (bfe0036) |
+|--------------------------------|------------------|-----------------|
+| Offset, abs(mean) + 3 sigma    | -3.96 mV, ff     | -3.88 mV, ff    |
+| Gain, least                    | 45.43 dB, ss     | 45.66 dB, ss    |
+| Delay at 10 mV, worst          | 1.884 ns, ss     | 1.883 ns, ss    |
+| Dispersion, worst              | 1.250 ns, ss     | 1.251 ns, ss    |
+| Supply, largest                | 0.869 mA, ff     | 0.887 mA, ff    |
+| Noise, vn_in_uv at tt          | 215.1 uV         | 213.7 uV        |
+| Start-up, settle_err_pct at tt | -0.0002 %        | 0.0004 %        |
+
+The "before" column is `bash .ci/run` on a clean clone of commit 4e34285 and the "after" column
+`signoff run signoff/cfd.toml --only spec` at commit bfe0036. The gain and the supply moved with the
+mirror's fingers alone. `op_points` (`signoff sim signoff/study_comparator.toml op_points --corner
+tt,ss,ff --at iref=10u`) gives a loop current of 8.657 uA at tt before and 8.789 uA after (1.5 %
+more), and 8.792 uA with the new fingers and the single 80 um resistor, so the segments move it by
+0.03 %.
+
+The bias's extracted netlist (`signoff extract signoff/cfd.toml cfd_bias`) was put in place of its
+schematic in the comparator, with the start-up bench run at ss and ff by `.venv/bin/python
+doc/studies/comparator_study.py --only E --extracted build/extracted/cfd_bias.spice --benches startup
+--corners ss,ff` at commit 236b897. Both started, and the supply current after the ramp is given
+below beside the schematic's (`signoff sim signoff/study_comparator.toml startup --corner ss,ff`).
+
+| Corner | Settled supply, extracted bias (mA) | Settled supply, schematic (mA) | settle_err_pct, extracted |
+|--------|-------------------------------------|--------------------------------|---------------------------|
+| ss     | 0.8356                              | 0.8372                         | 0.0001 %                  |
+| ff     | 0.8835                              | 0.8841                         | 0.0004 %                  |
+
+## 12. Out of reach and open
 
 Every row of the gate is met by candidate E on the schematic. The half_tail fault is out of reach:
 no candidate with rppd loads lets half_tail break the delay row (section 7), and the three attempts
