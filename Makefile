@@ -33,9 +33,9 @@ primitives:
 # CFD front end layouts
 #
 # Phony for the same reason as primitives. Each block reads its sizes from its
-# schematic under cfd/, so a planted fault in a schematic moves the layout.
-# The comparator is not drawn yet and its rows run on its schematic.
-CFD_BLOCKS := cfd_stage cfd_bias cfd_trim
+# schematic under cfd/, so a planted fault in a schematic moves the layout. The
+# comparator places the three blocks as their scripts draw them.
+CFD_BLOCKS := cfd_stage cfd_bias cfd_trim cfd_comparator
 
 cfd:
 	@for block in $(CFD_BLOCKS); do \

@@ -19,13 +19,15 @@ COMMAND   = "make cfd"
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
 
-# Sink groups by bit (D is the dummy letter): A holds the unit on sink0, B the two on sink1, C the
-# four on sink2, E the eight on sink3, R the reference XN1. Three columns of units between end
-# dummies, six rows, B, C and E about the centre. A and R share the middle column's two middle rows,
-# so each stands half a row pitch off its set's centre.
+# Sink groups by bit (D is the dummy letter): A holds the two units on sink0, B the four on sink1,
+# C the eight on sink2, E the sixteen on sink3, R the reference's two fingers. Four columns of units
+# between end dummies, eight rows, every group in pairs of slots point-symmetric about the centre.
+# One tie strip runs under the middle rows, because the inner units stand farther than the
+# latch-up distance (LU.b, 20 um) from the ring.
 BITS         = {"A": 0, "B": 1, "C": 2, "E": 3}
-SINK_PATTERN = "DEDED/DECED/DBACD/DCRBD/DECED/DEDED"
-SINK_TIES    = []
+SINK_PATTERN = "DEEEED/DECCED/DEBBED/DCARCD/DCRACD/DEBBED/DECCED/DEEEED"
+SINK_TIES    = [3]
+REFERENCE    = 2     # fingers of the reference, as many as the units on sink0
 
 SWITCH_PATTERN = "SSSSNPI"
 
@@ -51,7 +53,7 @@ def device(devices, name, model, nodes):
 
 
 def units(devices):
-    """Size of the unit sinks XU*, each on the drain of its bit, 2**k units on sink k."""
+    """Size of the unit sinks XU*, each on the drain of its bit, 2**(k + 1) units on sink k."""
     mine = {name: d for name, d in devices.items() if re.fullmatch(r"XU\d+", name)}
     counts = {k: 0 for k in BITS.values()}
     for name, (model, nodes, _, _) in mine.items():
@@ -62,8 +64,8 @@ def units(devices):
                             f"sinkK iref vss vss (K from 0 to 3)")
         counts[int(bit.group(1))] += 1
     for k, count in counts.items():
-        if count != 2 ** k:
-            raise TrimError(f"sink{k} holds {count} units, a binary group k holds 2**k ({2 ** k})")
+        if count != 2 ** (k + 1):
+            raise TrimError(f"sink{k} holds {count} units, a binary group k holds 2**(k + 1) ({2 ** (k + 1)})")
     sizes = {(w, l) for _, _, w, l in mine.values()}
     if len(sizes) != 1:
         raise TrimError(f"unit sinks differ in size: {sorted(sizes)}")
@@ -74,7 +76,14 @@ def units(devices):
 # ---------------------------------------------------------------- layout
 
 def sinks(devices):
-    reference = MosLeaf("nmos", *device(devices, "XN1", NMOS, ["iref", "iref", "vss", "vss"]))
+    names = sorted((name for name in devices if re.fullmatch(r"XN\d+", name)), key=lambda n: int(n[2:]))
+    if names != [f"XN{k}" for k in range(1, REFERENCE + 1)]:
+        raise TrimError(f"the reference is drawn as {REFERENCE} fingers XN1 to XN{REFERENCE}, the schematic has "
+                        f"{', '.join(names) or 'none'}")
+    sizes = {device(devices, name, NMOS, ["iref", "iref", "vss", "vss"]) for name in names}
+    if len(sizes) != 1:
+        raise TrimError(f"the reference's fingers differ in size: {sorted(sizes)}")
+    reference = MosLeaf("nmos", *sizes.pop())
     unit = MosLeaf("nmos", *units(devices))
     groups = {"R": (reference, {"d": "iref", "g": "iref", "s": "vss"})}
     for letter, k in BITS.items():
@@ -115,22 +124,22 @@ def trim(path=SCHEMATIC):
     if len(devices) != drawn_devices:
         raise TrimError(f"the schematic holds {len(devices)} devices, the trim is drawn for {drawn_devices}")
 
-    # Switches over the sinks' west end, their sink and vss straps dropped straight onto the sinks
+    # Switches over the sinks' east end, their sink and vss straps dropped straight onto the sinks
     drawn = block.Block(CELL, ports, labels=["sink0", "sink1", "sink2", "sink3", "trim", "tsb"], routes="direct")
     drawn.add("sinks", sink_array, at=(0, 0))
-    drawn.add("switches", switch_array, above="sinks", align="left")
+    drawn.add("switches", switch_array, above="sinks", align="right")
 
-    # pmos east of the switches, its row at their row's height, so that ts and tsb run straight across
-    switch_right = drawn.placed_frame("switches").left + block._outline(switch_array).right - \
+    # pmos west of the switches, its row at their row's height, so that ts and tsb run straight across
+    switch_left = drawn.placed_frame("switches").left + block._outline(switch_array).left - \
         block._frame(switch_array).left
     pmos_outline, pmos_frame = block._outline(pmos_array), block._frame(pmos_array)
     ts_y = block._trunks(pmos_array, "ts")[0].center().y
-    drawn.add("pmos", pmos_array, at=(switch_right + block.ARRAY_GAP - pmos_outline.left + pmos_frame.left,
+    drawn.add("pmos", pmos_array, at=(switch_left - block.ARRAY_GAP - pmos_outline.right + pmos_frame.left,
                                       drawn.placed_trunk_y("switches", "ts") - ts_y + pmos_frame.bottom))
 
-    # Stage 1's outputs out on the west edge at their own tracks, towards the stage row's risers
-    drawn.edge("o1n", "west", drawn.placed_trunk_y("switches", "o1n"))
-    drawn.edge("o1p", "west", drawn.placed_trunk_y("switches", "o1p"))
+    # Stage 1's outputs out on the east edge at their own tracks
+    drawn.edge("o1n", "east", drawn.placed_trunk_y("switches", "o1n"))
+    drawn.edge("o1p", "east", drawn.placed_trunk_y("switches", "o1p"))
     return drawn.record()
 
 

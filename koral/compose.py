@@ -58,6 +58,29 @@ def moved(record, name, dx, dy, rename=None):
     return part
 
 
+def mirrored(record):
+    """A copy of a record mirrored about the y axis (x to -x), leaves, wires, rings and pins."""
+    part = copy.deepcopy(record)
+
+    def flip(box):
+        return [-box[2], box[1], -box[0], box[3]]
+
+    for device in part.devices:
+        device.x = -device.x
+        device.mirror = not device.mirror
+    for slot in part.slots:
+        slot.x = -slot.x
+    for shape in part.wires + [s for ring in part.rings for s in ring.shapes]:
+        shape.box = flip(shape.box)
+    for ring in part.rings:
+        ring.hole = flip(ring.hole)
+    for pin in part.pins:
+        pin.x = -pin.x
+    if part.boundary:
+        part.boundary = flip(part.boundary)
+    return part
+
+
 def merge(cell, ports, parts, wires=(), pins=(), boundary=None, kit_name=kit.KIT):
     """One flat record of parts already moved, with the cell's own wires and pins.
 

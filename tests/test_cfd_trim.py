@@ -67,12 +67,12 @@ def test_trim_draws_every_schematic_device(record):
     assert sum(d.group == "D" for d in record.devices) == cfd_trim.SINK_PATTERN.count("D")
 
 
-def test_inner_nets_are_labelled_and_outputs_leave_west(record):
+def test_inner_nets_are_labelled_and_outputs_leave_east(record):
     pins = {pin.net: pin for pin in record.pins}
     assert {"sink0", "sink1", "sink2", "sink3", "trim", "tsb"} <= set(pins)
-    west = record.boundary[0]
+    east = record.boundary[2]
     for net in ("o1p", "o1n"):
-        assert pins[net].layer == "Metal2" and pins[net].x - west == 200
+        assert pins[net].layer == "Metal2" and east - pins[net].x == 200
 
 
 # ---------------------------------------------------------------- edits of the schematic move the layout
@@ -92,10 +92,19 @@ def test_unit_edit_moves_the_sinks(tmp_path, record, old, new):
         assert unit_slot_width(moved) < unit_slot_width(record)
 
 
-def test_reference_edit_moves_xn1(tmp_path):
-    moved = cfd_trim.trim(edited(tmp_path, "XN1", "w=1u l=2u", "w=1.5u l=3u"))
-    (reference,) = [d for d in moved.devices if d.group == "R"]
-    assert (reference.params["w"], reference.params["l"]) == ("1.5u", "3u")
+def test_reference_edit_moves_the_reference(tmp_path):
+    moved = cfd_trim.trim(edited(tmp_path, r"XN\d", "w=1u l=2u", "w=1.5u l=3u"))
+    assert {(d.params["w"], d.params["l"]) for d in moved.devices if d.group == "R"} == {("1.5u", "3u")}
+
+
+def test_reference_fingers_of_two_sizes_refused(tmp_path):
+    with pytest.raises(cfd_trim.TrimError, match="fingers differ in size"):
+        cfd_trim.trim(edited(tmp_path, "XN2", "w=1u l=2u", "w=1.5u l=2u"))
+
+
+def test_reference_of_one_finger_refused(tmp_path):
+    with pytest.raises(cfd_trim.TrimError, match="drawn as 2 fingers"):
+        cfd_trim.trim(without(tmp_path, "XN2"))
 
 
 def test_pmos_edit_moves_the_inverter(tmp_path):
@@ -119,7 +128,7 @@ def test_schematic_without_ends_fails(tmp_path):
 
 
 @pytest.mark.parametrize("prefix, old, new, words", [
-    ("XU5", "sink2 iref", "sink3 iref", "sink2 holds 3 units"),
+    ("XU7", "sink2 iref", "sink3 iref", "sink2 holds 7 units"),
     ("XU1", "sink0 iref", "sink4 iref", "a unit sink is drawn for"),
     ("XU9", "iref vss vss", "iref vss vdd", "a unit sink is drawn for"),
     ("XU3", "l=16u", "l=15u", "unit sinks differ in size"),
@@ -134,7 +143,7 @@ def test_schematic_edits_that_are_refused(tmp_path, prefix, old, new, words):
         cfd_trim.trim(edited(tmp_path, prefix, old, new))
 
 
-@pytest.mark.parametrize("name, words", [("XU15", "sink3 holds 7 units"), ("XIN", "no device XIN")])
+@pytest.mark.parametrize("name, words", [("XU15", "sink3 holds 15 units"), ("XIN", "no device XIN")])
 def test_missing_device_refused(tmp_path, name, words):
     with pytest.raises(cfd_trim.TrimError, match=words):
         cfd_trim.trim(without(tmp_path, name))
@@ -144,7 +153,7 @@ def test_extra_device_refused(tmp_path):
     path = tmp_path / "cfd_trim.spice"
     extra = "XK1  trim  vss  vss  vss sg13_hv_nmos w=0.6u l=0.45u ng=1\n.ends cfd_trim"
     path.write_text(SCHEMATIC.read_text().replace(".ends cfd_trim", extra))
-    with pytest.raises(cfd_trim.TrimError, match="holds 25 devices"):
+    with pytest.raises(cfd_trim.TrimError, match="holds 41 devices"):
         cfd_trim.trim(path)
 
 
@@ -168,28 +177,29 @@ def test_pattern_centroids_by_hand():
     rows, found = slots(cfd_trim.SINK_PATTERN)
     centre = ((len(rows[0]) - 1) / Fraction(2), (len(rows) - 1) / Fraction(2))
     assert all(row[0] == row[-1] == "D" for row in rows)
-    assert {letter: len(found[letter]) for letter in cfd_trim.BITS} == {"A": 1, "B": 2, "C": 4, "E": 8}
+    assert {letter: len(found[letter]) for letter in cfd_trim.BITS} == {"A": 2, "B": 4, "C": 8, "E": 16}
+    assert len(found["R"]) == cfd_trim.REFERENCE
 
-    # B, C and E on the centre, A half a row above it, R half a row below
-    for letter in "BCE":
-        assert mean(found[letter]) == centre
-    assert mean(found["A"]) == (centre[0], centre[1] + Fraction(1, 2))
-    assert mean(found["R"]) == (centre[0], centre[1] - Fraction(1, 2))
-
-    # The fifteen units a thirtieth of a row above the centre, 16/30 of a row from R
-    units = [point for letter in cfd_trim.BITS for point in found[letter]]
-    assert mean(units) == (centre[0], centre[1] + Fraction(1, 30))
-    assert mean(units)[1] - mean(found["R"])[1] == Fraction(16, 30)
+    # Every group, the reference included, in slot pairs point-symmetric about the centre
+    for letter, points in found.items():
+        if letter != "D":
+            assert mean(points) == centre, letter
+            assert sorted(points) == sorted((2 * centre[0] - x, 2 * centre[1] - y) for x, y in points), letter
 
 
 def test_proof_of_the_built_cell(tmp_path, record):
     paths = build(record, root=str(tmp_path), netlists=str(tmp_path / "netlists"))
     gds, netlist = paths[1], paths[2]
-    figures = proof.prove(gds, INTENT, netlist, "cfd_trim")
+    assert proof.prove(gds, INTENT, netlist, "cfd_trim") == {"centroid_nm": 0, "missing_dummies": 0, "open_rings": 0}
 
-    # A and R stand half a row pitch from the middle, the units' centroid 1/15 of that above it
-    middle = sorted({s.y for s in record.slots if s.letter in "AR"})
-    offset = Fraction(middle[1] - middle[0], 2)
-    assert figures == {"centroid_nm": proof.snap_nm(float(offset * 16 / 15)), "missing_dummies": 0, "open_rings": 0}
-    # Rows 6.25 um apart: 16/15 of 3.125 um is 3.333 um, 3335 nm on the 5 nm grid
-    assert figures["centroid_nm"] == 3335
+
+def test_proof_sees_two_groups_traded(tmp_path, monkeypatch):
+    # A and R traded in the lower middle row put both of A's units in one column and both of R's in
+    # the next, each half a column pitch from the centre and on opposite sides. The units' centroid
+    # moves 2/30 of that towards A, so R stands 16/30 of a column pitch from the units.
+    monkeypatch.setattr(cfd_trim, "SINK_PATTERN", cfd_trim.SINK_PATTERN.replace("DCRACD", "DCARCD", 1))
+    traded = cfd_trim.trim()
+    paths = build(traded, root=str(tmp_path), netlists=str(tmp_path / "netlists"))
+    columns = sorted({s.x for s in traded.slots if s.device.startswith("Xsinks_")})
+    figures = proof.prove(paths[1], INTENT, paths[2], "cfd_trim")
+    assert figures["centroid_nm"] == proof.snap_nm((columns[1] - columns[0]) * 16 / 30)

@@ -68,3 +68,25 @@ def test_merge_refuses_a_part_of_another_kit(mirror):
     part.kit = "nokit"
     with pytest.raises(compose.ComposeError, match="kit"):
         compose.merge("t_one", ["ref", "out", "vss"], [part])
+
+
+def test_mirrored_twice_is_the_record(mirror):
+    twice = compose.mirrored(compose.mirrored(mirror))
+    assert twice.to_json() == mirror.to_json()
+
+
+def test_mirrored_gds_is_the_mirror_image(mirror, tmp_path):
+    import klayout.db as db
+    from koral import gds
+    flipped = compose.mirrored(mirror)
+    flipped.cell = "t_flipped"
+    images = []
+    for record in (mirror, flipped):
+        layout = db.Layout()
+        layout.read(str(gds.write(record, tmp_path)))
+        top = layout.top_cells()[0]
+        top.flatten(True)
+        images.append({name: db.Region(top.begin_shapes_rec(layout.find_layer(*spec))).merged()
+                       for name, spec in (("Activ", (1, 0)), ("GatPoly", (5, 0)), ("Metal1", (8, 0)))})
+    for name in images[0]:
+        assert (images[0][name].transformed(db.Trans(db.Trans.M90, 0, 0)) ^ images[1][name]).is_empty(), name

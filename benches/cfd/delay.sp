@@ -81,10 +81,11 @@ Cloadn outn 0 20f
 * dc_guard.ctl stops the run if one is still reached. By hand the guard is
 * found from the project's root, two folders up.
 option rshunt=1e12
-* 10 pA of current tolerance, not 1 pA: at 1 pA an extracted cascade's
-* transient stalled on an rppd's internal node (timestep too small at ff),
-* and 10 pA is still a millionth of a stage's current.
-option abstol=1e-11
+* 100 pA of current tolerance, not 1 pA: at 1 and 10 pA the extracted
+* comparator's transient stalled (timestep too small at a breakpoint of the
+* input, on the trim side source's branch), and 100 pA is still a
+* hundred-thousandth of a finger's current.
+option abstol=1e-10
 setcs sourcepath = ( $sourcepath ../.. )
 set guard_nets = ( outp outn xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n )
 

@@ -107,24 +107,25 @@ if searching > 0.5
   print trim_code trim_side
 end
 
-* Three sweeps, each inside one step of the last's crossing either side:
-* 10 mV over the whole range, then 0.5 mV, then 10 uV. Each analysis opens
-* a plot of its own, so the windows are carried as variables.
-dc Vid -0.4 0.4 10m
+* Three sweeps, each over more than one step of the last either side of
+* its crossing: 20 mV over the whole range, then 1 mV, then 50 uV, about a
+* hundredth of the cascade's linear input range. Each analysis opens a
+* plot of its own, so the windows are carried as variables.
+dc Vid -0.4 0.4 20m
 source benches/cfd/dc_guard.ctl
 meas dc trip_coarse when v(outp)=v(outn)
 set coarse = "$&trip_coarse"
 
-let lo = $coarse - 12.5m
-let hi = $coarse + 12.5m
-dc Vid $&lo $&hi 0.5m
+let lo = $coarse - 25m
+let hi = $coarse + 25m
+dc Vid $&lo $&hi 1m
 source benches/cfd/dc_guard.ctl
 meas dc trip_middle when v(outp)=v(outn)
 set middle = "$&trip_middle"
 
-let lo = $middle - 0.75m
-let hi = $middle + 0.75m
-dc Vid $&lo $&hi 10u
+let lo = $middle - 1.5m
+let hi = $middle + 1.5m
+dc Vid $&lo $&hi 50u
 source benches/cfd/dc_guard.ctl
 meas dc trip when v(outp)=v(outn)
 
