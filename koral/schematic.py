@@ -6,6 +6,7 @@ import re
 from decimal import Decimal
 
 from spicelib import SpiceEditor
+from spicelib.utils.detect_encoding import EncodingDetectError
 
 SCALE = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"), "u": Decimal("1e-6"),
          "m": Decimal("1e-3"), "": Decimal(1)}
@@ -34,6 +35,9 @@ def read(path, cell):
         circuit = editor.get_subcircuit_named(cell)
     except (OSError, SyntaxError, KeyError) as error:
         raise SchematicError(f"{path}: {error}") from None
+    except EncodingDetectError:
+        # spicelib takes a netlist only if it begins with a comment or a .title line
+        raise SchematicError(f"{path}: the first line must be a comment (*) or .title") from None
     if circuit is None:
         raise SchematicError(f"{path} holds no subcircuit {cell}")
     ports = str(circuit.netlist[0]).split()[2:]

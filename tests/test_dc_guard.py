@@ -16,7 +16,8 @@ GUARD_LINE = "source benches/cfd/dc_guard.ctl"
 SHUNT_LINE = "option rshunt=1e12"
 
 # every cfd deck that solves a DC point, and the nets it can reach
-GUARDED = ["offset.sp", "gain.sp", "supply.sp", "noise.sp", "delay.sp", "op_points.sp", "startup.sp", "load_points.sp"]
+COMPARATOR = ["offset.sp", "gain.sp", "supply.sp", "noise.sp", "delay.sp", "op_points.sp", "startup.sp", "load_points.sp"]
+GUARDED = COMPARATOR + ["fraction.sp"]
 STAGE_NETS = [f"xdut.o{stage}{side}" for stage in range(1, 5) for side in "pn"]
 
 # transients that start from no DC solution, with the reason
@@ -98,10 +99,15 @@ def test_bench_guards_every_dc_solution(deck):
             assert lines[index + 1] == GUARD_LINE, f"{deck}: '{line}' is not followed by the guard"
 
 
-@pytest.mark.parametrize("deck", GUARDED)
+@pytest.mark.parametrize("deck", COMPARATOR)
 def test_bench_names_every_labelled_net(deck):
     lines = control_lines(deck)
     nets = [line for line in lines if line.startswith("set guard_nets")]
     assert nets, f"{deck} sets no guard_nets"
     named = nets[0].split("(", 1)[1].rstrip(")").split()
     assert {"outp", "outn", *STAGE_NETS} <= set(named)
+
+
+def test_fraction_bench_names_the_divider_nets():
+    named = [line for line in control_lines("fraction.sp") if line.startswith("set guard_nets")]
+    assert named and {"in", "out", "ref"} <= set(named[0].split("(", 1)[1].rstrip(")").split())

@@ -32,11 +32,13 @@ locked `signoff/*.limits.toml`, never edited here.
 ## Layout of the project
 
 - `koral/`: the library (kit, leaves, patterns, record, tiler, router, rings, gds, netlist, primitives,
-  block and its links, proof, build) and the capacitance report `python -m koral.caps NETLIST`
+  block and its links, compose, schematic, proof, build) and the capacitance report `python -m
+  koral.caps NETLIST`
 - `cells/`: one script a primitive; `netlists/`: their generated netlists (the LVS schematics)
-- `cfd/`: the CFD front end's schematics (the designer's SPICE, the LVS reference) and layout scripts;
+- `cfd/`: the CFD front end's schematics (the designer's SPICE, the LVS reference), the layout
+  scripts of the stage, bias and trim, and the comparator's compiler `cfd/cfd_comparator.py`;
   `cfd/study/`: the candidates of the comparator study
 - `benches/primitives/`, `benches/cfd/`: ngspice decks; each runs from its own folder, as its header says
-- `signoff/`: the sign-off configurations, the locked limits, the pending list; `crossings_primitives.toml`
-  and `study_comparator.toml` are for `signoff sim` outside CI
+- `signoff/`: the sign-off configurations, the locked limits, the pending list; `crossings_primitives.toml`,
+  `crossings_cfd.toml` and `study_comparator.toml` are for `signoff sim` outside CI
 - `doc/`: datasheets, the design review table (design_review.rst), studies and crossing reports
