@@ -44,20 +44,7 @@ def named(devices, prefix):
 
 def check(devices, names, model, nodes):
     """The devices named, each a model on the nodes given, all of one size: (w, l)."""
-    if not names:
-        raise BiasError(f"the schematic has no device for {model} on {' '.join(nodes)}")
-    for name in names:
-        if name not in devices:
-            raise BiasError(f"no device {name} in the schematic")
-        found_model, found_nodes, _, _ = devices[name]
-        if found_model != model or list(found_nodes) != list(nodes):
-            raise BiasError(f"{name} is {found_model} on {' '.join(found_nodes)}, the bias is drawn for "
-                            f"{model} on {' '.join(nodes)}")
-    sizes = {devices[name][2:] for name in names}
-    if len(sizes) != 1:
-        raise BiasError(f"devices {', '.join(names)} differ in size: {sorted(sizes)}")
-    (w, l), = sizes
-    return w, l
+    return schematic.sized(devices, names, model, nodes, "bias")
 
 
 def matched(devices, names):

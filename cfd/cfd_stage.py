@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from koral import block, kit, primitives, schematic
+from koral import block, primitives, schematic
 from koral.build import build
 from koral.leaves import LeafError, MosLeaf
 from koral.patterns import PatternError

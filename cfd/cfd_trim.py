@@ -43,13 +43,7 @@ def read_schematic(path=SCHEMATIC):
 
 def device(devices, name, model, nodes):
     """Size of one device, which must be model on exactly these nodes."""
-    if name not in devices:
-        raise TrimError(f"no device {name} in the schematic")
-    found_model, found_nodes, w, l = devices[name]
-    if found_model != model or list(found_nodes) != list(nodes):
-        raise TrimError(f"{name} is {found_model} on {' '.join(found_nodes)}, the trim is drawn for "
-                        f"{model} on {' '.join(nodes)}")
-    return w, l
+    return schematic.sized(devices, [name], model, nodes, "trim")
 
 
 def units(devices):

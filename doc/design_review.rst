@@ -126,7 +126,10 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        at commit 3f16b15 and 8 min 5 s at commit 367e43b, both held to two cores on a machine
        busy with study runs, and 13 min 43 s at commit 3b5a9aa held to two cores with the cfd_stage
        layout in the faults' builds. 6 min 49 s at commit 4b9798f, held to two cores, with the DC
-       range guard in every cfd bench. Open: read at each landing.
+       range guard in every cfd bench; 6 min 38 s at commit 4e34285 and 7 min 4 s at commit
+       01dd2b3. With every comparator row on the extracted comparator: 31 min 21 s at commit
+       08413c5, held to two cores, after the offset's sweeps were made coarser (20 mV, 1 mV,
+       50 uV). Open: read at each landing.
    * - R11
      - No resistor-loaded sizing passes the gate at ss. 10 fingers with 2 um loads gave 7.55 mV and
        1.59 ns, 12 fingers 6.83 mV and 1.72 ns, 10 fingers with 1 um loads 8.32 mV (200 samples) and
@@ -192,8 +195,11 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        edge to edge, loads beside the drains, abutting edges. outp-outn 2.17 fF and inp-inn 1.16 fF
        (``python -m koral.caps`` on ``signoff extract``, commit 749417c); its extracted netlist in
        the schematic cascade gives 2.125 ns and 1.345 ns at ss and meets both rows at every corner
-       and crossing (``comparator_study.py --only E --extracted``, commit 749417c).
-       tests/test_router.py (pair gap limits), tests/test_links.py (links, edges, mirrored leaves).
+       and crossing (``comparator_study.py --only E --extracted``, commit 749417c). The whole
+       comparator after extraction gives 2.276 ns and 1.458 ns at ss, with side_by_side_pct 92.74 %
+       (commit 08413c5, "Comparator sizing study", section 12).
+       tests/test_router.py (pair gap limits), tests/test_links.py (links, edges, mirrored leaves),
+       tests/test_proof_pairs.py (the pair proof).
    * - R17
      - At ss, 4 of 120 Monte Carlo samples of the extracted stage in the cascade, in a trip search
        without a shunt, solved their DC points on a non-physical branch (outp 226 V, outn 107 V, a
@@ -208,8 +214,9 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        transient. tests/test_dc_guard.py runs it on operating points and sweeps of
        tests/cases/ forced just inside and just outside each bound, at 226 V, with a missing net
        and with no net list, and checks that every cfd bench guards each DC solution and names
-       outp, outn and o1p to o4n (commit f72a239). The extracted offset row at ss with 40 samples:
-       open, step 5c.
+       outp, outn and o1p to o4n (commit f72a239). The offset row on the extracted comparator, 40
+       samples a corner with the trim search under the shunt and the guard, gave 3.34 mV at ss and
+       4.44 mV at ff without a guard stop (commit 08413c5).
    * - R18
      - The 14 fF budget was written per stage output, but a node between abutting stages is stage
        k's outputs and stage k+1's inputs. With 7 fF of pair coupling on the outputs and the input
@@ -220,7 +227,10 @@ plan" and the test or run that covers it now, or the step of that plan (section 
      - koral.caps sums a stage's output with the next stage's input, each pair coupling twice:
        12.86 fF (outp+inp) and 12.44 fF (outn+inn) for the stage at commit 749417c, against 33.30
        fF for the first layout. tests/test_caps.py (a node just past the budget, nets in both
-       orders, garbled and missing input). Open: step 5c (the extracted comparator's delay row).
+       orders, garbled and missing input). On the whole comparator o2 to o4 carry 12.4 to 12.8 fF
+       and o1p, o1n 18.2 fF with the trim's connection, over the budget by 4.2 fF; the delay row is
+       met at 2.276 ns at ss (commit 08413c5, "Comparator sizing study", section 12). Open: o1's
+       load.
    * - R19
      - Matched groups of one instance can never share a centroid (the bias mirror XG6, XG7 and XG8
        are one 2u/2u line each), the loads are one 16.5 um line in the schematic and two 8.25 um
@@ -231,8 +241,10 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        node, and the comparator's intent declares six pairs (section 2.3).
      - cfd/cfd_stage.spice writes each load as its two 8.25 um segments with a middle node: the
        schematic gain at tt is 47.83 dB against 47.65 dB for the extracted stage in the cascade
-       (commit 749417c), where the single 16.5 um line gave 47.15 against 47.91 dB. Open: step 5b
-       (proof_bias) and step 5c (proof_comparator's centroid row).
+       (commit 749417c), where the single 16.5 um line gave 47.15 against 47.91 dB. XG6 to XG8
+       are two fingers each (commit bfe0036), the trim's reference two fingers and its sink0 two
+       units, and proof_bias, proof_trim and proof_comparator give centroid_nm 0 (commit 08413c5);
+       cfd/cfd_comparator.proof.toml declares the six pairs.
 
 A run named in the table by its commit alone is ``bash .ci/run`` on a clean clone of that commit, which
 ends in the sign-offs. Runs of the comparator study are the commands given in its sections. Severity is high where the fault voids sign-off or puts a

@@ -51,3 +51,21 @@ def read(path, cell):
             raise SchematicError(f"{path}: {name} has no w and l")
         devices[name] = (model, nodes, nm(parameters["w"]), nm(parameters["l"]))
     return ports, devices
+
+
+def sized(devices, names, model, nodes, block):
+    """The one (w, l) in nm of the devices named, each of the model on exactly these nodes."""
+    if not names:
+        raise SchematicError(f"the schematic has no device for {model} on {' '.join(nodes)}")
+    for name in names:
+        if name not in devices:
+            raise SchematicError(f"no device {name} in the schematic")
+        found_model, found_nodes, _, _ = devices[name]
+        if found_model != model or list(found_nodes) != list(nodes):
+            raise SchematicError(f"{name} is {found_model} on {' '.join(found_nodes)}, the {block} is drawn for "
+                                 f"{model} on {' '.join(nodes)}")
+    sizes = {devices[name][2:] for name in names}
+    if len(sizes) != 1:
+        raise SchematicError(f"devices {', '.join(names)} differ in size: {sorted(sizes)}")
+    (w, l), = sizes
+    return w, l

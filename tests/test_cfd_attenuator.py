@@ -17,6 +17,8 @@ import pytest
 from koral import proof
 from koral.build import build
 
+import edits
+
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cfd" / "cfd_attenuator.spice"
 INTENT    = ROOT / "cfd" / "cfd_attenuator.proof.toml"
@@ -40,18 +42,7 @@ nm = cfd_attenuator.nm
 # Schematic edits
 # ----------------------------------------------------------------------
 def edited(tmp_path, prefix, old, new):
-    """The schematic with old replaced by new on every device line whose name matches prefix."""
-    lines, hits = [], 0
-    for line in SCHEMATIC.read_text().splitlines():
-        if re.match(f"(?:{prefix})\\s", line):
-            assert old in line, line
-            line = line.replace(old, new)
-            hits += 1
-        lines.append(line)
-    assert hits, prefix
-    path = tmp_path / "cfd_attenuator.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return edits.edited(SCHEMATIC, tmp_path, prefix, old, new)
 
 
 def replaced(tmp_path, old, new):

@@ -13,6 +13,8 @@ import pytest
 from koral import proof
 from koral.build import build
 
+import edits
+
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cfd" / "cfd_bias.spice"
 INTENT    = ROOT / "cfd" / "cfd_bias.proof.toml"
@@ -23,25 +25,11 @@ _spec.loader.exec_module(cfd_bias)
 
 
 def edited(tmp_path, prefix, old, new):
-    """The schematic with old replaced by new on every device line whose name matches prefix."""
-    lines, hits = [], 0
-    for line in SCHEMATIC.read_text().splitlines():
-        if re.match(f"(?:{prefix})\\s", line):
-            assert old in line, line
-            line = line.replace(old, new)
-            hits += 1
-        lines.append(line)
-    assert hits, prefix
-    path = tmp_path / "cfd_bias.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return edits.edited(SCHEMATIC, tmp_path, prefix, old, new)
 
 
 def without(tmp_path, name):
-    path = tmp_path / "cfd_bias.spice"
-    path.write_text("\n".join(line for line in SCHEMATIC.read_text().splitlines()
-                              if not line.startswith(name + " ")) + "\n")
-    return path
+    return edits.without(SCHEMATIC, tmp_path, name)
 
 
 def signature(model, nets, w, l):

@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------
 
 import importlib.util
-import re
 from pathlib import Path
 
 import pytest
+
+import edits
 
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cfd" / "cfd_stage.spice"
@@ -17,16 +18,7 @@ _spec.loader.exec_module(cfd_stage)
 
 
 def edited(tmp_path, prefix, old, new):
-    """The schematic with old replaced by new on every line of devices named prefix."""
-    lines = []
-    for line in SCHEMATIC.read_text().splitlines():
-        if re.match(prefix + r"\d*\s", line):
-            assert old in line
-            line = line.replace(old, new)
-        lines.append(line)
-    path = tmp_path / "cfd_stage.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return edits.edited(SCHEMATIC, tmp_path, prefix + r"\d*", old, new)
 
 
 def sizes(record, group, array):

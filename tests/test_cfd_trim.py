@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import importlib.util
-import re
 from collections import Counter
 from fractions import Fraction
 from pathlib import Path
@@ -12,6 +11,8 @@ import pytest
 
 from koral import patterns, proof
 from koral.build import build
+
+import edits
 
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cfd" / "cfd_trim.spice"
@@ -28,23 +29,11 @@ def record():
 
 
 def edited(tmp_path, prefix, old, new):
-    """The schematic with old replaced by new on every line of devices named prefix."""
-    lines = []
-    for line in SCHEMATIC.read_text().splitlines():
-        if re.match(prefix + r"\s", line):
-            assert old in line
-            line = line.replace(old, new)
-        lines.append(line)
-    path = tmp_path / "cfd_trim.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return edits.edited(SCHEMATIC, tmp_path, prefix, old, new)
 
 
 def without(tmp_path, name):
-    path = tmp_path / "cfd_trim.spice"
-    lines = [line for line in SCHEMATIC.read_text().splitlines() if not line.startswith(name + " ")]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return edits.without(SCHEMATIC, tmp_path, name)
 
 
 def drawn(record):

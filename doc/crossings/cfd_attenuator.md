@@ -9,7 +9,7 @@ crossing, with and without mismatch. These runs are not part of CI.
 
 The crossings were copied from `signoff/study_comparator.toml` into a configuration of their own,
 which includes the locked limits of the front end and lists cfd_attenuator (its layout, its
-schematic, parasitics "rc") and the fraction bench. It was run at commit COMMIT with
+schematic, parasitics "rc") and the fraction bench. It was run on the files of commit c5c0abe with
 
     signoff sim CONFIG fraction --corner slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res --samples 0
     signoff sim CONFIG fraction --corner slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res --samples 40

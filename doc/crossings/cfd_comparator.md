@@ -1,12 +1,38 @@
 # Comparator at the corner crossings
 
-The comparator (cfd_comparator, the constant-gm design of the comparator sizing study, section 1)
-was simulated on its schematic at the four corner crossings of "Koral: architecture and plan",
-section 1.1, beside the three sign-off corners. Every figure meets its locked limit and the
-schematic gate of the study at every crossing. The comparator is not drawn yet, so these runs
-stand for its schematic only. They are not part of CI.
+The comparator (cfd_comparator, the constant-gm design of "Comparator sizing study", section 1)
+was simulated on its RC-extracted netlist at the four corner crossings of "Koral: architecture and
+plan", section 1.1, beside the three sign-off corners. Every figure meets its locked limit at every
+crossing. These runs are not part of CI. Section 2 gives the runs of the schematic made before the
+comparator was drawn, kept for comparison.
 
-## 1. Runs
+## 1. Extracted comparator
+
+The crossings are defined in `signoff/crossings_cfd.toml`, which includes the locked limits of the
+front end and lists the comparator's layout with RC extraction. The gain, supply, start-up and
+delay benches were run with `signoff sim signoff/crossings_cfd.toml BENCH --corner
+slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res --samples 0 -j 2`, on the layout of
+commit 08413c5 with that configuration as committed at c5c0abe. The three sign-off corners are
+from `bash .ci/run` on a clean clone of commit 08413c5. Delay and dispersion give the two edges,
+the lesser first.
+
+| Corner            | Gain (dB) | Delay 10 mV (ns) | Dispersion (ns) | Supply (mA) | Tail headroom (V) | Start-up error (%) |
+|-------------------|-----------|------------------|-----------------|-------------|-------------------|--------------------|
+| Limit             | 40 or more | 3 or less       | 1.5 or less     | 1.2 or less | -                 | within +-5         |
+| tt                | 47.95     | 1.981 / 2.002    | 1.269 / 1.303   | 0.812       | -                 | -0.0001            |
+| ss                | 45.49     | 2.265 / 2.276    | 1.443 / 1.458   | 0.824       | -                 | 0.0002             |
+| ff                | 50.14     | 1.757 / 1.779    | 1.134 / 1.169   | 0.868       | -                 | 0.0012             |
+| slow_cold         | 47.78     | 2.052 / 2.097    | 1.295 / 1.373   | 0.612       | 0.448             | -0.0006            |
+| fast_hot_low      | 45.15     | 1.898 / 1.900    | 1.209 / 1.218   | 1.063       | 0.556             | 0.0001             |
+| slow_mos_fast_res | 43.30     | 1.904 / 1.909    | 1.197 / 1.201   | 1.090       | 0.392             | 0.0001             |
+| fast_mos_slow_res | 52.08     | 2.071 / 2.101    | 1.343 / 1.391   | 0.665       | 0.890             | 0.0006             |
+
+The least gain and the largest supply current fall at slow_mos_fast_res, as on the schematic. The
+delay and the dispersion are largest at ss and, among the crossings, at fast_mos_slow_res, where the
+loads are slowest; the dispersion keeps 42 ps and 109 ps of margin there. The bias starts from a
+1 us supply ramp at every crossing.
+
+## 2. Schematic, before the layout
 
 The crossings are defined in `signoff/study_comparator.toml`, which includes the locked limits of
 the front end. The gain, delay and supply benches were run without mismatch at all seven corners
@@ -14,8 +40,6 @@ by `.venv/bin/python doc/studies/comparator_study.py --samples 200 --cores 6` at
 (candidate E; the runner calls `signoff sim signoff/study_comparator.toml BENCH --corner ...
 --samples 0 --at iref=10u`). The stage 1 tail's saturation margin comes from `signoff sim
 signoff/study_comparator.toml op_points --samples 0` at the same commit.
-
-## 2. Results
 
 The figures are listed below against the locked limits. Delay and dispersion give the rising and
 the falling edge.
@@ -33,11 +57,6 @@ the falling edge.
 
 The least gain, the largest supply current and the least tail margin all fall at ss transistors
 with bcs resistors and 125 C, where the constant-gm loop runs its largest current. The first
-sizing on a fixed bias gave 33.2 dB there (comparator sizing study, section 3, candidate C), which
+sizing on a fixed bias gave 33.2 dB there ("Comparator sizing study", section 3, candidate C), which
 is why the bias follows the resistors now. The bias starts from a 1 us supply ramp at every
-crossing (comparator sizing study, section 8).
-
-## 3. Open
-
-The offset was run with mismatch at tt, ss and ff only, as the specification asks. The crossings
-must be run again on the extracted comparator once it is drawn.
+crossing ("Comparator sizing study", section 8).

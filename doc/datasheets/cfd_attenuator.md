@@ -202,7 +202,7 @@ estimate is -33.39 %. The results on the patched copy are listed below.
 
 ## 9. Runs
 
-Every figure above comes from commit COMMIT. The candidates of section 3 are the committed
+Every figure above was run on the attenuator's files as they stand at commit c5c0abe. The candidates of section 3 are the committed
 schematic with the counts and sizes of their row. The signoff runs use configurations outside the
 project's sign-off. The first includes the locked limits of the front end and lists cfd_attenuator
 (layout `build/gds/cfd_attenuator.gds`, its schematic, parasitics "rc"), the fraction bench and

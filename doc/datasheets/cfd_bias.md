@@ -84,6 +84,6 @@ below.
 
 ## 5. Runs
 
-The layout and proof figures are from `bash .ci/run` on a clean clone of commit COMMIT, which ends
+The layout and proof figures are from `bash .ci/run` on a clean clone of commit 08413c5, which ends
 in `signoff run signoff/cfd.toml`. The start-up of the extracted bias in the schematic comparator is
 given in "Comparator sizing study", section 11.

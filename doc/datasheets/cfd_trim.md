@@ -90,5 +90,5 @@ told by all three of its nets. The proof figures are listed below.
 
 ## 5. Runs
 
-The layout and proof figures are from `bash .ci/run` on a clean clone of commit COMMIT, which ends
+The layout and proof figures are from `bash .ci/run` on a clean clone of commit 08413c5, which ends
 in `signoff run signoff/cfd.toml`, and the trim steps from the op_points run at the same commit.

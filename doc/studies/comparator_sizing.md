@@ -604,17 +604,84 @@ below beside the schematic's (`signoff sim signoff/study_comparator.toml startup
 | ss     | 0.8356                              | 0.8372                         | 0.0001 %                  |
 | ff     | 0.8835                              | 0.8841                         | 0.0004 %                  |
 
-## 12. Out of reach and open
+## 12. The comparator laid out
 
-Every row of the gate is met by candidate E on the schematic. The half_tail fault is out of reach:
-no candidate with rppd loads lets half_tail break the delay row (section 7), and the three attempts
-with loads that follow the tail current (section 9) each miss the gate where they catch it.
+`cfd/cfd_comparator.py` reads the comparator's schematic for its instances and places the drawn
+blocks. The five stages abut along x, so that stage k's outputs meet stage k+1's inputs at the
+shared edge and their rails (vdd and pbias over the tails, vss under the rings) join. The trim
+stands under stages 2 to 5, mirrored so that its outputs face stage 1, whose two output risers
+continue down to them as a pair 0.7 um apart. The bias stands under stage 1, west of those risers.
+A spine of three Metal3 risers west of the bias joins the bias's channel tracks to the rails of the
+row, and a vdd line under the row feeds the trim's inverter. The cell is 201.3 um by 111.7 um
+(22,479 um2).
 
-The first stage layout cost more than the gate's 10 % allowance (3.49 ns and 2.19 ns at ss after
-extraction). The stage drawn for speed (section 10) meets both rows at every corner and crossing
-with its extracted netlist in the schematic cascade, with 5 ps of dispersion left under the 1.35 ns
-of step 5a at ss. The comparator's own routes, between abutted stages, bias and trim, are not drawn
-yet.
+The first extraction of this floorplan showed the tails at the row's far end starved. vdd reached
+the stages through the stage's 0.3 um Metal2 rail, and an operating point of the extracted
+comparator at tt put the sources of stage 5's tail 15.7 mV under the vdd port, while the bias's
+XP1, which sets pbias, sat near the port. The supply current was 0.769 mA against 0.827 mA on the
+schematic. A Metal3 strap 3 um wide over the row's vdd rail, stitched to it east of each stage's
+tail, and a 3 um wide vdd riser in the spine bring the drop to 7.0 mV and the current to 0.810 mA
+(operating points of `signoff extract` netlists with the supply source at 3.3 V, outside CI).
+
+The comparator's rows on its extracted netlist are given below, from `bash .ci/run` on a clean
+clone of commit 08413c5, each the worst over the edges, supply points and samples of a corner.
+
+| Row                          | tt        | ss        | ff        | Limit         |
+|------------------------------|-----------|-----------|-----------|---------------|
+| Offset, abs(mean) + 3 sigma  | -3.01 mV  | 3.34 mV   | 4.44 mV   | within 9 mV   |
+| Gain                         | 47.95 dB  | 45.49 dB  | 50.14 dB  | 40 dB or more |
+| Delay at 10 mV               | 2.002 ns  | 2.276 ns  | 1.779 ns  | 3 ns or less  |
+| Dispersion                   | 1.303 ns  | 1.458 ns  | 1.169 ns  | 1.5 ns or less |
+| Supply                       | 0.812 mA  | 0.824 mA  | 0.868 mA  | 1.2 mA or less |
+| Side by side                 | 92.74 %   |           |           | 90 % or more  |
+
+The proof's centroid, dummy and ring figures of the comparator are 0. Against the stage's
+extracted netlist in the schematic cascade (section 10.2) the delay at ss grew from 2.125 ns to
+2.276 ns and the dispersion from 1.345 ns to 1.458 ns. That difference is the wiring of the
+comparator's own routes, bias and trim: every block is extracted now, and the tails run on the
+IR drop above. The node that carries the trim is the one over the budget, as the capacitance
+report of the comparator's extracted netlist shows below (`python -m koral.caps
+build/extracted/cfd_comparator.spice` with the six pairs and the eight inter-stage nodes, `signoff
+extract signoff/cfd.toml cfd_comparator` at commit 08413c5).
+
+| Node     | Totals (fF) | Pair coupling again (fF) | Load (fF) | Budget (R18) |
+|----------|-------------|--------------------------|-----------|--------------|
+| o1p      | 12.96       | 5.25                     | 18.22     | 14, over     |
+| o1n      | 12.91       | 5.25                     | 18.16     | 14, over     |
+| o2p..o4p | 9.51        | 3.33                     | 12.84     | 14           |
+| o2n..o4n | 9.09        | 3.33                     | 12.43     | 14           |
+
+o1p and o1n carry the risers down to the trim and the trim's own output trunks, which stand at the
+switch array's minimum track spacing. o1p's wiring goes mostly to o1n (5.25 fF), vss (2.72 fF) and
+the two tails (2.29 and 1.83 fF). The dispersion at ss leaves 42 ps under its limit.
+
+The planted faults on the extracted comparator, from the same run, are given below.
+
+| Fault             | Row                | Figure                         | Caught |
+|-------------------|--------------------|--------------------------------|--------|
+| wide_input_device | offset             | 73.65 mV at ss                 | yes    |
+| pair_apart        | pairs_side_by_side | 70.13 %                        | yes    |
+| half_tail         | delay_10mv         | 2.358 ns at ss                 | no     |
+
+pair_apart brings o1n down to the trim 3 um west of o1p. half_tail stays out of reach, as the
+stage's study found (section 7). The CI run took 1881 s on two cores (`taskset -c 0,1 bash
+.ci/run`), 684 s of them in the front end's rows and 1092 s in its faults, most of both in the
+offset's 120 runs with the trim search on the extracted netlist.
+
+## 13. Out of reach and open
+
+Every row of the gate is met by candidate E on the schematic, and every comparator row after
+extraction (section 12). The half_tail fault is out of reach: no candidate with rppd loads lets
+half_tail break the delay row (section 7), the three attempts with loads that follow the tail
+current (section 9) each miss the gate where they catch it, and on the extracted comparator it
+leaves the delay at 2.358 ns at ss.
+
+The first node of the cascade carries 18.2 fF against the 14 fF budget, because of the trim's
+connection, and the dispersion at ss keeps 42 ps of margin. The comparator alone is 22,479 um2,
+over the 20,000 um2 that the front end's area goal allows for the comparator and the attenuator
+together. The bias and the spine stand 30.7 um west of the row, and the trim's array of 16 um units sets the
+depth under it.
 
 The start-up was not shown to be needed by the start-up bench (section 8), and the offset trim adds
-five control pins that the front end must drive from a static code.
+five control pins that the front end must drive from a static code. The trim's inputs, iref and the
+supply pins are labels inside the cell, not pins on its edge.

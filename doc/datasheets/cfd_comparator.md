@@ -1,0 +1,130 @@
+# cfd_comparator: five-stage comparator of the CFD front end
+
+## 1. Description
+
+cfd_comparator is an open-loop comparator of five identical differential stages (cfd_stage), a
+constant-gm bias (cfd_bias) and an offset trim (cfd_trim). Each stage is a pmos input pair, 4 + 4
+fingers of 2.5 um / 0.4 um on a common centroid, with rppd loads of 0.5 um by 16.5 um (two 8.25 um
+segments each) and a tail of nine 8 um / 0.5 um fingers. The bias makes a pair finger's gm follow
+1/XRS, so that the stage gain is a ratio of rppd resistors, and sets every tail from one pbias. The
+trim sinks 0 to 15 steps of a mirrored current from one output of stage 1, chosen by a static code.
+The design and its sizing are given in "Comparator sizing study", sections 1 and 6, and the blocks
+in their own datasheets ("cfd_bias: constant-gm bias of the comparator" and "cfd_trim: offset trim
+of the comparator").
+
+The layout is compiled by `cfd/cfd_comparator.py` from `cfd/cfd_comparator.spice`. The five stages
+abut along x, the trim stands under stages 2 to 5 and the bias under stage 1, and every
+inter-stage net o1p to o4n is labelled ("Comparator sizing study", section 12). The cell measures
+201.3 um by 111.7 um, 22,479 um2 (cfd_comparator.area_um2).
+
+## 2. Ports
+
+The ports are listed in the order of the subcircuit.
+
+| Port      | Description                                                                      |
+|-----------|----------------------------------------------------------------------------------|
+| inp, inn  | differential input, common mode vdd/2                                           |
+| outp, outn| differential output of stage 5, high (outp above outn) when inp is above inn     |
+| iref      | trim reference current input, 10 uA sunk into the cell from vdd                  |
+| t0..t3    | trim code, magnitude, a step each of weight 1, 2, 4, 8; high (vdd) selects        |
+| ts        | trim side: high sinks the trim current from o1n, low from o1p                    |
+| vdd       | supply, 3.3 V +- 10 %                                                            |
+| vss       | ground                                                                           |
+
+## 3. Operating conditions
+
+The comparator is specified over the conditions below ("Koral: architecture and plan", section
+1.1). The benches drive the inputs about vdd/2 and load each output with 20 fF.
+
+| Condition          | Value                                          |
+|--------------------|------------------------------------------------|
+| Supply             | 3.0 to 3.6 V                                   |
+| Temperature        | -40 to 125 C                                   |
+| Input common mode  | vdd/2                                          |
+| Trim reference     | 10 uA                                          |
+| Output load        | 20 fF a side                                   |
+
+## 4. Performance
+
+The rows below are from `bash .ci/run` on a clean clone of commit 08413c5, whose `signoff run
+signoff/cfd.toml` runs every row on the comparator's RC-extracted netlist (the table it leaves in
+spec/table.md, with the corners spread out). Each figure is the worst of the edges, supply points
+and samples at its corner. The offset is abs(mean) + 3 sigma of 40 Monte Carlo samples a corner,
+each trimmed by the bench's search at 27 C and 3.3 V and then measured at the corner.
+
+| Row                         | tt        | ss        | ff        | Limit            |
+|-----------------------------|-----------|-----------|-----------|------------------|
+| Offset, abs(mean) + 3 sigma | -3.01 mV  | 3.34 mV   | 4.44 mV   | within +-9 mV    |
+| DC gain                     | 47.95 dB  | 45.49 dB  | 50.14 dB  | 40 dB or more    |
+| Delay at 10 mV overdrive    | 2.002 ns  | 2.276 ns  | 1.779 ns  | 3 ns or less     |
+| Dispersion, 5 to 100 mV     | 1.303 ns  | 1.458 ns  | 1.169 ns  | 1.5 ns or less   |
+| Supply current              | 0.812 mA  | 0.824 mA  | 0.868 mA  | 1.2 mA or less   |
+| Delay recomputed (numpy)    | 0.0004 ps | 0.0004 ps | 0.0005 ps | 2 ps or less     |
+| Start-up, settled current   | -0.0001 % | 0.0002 %  | 0.0012 %  | within +-5 % (stretch) |
+| Noise, input-referred       | 199.5 uV  | 245.4 uV  | 166.3 uV  | none (stretch)   |
+
+The delay against overdrive at the three corners is plotted below, from `signoff sim
+signoff/cfd.toml delay --corner tt,ss,ff --samples 0` on the same layout, drawn by
+`.venv/bin/python doc/datasheets/cfd_comparator_plots.py` (which writes both plots of this
+section).
+
+![Delay against overdrive](cfd_comparator_delay.png)
+
+The trimmed offset of 200 Monte Carlo samples at ss is plotted below, from `signoff sim
+signoff/cfd.toml offset --corner ss --samples 200` on the same layout: mean 0.11 mV and sigma 0.98
+mV, abs(mean) + 3 sigma 3.06 mV.
+
+![Trimmed offset at ss](cfd_comparator_offset.png)
+
+## 5. Trim
+
+The trim step and range are given below, from `signoff sim signoff/study_comparator.toml op_points
+--corner tt,ss,ff --samples 0 --at iref=10u` on the schematic at commit 08413c5. The step is the
+current of one code step sunk from o1n, and the input-referred figures divide it by the gm of one
+side of stage 1's pair.
+
+| Corner | Step (uA) | Step, input-referred (mV) | Full scale, input-referred (mV) |
+|--------|-----------|---------------------------|---------------------------------|
+| tt     | 0.603     | 1.68                      | 25.1                            |
+| ss     | 0.686     | 2.24                      | 33.5                            |
+| ff     | 0.520     | 1.23                      | 18.5                            |
+
+The search sets the code at 27 C and 3.3 V and holds it at the corner, so the offset rows of
+section 4 hold the drift of the trimmed offset with temperature and supply.
+
+## 6. Corner crossings
+
+The comparator's gain, delay, supply and start-up on its extracted netlist at the four corner
+crossings are given in "Comparator at the corner crossings". Every row is met there, the least
+gain 43.30 dB (slow_mos_fast_res) and the largest dispersion 1.391 ns (fast_mos_slow_res).
+
+## 7. Layout and proof
+
+The layout figures are given below, from the run of section 4.
+
+| Check                                 | Result                                  |
+|---------------------------------------|-----------------------------------------|
+| DRC                                   | no violation                            |
+| LVS (against cfd/cfd_comparator.spice)| 164 devices and 12 ports match          |
+| Extraction                            | 835.1 fF and 3067 resistors of wiring   |
+| Side by side (pairs_side_by_side)     | 92.74 %, at least 90 %                  |
+| Centroids (comparator_centroid)       | 0 nm                                    |
+| Dummies (comparator_dummies)          | 0                                       |
+| Rings (comparator_rings)              | 0                                       |
+
+The intent `cfd/cfd_comparator.proof.toml` declares the six pairs (inp/inn, o1p/o1n to o4p/o4n,
+outp/outn), the input pair and loads of each stage, the bias's two sets and the trim's two sets,
+and the 24 rings.
+
+## 8. Planted faults
+
+Each fault below is a patch in tests/faults/ that signoff applies to a copy of the project, from
+the run of section 4.
+
+| Fault             | Patch does                                         | Row                | Result             |
+|-------------------|----------------------------------------------------|--------------------|--------------------|
+| wide_input_device | one input device of the stage 30 % wider           | offset             | 73.65 mV, caught   |
+| pair_apart        | o1n brought down to the trim 3 um from o1p         | pairs_side_by_side | 70.13 %, caught    |
+| half_tail         | every tail finger half as wide                     | delay_10mv         | 2.358 ns, not caught |
+
+half_tail is out of reach with rppd loads ("Comparator sizing study", sections 7 and 9).
