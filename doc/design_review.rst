@@ -129,7 +129,7 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        range guard in every cfd bench; 6 min 38 s at commit 4e34285 and 7 min 4 s at commit
        01dd2b3. With every comparator row on the extracted comparator: 31 min 21 s at commit
        08413c5, held to two cores, after the offset's sweeps were made coarser (20 mV, 1 mV,
-       50 uV). Open: read at each landing.
+       50 uV), and 34 min 6 s at commit c5c0abe with the attenuator. Open: read at each landing.
    * - R11
      - No resistor-loaded sizing passes the gate at ss. 10 fingers with 2 um loads gave 7.55 mV and
        1.59 ns, 12 fingers 6.83 mV and 1.72 ns, 10 fingers with 1 um loads 8.32 mV (200 samples) and

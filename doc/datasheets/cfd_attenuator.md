@@ -221,5 +221,8 @@ section 3 were run with a third that takes the schematic from a variable.
 | Candidates                     | `signoff sim CONFIG fraction --corner tt,ss,ff --schematic --samples 40 -D candidate=FILE` |
 
 The planted fault was applied with `patch -p1` to a copy of the tree, which was drawn and run with
-the same commands. signoff's own fault run has not been made, because the project's sign-off does
-not list the attenuator yet.
+the same commands. `bash .ci/run` on a clean clone of commit c5c0abe, whose `signoff run
+signoff/cfd.toml` lists the attenuator, gave the same layout figures (DRC clean, 4 devices and 4
+ports matched, 31.58 fF of wiring, 580.28 um2), the fraction row at 0.485 % (tt), 0.482 % (ss) and
+0.488 % (ff), the three proof rows at 0, and drop_segment caught by the fraction row at -33.861 %
+(ff).

@@ -664,9 +664,17 @@ The planted faults on the extracted comparator, from the same run, are given bel
 | half_tail         | delay_10mv         | 2.358 ns at ss                 | no     |
 
 pair_apart brings o1n down to the trim 3 um west of o1p. half_tail stays out of reach, as the
-stage's study found (section 7). The CI run took 1881 s on two cores (`taskset -c 0,1 bash
+stage's study found (section 7).
+
+The side-by-side figure was compared with a count of o1n's wires on the layouts of commit 545353f,
+with and without the patch (the proof's own length and partner measures, `koral.proof._beside`, per
+net and layer). Without the patch o1n runs 76.03 um on Metal2 and Metal3, 72.40 um of it beside
+o1p. The patch moves the 17.0 um riser out of reach of o1p's and adds a 3.0 um jog on Metal2, so by
+hand (72.40 - 17.0) / (76.03 + 3.0) = 70.1 %, against the 70.13 % of the fault run. The least net of
+the clean comparator is a stage's outp or outn (92.74 %, the stage alone gives the same). The CI run took 1881 s on two cores (`taskset -c 0,1 bash
 .ci/run`), 684 s of them in the front end's rows and 1092 s in its faults, most of both in the
-offset's 120 runs with the trim search on the extracted netlist.
+offset's 120 runs with the trim search on the extracted netlist. With the attenuator added it took
+2046 s at commit c5c0abe.
 
 ## 13. Out of reach and open
 
