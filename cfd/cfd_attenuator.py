@@ -3,15 +3,13 @@
 # ----------------------------------------------------------------------
 
 import re
-import sys
 from pathlib import Path
 
 from spicelib import SpiceEditor
 
-from koral import kit, patterns, primitives, schematic
-from koral.build import build
-from koral.leaves import LeafError, RppdLeaf
-from koral.router import RouteError
+from koral import patterns, primitives, schematic
+from koral.build import main
+from koral.leaves import RppdLeaf
 
 SCHEMATIC = Path(__file__).with_name("cfd_attenuator.spice")
 CELL      = "cfd_attenuator"
@@ -143,11 +141,4 @@ def attenuator(path=SCHEMATIC):
 
 
 if __name__ == "__main__":
-    try:
-        record = attenuator()
-    except (AttenuatorError, LeafError, patterns.PatternError, RouteError, kit.KitError) as error:
-        print(f"cfd_attenuator: {error}", file=sys.stderr)
-        sys.exit(1)
-    # The primitives' [[rebuilt]] check compares every netlist under build/netlists with the
-    # committed ones, so the attenuator's own netlist, which LVS does not read, goes apart.
-    build(record, command=COMMAND, netlists="build/cfd/netlists")
+    main("cfd_attenuator", attenuator, COMMAND)

@@ -3,16 +3,12 @@
 # ----------------------------------------------------------------------
 
 import re
-import sys
 from fractions import Fraction
 from pathlib import Path
 
 from koral import block, kit, primitives, schematic
-from koral.build import build
-from koral.leaves import LeafError, MosLeaf, RppdLeaf
-from koral.patterns import PatternError
-from koral.router import RouteError
-from koral.tiler import TilerError
+from koral.build import main
+from koral.leaves import MosLeaf, RppdLeaf
 
 SCHEMATIC = Path(__file__).with_name("cfd_bias.spice")
 CELL      = "cfd_bias"
@@ -253,11 +249,4 @@ def bias(path=SCHEMATIC):
 
 
 if __name__ == "__main__":
-    try:
-        record = bias()
-    except (BiasError, LeafError, block.BlockError, PatternError, RouteError, TilerError) as error:
-        print(f"cfd_bias: {error}", file=sys.stderr)
-        sys.exit(1)
-    # The primitives' [[rebuilt]] check compares every netlist under build/netlists with the
-    # committed ones, so the bias's own netlist, which LVS does not read, goes apart.
-    build(record, command=COMMAND, netlists="build/cfd/netlists")
+    main("cfd_bias", bias, COMMAND)

@@ -2,7 +2,6 @@
 # cfd_comparator.py: five abutted stages, bias and trim
 # ----------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -11,14 +10,10 @@ from spicelib import SpiceEditor
 import cfd_bias
 import cfd_stage
 import cfd_trim
-from koral import block, compose, kit, links, rings, router
-from koral.build import build
-from koral.leaves import LeafError
-from koral.patterns import PatternError
+from koral import compose, kit, links, rings, router
+from koral.build import main
 from koral.record import Shape
-from koral.router import RouteError
 from koral.schematic import SchematicError
-from koral.tiler import TilerError
 
 SCHEMATIC = Path(__file__).with_name("cfd_comparator.spice")
 CELL      = "cfd_comparator"
@@ -233,10 +228,4 @@ def comparator(path=SCHEMATIC):
 
 
 if __name__ == "__main__":
-    try:
-        record = comparator()
-    except (SchematicError, LeafError, block.BlockError, compose.ComposeError, PatternError, RouteError,
-            TilerError) as error:
-        print(f"cfd_comparator: {error}", file=sys.stderr)
-        sys.exit(1)
-    build(record, command=COMMAND, netlists="build/cfd/netlists")
+    main("cfd_comparator", comparator, COMMAND)

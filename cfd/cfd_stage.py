@@ -3,14 +3,11 @@
 # ----------------------------------------------------------------------
 
 import re
-import sys
 from pathlib import Path
 
 from koral import block, primitives, schematic
-from koral.build import build
-from koral.leaves import LeafError, MosLeaf
-from koral.patterns import PatternError
-from koral.router import RouteError
+from koral.build import main
+from koral.leaves import MosLeaf
 
 SCHEMATIC = Path(__file__).with_name("cfd_stage.spice")
 CELL      = "cfd_stage"
@@ -141,11 +138,4 @@ def stage(path=SCHEMATIC):
 
 
 if __name__ == "__main__":
-    try:
-        record = stage()
-    except (StageError, LeafError, block.BlockError, PatternError, RouteError) as error:
-        print(f"cfd_stage: {error}", file=sys.stderr)
-        sys.exit(1)
-    # The primitives' [[rebuilt]] check compares every netlist under build/netlists with the
-    # committed ones, so the stage's own netlist, which LVS does not read, goes apart.
-    build(record, command=COMMAND, netlists="build/cfd/netlists")
+    main("cfd_stage", stage, COMMAND)

@@ -3,14 +3,11 @@
 # ----------------------------------------------------------------------
 
 import re
-import sys
 from pathlib import Path
 
 from koral import block, primitives, schematic
-from koral.build import build
-from koral.leaves import LeafError, MosLeaf
-from koral.patterns import PatternError
-from koral.router import RouteError
+from koral.build import main
+from koral.leaves import MosLeaf
 
 SCHEMATIC = Path(__file__).with_name("cfd_trim.spice")
 CELL      = "cfd_trim"
@@ -138,9 +135,4 @@ def trim(path=SCHEMATIC):
 
 
 if __name__ == "__main__":
-    try:
-        record = trim()
-    except (TrimError, LeafError, block.BlockError, PatternError, RouteError) as error:
-        print(f"cfd_trim: {error}", file=sys.stderr)
-        sys.exit(1)
-    build(record, command=COMMAND, netlists="build/cfd/netlists")
+    main("cfd_trim", trim, COMMAND)
