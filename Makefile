@@ -43,6 +43,12 @@ cfd:
 	done
 
 # Unit tests, then both sign-offs with the open items
+#
+# The offset runs of the cfd sign-off are then held to the trim search's
+# fixture: the same code and side, and the trip point within 10 uV, on the
+# first 20 samples of each corner.
+SEARCH_FIXTURE := tests/cases/offset_search/fixture.csv
+
 test: all
 	$(PY) -m pytest -q tests
 	@status=0; \
@@ -51,6 +57,10 @@ test: all
 	   last=$$(tail -n 1 build/signoff-$$config.txt); \
 	   case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: $$config sign-off ended in: $$last"; status=1;; esac; \
 	 done; \
+	 echo "--- trim search against $(SEARCH_FIXTURE) ---"; \
+	 $(PY) benches/cfd/search_check.py $(SEARCH_FIXTURE) build/signoff/cfd/spec/offset > build/search_check.txt 2>&1 \
+	   || { cat build/search_check.txt; echo "make test: the trim search differs from its fixture"; status=1; }; \
+	 tail -n 1 build/search_check.txt; \
 	 echo "--- signoff/pending (open items) ---"; cat signoff/pending; \
 	 exit $$status
 

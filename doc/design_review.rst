@@ -2,10 +2,12 @@
 Koral design review
 ===================
 
-The table below holds the nineteen findings of "Design review of the Koral plan": R1 to R10 from
-the first round, R11 to R15 from the second and R16 to R19 from the third, on the comparator's
-layout. Each row gives the failing case, its severity, the fix made in "Koral: architecture and
-plan" and the test or run that covers it now, or the step of that plan (section 3) that will.
+The table below holds the twenty-nine findings of "Design review of the Koral plan": R1 to R10 from
+the first round, R11 to R15 from the second, R16 to R19 from the third on the comparator's layout,
+R20 to R24 from the fourth on the front end's views, the threshold DAC and the peak detector, and
+R25 to R29 from the fifth on the anode pixel array. Each row gives the failing case, its severity,
+the fix made in "Koral: architecture and plan" and the test or run that covers it now, or, where
+the part is not built yet, the step of that plan (section 3) that will.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -245,6 +247,95 @@ plan" and the test or run that covers it now, or the step of that plan (section 
        are two fingers each (commit bfe0036), the trim's reference two fingers and its sink0 two
        units, and proof_bias, proof_trim and proof_comparator give centroid_nm 0 (commit 08413c5);
        cfd/cfd_comparator.proof.toml declares the six pairs.
+   * - R20
+     - The DAC's settling row is set by the ladder, not the switches. At ss a step from code 255 to
+       0 took 408 ns on a reviewer's schematic, because the charge of out and the mux tree lifts
+       tap0 by about 34 LSB and decays with the ladder's slowest mode; 3 fF more on every tap and
+       tree node gave 761 ns and 6 fF 1072 ns, past the 1000 ns first written.
+     - high
+     - The settling limit is 2000 ns with a goal of 1000 ns, the wiring budget 5 fF or less on each
+       tap and tree node with the level-1 switches beside their taps, and a 1 um by 3 um element
+       the lever (section 2.1, Threshold DAC).
+     - Not built: the DAC's schematic study and its extracted settling row (section 3, steps 10 and
+       11). signoff/pending holds dac:spec:settling.
+   * - R21
+     - One ``.op`` a code with the shunt went into gmin stepping at 27 C and -40 C, about 13 s a
+       point, so a decode bench of 256 ``.op`` would take about 55 minutes at tt and again at ff,
+       swapped_select would repeat it, and 80 ladder samples add about 17 minutes.
+     - high
+     - Decode is one ``.dc`` sweep of a code voltage decoded into the bits by ideal sources in the
+       bench; the ladder's ``.op`` is held under 2 s a sample; settling runs at 1 ns edges;
+       ``.ci/run`` is timed on two cores before the DAC lands (sections 1.3b, 2.5).
+     - Not built: the DAC's benches and their CI timing (section 3, steps 10 and 11). The same cost
+       on the offset bench was cut first: with a ``.nodeset`` at the trim reference and the stage
+       outputs, the 60 samples of tests/cases/offset_search/fixture.csv fell into gmin stepping 10
+       times, against 417 times with the bench of commit df5e8c8, and gave the same codes and trip
+       points (benches/cfd/search_check.py, run by ``make test``).
+   * - R22
+     - A peak detector study aimed at a loop time constant of about 0.4 ns aims at a design that
+       fails: the capture error of the MCP pulse is -8.9 % at 0.4 ns, leaving 1.1 % (0.55 mV at the
+       50 mV pulse) for the offset, the diode's turn-on and 5 ns of droop.
+     - high
+     - The peak detector's study gates at 0.3 ns or less at ss (-5.6 %), about 131 uA of slew at
+       500 mV into 200 fF (section 2.1, Peak detector).
+     - Not built: the peak detector's study and its capture table (section 3, step 12).
+   * - R23
+     - short_element could miss its row: element 512 lies between tap255 and top, so no DNL step
+       holds it, and shorted it leaves every step at 512/511 LSB, 0.002 LSB against 0.1.
+     - high
+     - The patch shorts element 384, between tap127 and tap128 (section 1.5).
+     - Not built: the short_element patch and its DNL figure in ``signoff run signoff/dac.toml``
+       (section 3, step 10). signoff/pending holds dac:faults:short_element.
+   * - R24
+     - The Verilog-A check fails on one reading of the model: with five equal poles fitted to the
+       extracted 10 mV delay, one tanh ahead of the poles misses the dispersion by -98 %, one after
+       them by -17 % and a tanh in each stage by -13 %, against a 20 % limit.
+     - medium
+     - Five stages, each with its own tanh ahead of its pole, the time constant fitted to delay and
+       dispersion together (section 1.3a).
+     - Not built: the front end's Verilog-A model and its comparison at tt (section 3, step 9).
+       signoff/pending holds handover:cfd_frontend:veriloga.
+   * - R25
+     - Full scale did not fit the ss supply: with 0.5 pF of storage, 1 pC swings the anode 2 V
+       below vref and out 1 V above it. At vref 1.7 V the anode reaches -0.3 V, where an unselected
+       1u/0.45u nmos switch leaked 22.7 nA at ss and 125 C against the 10 pA that the hold row
+       allows.
+     - high
+     - Storage capacitor 1 pF and vref 1.4 V, so that at full scale the anode stays at 0.4 V or above
+       and out at 2.4 V or below (section 1.3d).
+     - Not built: the hold and linearity rows of the anode array (section 3, steps 14 and 16).
+   * - R26
+     - The noise bench's operating point was saturated: with rst low the feedback path has no DC
+       connection, ``.op`` put out at 3.277 V, and ``.noise`` gave 32 e-. The storage capacitor's
+       kT/C is not in ``.noise`` at all.
+     - high
+     - A noiseless 1 Tohm from out to a5 in the bench with a guard that out lies within 10 mV of
+       vref, noise to 100 MHz taken twice, kT/C added in quadrature, the charge gain from an ``.ac``
+       run of the same deck, and a hand calculation once (section 1.3d, Noise).
+     - Not built: the anode noise bench and its hand check (section 3, step 14).
+   * - R27
+     - The read and scan benches could not give their figures: after ``.op`` the unselected anodes
+       sit near 0.13 V, so a first scan read 726 mV empty and 704 mV at 100 fC; the read bench had
+       no 100 fC point, and column 8's pedestal was never measured.
+     - high
+     - Every bench starts with a priming scan of its columns; charges 0, 100, 250, 500, 750 and 1000
+       fC; a scan with every column empty gives each pedestal (section 1.3d).
+     - Not built: the anode gain, linearity, uniformity and lag rows (section 3, steps 14 and 16).
+   * - R28
+     - The pedestal is not common to all columns: column 0's selecting edge opens no previous
+       switch and read 34.7 mV against 11.6 to 14.6 mV for columns 1 to 3, so raw steps at 100 fC
+       gave a spread of about 20 % against 0.5 %.
+     - high
+     - Every gain is taken from steps less their own column's empty read (section 1.3d).
+     - Not built: the anode uniformity row (section 3, steps 14 and 16).
+   * - R29
+     - One 16-column scan at 1 MHz of a 290-device schematic took 22.7 s on one core; the planned
+       scans gave about 12 minutes on two cores before extraction and 30 to 50 minutes extracted.
+     - high
+     - Each bench reads only the columns it needs and stops its scan after the last, the hold
+       bench stops the clock, and cf_doubled reruns only the two-charge gain bench; ``.ci/run`` is
+       timed on two cores before the array lands (section 1.3d).
+     - Not built: the anode benches and their CI timing (section 3, steps 14 to 16).
 
 A run named in the table by its commit alone is ``bash .ci/run`` on a clean clone of that commit, which
 ends in the sign-offs. Runs of the comparator study are the commands given in its sections. Severity is high where the fault voids sign-off or puts a

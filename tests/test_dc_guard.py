@@ -78,14 +78,14 @@ def test_cases_cover_each_bound():
 # ----------------------------------------------------------------------
 def control_lines(deck):
     text = (BENCHES / deck).read_text()
-    block = text.split(".control", 1)[1].split(".endc", 1)[0]
+    block = text.split("\n.control", 1)[1].split("\n.endc", 1)[0]
     return [line.strip() for line in block.splitlines() if line.strip() and not line.strip().startswith("*")]
 
 
 @pytest.mark.parametrize("deck", GUARDED)
 def test_bench_guards_every_dc_solution(deck):
     lines = control_lines(deck)
-    assert SHUNT_LINE in lines
+    assert any(line == SHUNT_LINE or line.startswith(SHUNT_LINE + " ") for line in lines)
     analyses = [index for index, line in enumerate(lines) if re.match(r"(op|dc|ac|noise|tran|run)\b", line)]
     assert analyses
     for index in analyses:

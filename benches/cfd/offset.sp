@@ -42,10 +42,18 @@ Vts  ts   0    {side * vdd}
 
 Xdut inp inn outp outn iref t0 t1 t2 t3 ts vdd 0 cfd_comparator
 
-* corner temperature and the search switch, read back in .control
-Btemp  corner 0 v=temper
-Rtemp  corner 0 1k
+* search switch, read back in .control
 Vsrch  srch   0 {search}
+
+* Starting point of every DC solution. Without it the ideal reference
+* current into the trim's diode-connected reference throws Newton's first
+* steps far off, and each solution at 27 C and -40 C falls into gmin
+* stepping (about 1.5 s of the extracted comparator). The values are the
+* reference's gate and the stages' common mode; the solution is the same.
+.nodeset v(iref)=1.05
+.nodeset v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.o2p)=0.6 v(xdut.o2n)=0.6
+.nodeset v(xdut.o3p)=0.6 v(xdut.o3n)=0.6 v(xdut.o4p)=0.6 v(xdut.o4n)=0.6
+.nodeset v(outp)=0.6 v(outn)=0.6
 
 * ----------------------------------------------------------------------
 * Measurement
@@ -54,15 +62,23 @@ Vsrch  srch   0 {search}
 * A 1 TOhm shunt on every node keeps DC solutions off a non-physical
 * branch (nodes at tens to hundreds of volts, an ampere from vdd), and
 * dc_guard.ctl stops the run if one is still reached. By hand the guard is
-* found from the project's root, two folders up.
-option rshunt=1e12
+* found from the project's root, two folders up. From the nodeset the
+* direct iteration can take up to about 150 steps, past ngspice's 100, so
+* itl1 is raised to keep it from falling into gmin stepping.
+option rshunt=1e12 itl1=300
 setcs sourcepath = ( $sourcepath ../.. )
 set guard_nets = ( outp outn xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n )
-op
-source benches/cfd/dc_guard.ctl
-set corner_temp = "$&v(corner)"
-set corner_vdd  = "$&v(vdd)"
-let searching = v(srch)
+
+* corner temperature and supply, read before the search changes them;
+* ngspice runs at 27 C where no .temp is given
+if $?temp
+  set corner_temp = $temp
+else
+  set corner_temp = 27
+end
+let corner_vdd = @vdd[dc]
+set corner_vdd = "$&corner_vdd"
+let searching = @vsrch[dc]
 
 * Trim search, once a sample, at 27 C and 3.3 V with the input at zero.
 * Side first, then each magnitude bit from the top: a bit stays set unless
@@ -107,24 +123,26 @@ if searching > 0.5
   print trim_code trim_side
 end
 
-* Three sweeps, each over more than one step of the last either side of
-* its crossing: 20 mV over the whole range, then 1 mV, then 50 uV, about a
-* hundredth of the cascade's linear input range. Each analysis opens a
-* plot of its own, so the windows are carried as variables.
+* Three sweeps: 20 mV over the whole range, then 1 mV over 21 mV either
+* side of the coarse crossing (one coarse step and a margin), then 50 uV,
+* about a hundredth of the cascade's linear input range, over 0.3 mV
+* either side of the middle crossing, which lies within 10 uV of the
+* fine one. Each analysis opens a plot of its own, so the windows are
+* carried as variables.
 dc Vid -0.4 0.4 20m
 source benches/cfd/dc_guard.ctl
 meas dc trip_coarse when v(outp)=v(outn)
 set coarse = "$&trip_coarse"
 
-let lo = $coarse - 25m
-let hi = $coarse + 25m
+let lo = $coarse - 21m
+let hi = $coarse + 21m
 dc Vid $&lo $&hi 1m
 source benches/cfd/dc_guard.ctl
 meas dc trip_middle when v(outp)=v(outn)
 set middle = "$&trip_middle"
 
-let lo = $middle - 1.5m
-let hi = $middle + 1.5m
+let lo = $middle - 0.3m
+let hi = $middle + 0.3m
 dc Vid $&lo $&hi 50u
 source benches/cfd/dc_guard.ctl
 meas dc trip when v(outp)=v(outn)

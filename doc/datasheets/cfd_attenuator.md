@@ -224,5 +224,6 @@ The planted fault was applied with `patch -p1` to a copy of the tree, which was 
 the same commands. `bash .ci/run` on a clean clone of commit c5c0abe, whose `signoff run
 signoff/cfd.toml` lists the attenuator, gave the same layout figures (DRC clean, 4 devices and 4
 ports matched, 31.58 fF of wiring, 580.28 um2), the fraction row at 0.485 % (tt), 0.482 % (ss) and
-0.488 % (ff), the three proof rows at 0, and drop_segment caught by the fraction row at -33.861 %
+0.488 % (ff) in magnitude (signoff prints the bound of mean +- 3 sigma farther from zero, here the
+negative one), the three proof rows at 0, and drop_segment caught by the fraction row at -33.861 %
 (ff).

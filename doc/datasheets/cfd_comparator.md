@@ -49,18 +49,20 @@ The comparator is specified over the conditions below ("Koral: architecture and 
 The rows below are from `bash .ci/run` on a clean clone of commit 08413c5, whose `signoff run
 signoff/cfd.toml` runs every row on the comparator's RC-extracted netlist (the table it leaves in
 spec/table.md, with the corners spread out). Each figure is the worst of the edges, supply points
-and samples at its corner. The offset is abs(mean) + 3 sigma of 40 Monte Carlo samples a corner,
-each trimmed by the bench's search at 27 C and 3.3 V and then measured at the corner.
+and samples at its corner. The offset is the bound of mean +- 3 sigma farther from zero, with its
+sign, over 40 Monte Carlo samples a corner (signoff's 3-sigma statistic), each sample trimmed by the
+bench's search at 27 C and 3.3 V and then measured at the corner. Its magnitude is abs(mean) + 3
+sigma.
 
 | Row                         | tt        | ss        | ff        | Limit            |
 |-----------------------------|-----------|-----------|-----------|------------------|
-| Offset, abs(mean) + 3 sigma | -3.01 mV  | 3.34 mV   | 4.44 mV   | within +-9 mV    |
+| Offset, mean +- 3 sigma     | -3.01 mV  | 3.34 mV   | 4.44 mV   | within +-9 mV    |
 | DC gain                     | 47.95 dB  | 45.49 dB  | 50.14 dB  | 40 dB or more    |
 | Delay at 10 mV overdrive    | 2.002 ns  | 2.276 ns  | 1.779 ns  | 3 ns or less     |
 | Dispersion, 5 to 100 mV     | 1.303 ns  | 1.458 ns  | 1.169 ns  | 1.5 ns or less   |
 | Supply current              | 0.812 mA  | 0.824 mA  | 0.868 mA  | 1.2 mA or less   |
 | Delay recomputed (numpy)    | 0.0004 ps | 0.0004 ps | 0.0005 ps | 2 ps or less     |
-| Start-up, settled current   | -0.0001 % | 0.0002 %  | 0.0012 %  | within +-5 % (stretch) |
+| Start-up, settled current   | -0.0001 % | 0.0002 %  | 0.0012 %  | within +-5 %     |
 | Noise, input-referred       | 199.5 uV  | 245.4 uV  | 166.3 uV  | none (stretch)   |
 
 The delay against overdrive at the three corners is plotted below, from `signoff sim

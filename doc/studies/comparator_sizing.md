@@ -578,7 +578,7 @@ worst over tt, ss and ff.
 
 | Figure                         | Before (4e34285) | After (bfe0036) |
 |--------------------------------|------------------|-----------------|
-| Offset, abs(mean) + 3 sigma    | -3.96 mV, ff     | -3.88 mV, ff    |
+| Offset, mean +- 3 sigma        | -3.96 mV, ff     | -3.88 mV, ff    |
 | Gain, least                    | 45.43 dB, ss     | 45.66 dB, ss    |
 | Delay at 10 mV, worst          | 1.884 ns, ss     | 1.883 ns, ss    |
 | Dispersion, worst              | 1.250 ns, ss     | 1.251 ns, ss    |
@@ -628,7 +628,7 @@ clone of commit 08413c5, each the worst over the edges, supply points and sample
 
 | Row                          | tt        | ss        | ff        | Limit         |
 |------------------------------|-----------|-----------|-----------|---------------|
-| Offset, abs(mean) + 3 sigma  | -3.01 mV  | 3.34 mV   | 4.44 mV   | within 9 mV   |
+| Offset, mean +- 3 sigma      | -3.01 mV  | 3.34 mV   | 4.44 mV   | within 9 mV   |
 | Gain                         | 47.95 dB  | 45.49 dB  | 50.14 dB  | 40 dB or more |
 | Delay at 10 mV               | 2.002 ns  | 2.276 ns  | 1.779 ns  | 3 ns or less  |
 | Dispersion                   | 1.303 ns  | 1.458 ns  | 1.169 ns  | 1.5 ns or less |
