@@ -123,20 +123,21 @@ if searching > 0.5
   print trim_code trim_side
 end
 
-* Three sweeps: 20 mV over the whole range, then 1 mV over 21 mV either
-* side of the coarse crossing (one coarse step and a margin), then 50 uV,
-* about a hundredth of the cascade's linear input range, over 0.3 mV
-* either side of the middle crossing, which lies within 10 uV of the
-* fine one. Each analysis opens a plot of its own, so the windows are
+* Three sweeps: 20 mV over the whole range, then 2.5 mV over 22.5 mV
+* either side of the coarse crossing (one coarse step and a margin), then
+* 50 uV, about a hundredth of the cascade's linear input range, over 0.3 mV
+* either side of the middle crossing. The middle sweep keeps four points or
+* more in the cascade's linear range, so its crossing lies well inside the
+* fine window. Each analysis opens a plot of its own, so the windows are
 * carried as variables.
 dc Vid -0.4 0.4 20m
 source benches/cfd/dc_guard.ctl
 meas dc trip_coarse when v(outp)=v(outn)
 set coarse = "$&trip_coarse"
 
-let lo = $coarse - 21m
-let hi = $coarse + 21m
-dc Vid $&lo $&hi 1m
+let lo = $coarse - 22.5m
+let hi = $coarse + 22.5m
+dc Vid $&lo $&hi 2.5m
 source benches/cfd/dc_guard.ctl
 meas dc trip_middle when v(outp)=v(outn)
 set middle = "$&trip_middle"
