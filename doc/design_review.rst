@@ -131,7 +131,12 @@ the part is not built yet, the step of that plan (section 3) that will.
        range guard in every cfd bench; 6 min 38 s at commit 4e34285 and 7 min 4 s at commit
        01dd2b3. With every comparator row on the extracted comparator: 31 min 21 s at commit
        08413c5, held to two cores, after the offset's sweeps were made coarser (20 mV, 1 mV,
-       50 uV), and 34 min 6 s at commit c5c0abe with the attenuator. Open: read at each landing.
+       50 uV), and 34 min 6 s at commit c5c0abe with the attenuator. With the offset bench's
+       nodeset and narrower middle and fine sweeps: 32 min 5 s at commit 049436d (cfd spec 763 s,
+       of it the offset's 120 runs 446 s; faults 979 s, set by wide_input_device's 120 offset
+       runs on one core, 977 s), where the offset's runs took 1202 s at commit c5a4d63 on a
+       shared machine. The 20-minute goal for the cfd sign-off is not met yet. Open: read at each
+       landing.
    * - R11
      - No resistor-loaded sizing passes the gate at ss. 10 fingers with 2 um loads gave 7.55 mV and
        1.59 ns, 12 fingers 6.83 mV and 1.72 ns, 10 fingers with 1 um loads 8.32 mV (200 samples) and
@@ -268,9 +273,12 @@ the part is not built yet, the step of that plan (section 3) that will.
        ``.ci/run`` is timed on two cores before the DAC lands (sections 1.3b, 2.5).
      - Not built: the DAC's benches and their CI timing (section 3, steps 10 and 11). The same cost
        on the offset bench was cut first: with a ``.nodeset`` at the trim reference and the stage
-       outputs, the 60 samples of tests/cases/offset_search/fixture.csv fell into gmin stepping 10
-       times, against 417 times with the bench of commit df5e8c8, and gave the same codes and trip
-       points (benches/cfd/search_check.py, run by ``make test``).
+       outputs, the 60 samples of tests/cases/offset_search/fixture.csv (``signoff sim
+       signoff/cfd.toml offset --corner C --samples 20``) fell into gmin stepping 11 times at
+       commit 049436d, against 417 times with the bench of commit df5e8c8, and gave the same codes
+       and trip points within 0.001 uV. Sample 1 took 5.6, 6.5 and 6.5 s at tt, ss and ff on one
+       core, against 23.8, 13.6 and 22.6 s. benches/cfd/search_check.py holds every CI run to the
+       fixture (``make test``).
    * - R22
      - A peak detector study aimed at a loop time constant of about 0.4 ns aims at a design that
        fails: the capture error of the MCP pulse is -8.9 % at 0.4 ns, leaving 1.1 % (0.55 mV at the

@@ -10,8 +10,8 @@ comparator and attenuator of a constant-fraction discriminator for MCP readout.
 ## Commands
 
     make          # creates .venv, installs koral, builds every cell's GDS and netlist under build/
-    make test     # pytest, then `signoff run signoff/primitives.toml` and `signoff run signoff/cfd.toml`;
-                  # prints signoff/pending last
+    make test     # pytest, then `signoff run signoff/primitives.toml` and `signoff run signoff/cfd.toml`,
+                  # then the offset runs against the trim search's fixture; prints signoff/pending last
 
 `make primitives` and `make cfd` rebuild their cells every time they are called. CI runs `bash .ci/run`,
 which calls `make` and then `make test`.
@@ -38,7 +38,8 @@ locked `signoff/*.limits.toml`, never edited here.
 - `cfd/`: the CFD front end's schematics (the designer's SPICE, the LVS reference), the layout
   scripts of the stage, bias and trim, and the comparator's compiler `cfd/cfd_comparator.py`;
   `cfd/study/`: the candidates of the comparator study
-- `benches/primitives/`, `benches/cfd/`: ngspice decks; each runs from its own folder, as its header says
+- `benches/primitives/`, `benches/cfd/`: ngspice decks; each runs from its own folder, as its header says;
+  `benches/cfd/search_check.py` compares the offset runs with `tests/cases/offset_search/fixture.csv`
 - `signoff/`: the sign-off configurations, the locked limits, the pending list; `crossings_primitives.toml`,
   `crossings_cfd.toml` and `study_comparator.toml` are for `signoff sim` outside CI
 - `doc/`: datasheets, the design review table (design_review.rst), studies and crossing reports
