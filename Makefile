@@ -35,7 +35,7 @@ primitives:
 # Phony for the same reason as primitives. Each block reads its sizes from its
 # schematic under cfd/, so a planted fault in a schematic moves the layout. The
 # comparator places the three blocks as their scripts draw them.
-CFD_BLOCKS := cfd_stage cfd_bias cfd_trim cfd_comparator cfd_attenuator
+CFD_BLOCKS := cfd_stage cfd_bias cfd_trim cfd_comparator cfd_attenuator cfd_frontend
 
 cfd:
 	@for block in $(CFD_BLOCKS); do \

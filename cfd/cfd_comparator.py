@@ -12,7 +12,7 @@ import cfd_stage
 import cfd_trim
 from koral import compose, kit, links, rings, router
 from koral.build import main
-from koral.record import Shape
+from koral.record import Pin, Shape
 from koral.schematic import SchematicError
 
 SCHEMATIC = Path(__file__).with_name("cfd_comparator.spice")
@@ -28,6 +28,8 @@ SPINE_GAP   = 600    # bias outline to the nearest spine riser's edge
 SPINE_SPACE = 400    # spine risers edge to edge
 VDD_W       = 3000   # vdd's spine riser and strap
 STITCH      = 2500   # Via2 pitch from the vdd strap down to the row's rail
+EDGE_PIN    = 200    # pin label inside the cell's edge
+CODE_GAP    = 1500   # stage 1's output column to the first trim code riser, edge to edge
 
 CompilerError = SchematicError
 
@@ -136,6 +138,23 @@ def riser(x, low, high, net, width=links.EXIT_W):
 
 # ---------------------------------------------------------------- the comparator
 
+def spine_x(left, widths, blocked):
+    """West edge of the first spine, left or east of it, whose risers keep Metal3 space to blocked."""
+    space = links.METAL_SPACE["Metal3"]
+    x = left
+    while True:
+        edge, spans = x, []
+        for width in widths:
+            spans.append((edge, edge + width))
+            edge += width + SPINE_SPACE
+        hit = [box for box in blocked for low, high in spans
+               if box.left < high + space and box.right > low - space]
+        if not hit:
+            return x
+        x = max(box.right for box in hit) + space
+        x = -(-x // kit.GRID) * kit.GRID
+
+
 def comparator(path=SCHEMATIC):
     ports, chain, bias_instance, trim_instance = read_schematic(path)
     stage, bias, trim = cfd_stage.stage(), cfd_bias.bias(), cfd_trim.trim()
@@ -153,23 +172,31 @@ def comparator(path=SCHEMATIC):
         parts.append(compose.moved(stage, name.lower(), k * stage_box.width(), 0, dict(zip(stage.ports, nodes))))
     row = db.Box(stage_box.left, stage_box.bottom, stage_box.left + STAGES * stage_box.width(), stage_box.top)
     first = parts[0]
-
-    # Trim under stage 2, mirrored so that its outputs leave on its west edge, on stage 1's east edge
     wires = []
     o1p, o1n = chain[0][1][2:4]
     pbias, vdd, vss = bias_instance[1]
+    iref, *code = trim_instance[1][0:6]
     top = row.bottom - UNDER_ROW
+    space = links.METAL_SPACE["Metal3"]
+
+    # Trim code risers east of stage 1's output columns, down to the south edge
+    columns = {net: risers(first, net) for net in (o1p, o1n)}
+    code_x = [max(c.right for c in columns.values()) + CODE_GAP + links.EXIT_W // 2 + k * links.EXIT_PITCH
+              for k in range(len(code))]
+
+    # Trim under stages 1 and 2, mirrored so that its outputs face stage 1's output columns
     trim_mirrored = compose.mirrored(trim)
     trim_box, bias_box = box_of(trim_mirrored), box_of(bias)
-    trim_part = compose.moved(trim_mirrored, trim_instance[0].lower(), row.left + stage_box.width() - trim_box.left,
+    trim_left = code_x[-1] + links.EXIT_W // 2 + space
+    trim_part = compose.moved(trim_mirrored, trim_instance[0].lower(), trim_left - trim_box.left,
                               top - trim_box.top, dict(zip(trim.ports, trim_instance[1])))
 
-    # Bias under stage 1, clear of stage 1's output risers, which come down to the trim
-    columns = {net: risers(first, net) for net in (o1p, o1n)}
-    bias_right = min(column.left for column in columns.values()) - links.METAL_SPACE["Metal3"]
-    bias_part = compose.moved(bias, bias_instance[0].lower(), bias_right - bias_box.right, top - bias_box.top,
+    # Bias east of the trim, its top on the trim's
+    bias_left = links.outline(trim_part).right + 2 * links.EDGE_MARGIN
+    bias_part = compose.moved(bias, bias_instance[0].lower(), bias_left - bias_box.left, top - bias_box.top,
                               dict(zip(bias.ports, bias_instance[1])))
     parts += [trim_part, bias_part]
+    south = min(box_of(trim_part).bottom, box_of(bias_part).bottom)
 
     # Stage 1's output risers down to the trim's outputs, a pair on the stage's own columns
     for net, column in columns.items():
@@ -178,24 +205,45 @@ def comparator(path=SCHEMATIC):
         wires += riser(x, stub.y, column.bottom + router.PAD, net)
         wires.append(metal2(x, stub.x, stub.y, net))
 
-    # Spine west of the bias: the row's rails and the bias's tracks meet on risers, vdd's wide
+    # Trim code out west of the trim on Metal2, then down to the south edge
+    pins = []
+    for net, x in zip(code, code_x):
+        stub = pin(trim_part, net)
+        wires.append(metal2(x, stub.x, stub.y, net))
+        wires += router._via2(x, stub.y, net)
+        wires.append(Shape("Metal3", [x - links.EXIT_W // 2, south, x + links.EXIT_W // 2, stub.y + router.PAD], net))
+        pins.append(Pin(net, "Metal3", x, south + EDGE_PIN))
+
+    # iref's riser in the trim carried on to the south edge
+    iref_riser = risers(trim_part, iref)
+    wires.append(Shape("Metal3", [iref_riser.left, south, iref_riser.right, iref_riser.bottom], iref))
+    pins.append(Pin(iref, "Metal3", iref_riser.center().x, south + EDGE_PIN))
+
+    # Spine east of the bias, in a stage's free Metal3 columns: the row's rails and the bias's tracks
+    # meet on risers, and vdd and vss go on down to the south edge
+    order = (vss, pbias, vdd)
     widths = {vss: links.EXIT_W, pbias: links.EXIT_W, vdd: VDD_W}
-    edge = links.outline(bias_part).left - SPINE_GAP
+    blocked = [db.Box(*s.box) for part in parts[:STAGES] for s in part.wires if s.layer == "Metal3"]
+    edge = spine_x(links.outline(bias_part).right + SPINE_GAP, [widths[net] for net in order], blocked)
     spine = {}
-    for net in (vss, pbias, vdd):
-        spine[net] = edge - widths[net] // 2
-        edge -= widths[net] + SPINE_SPACE
+    for net in order:
+        spine[net] = edge + widths[net] // 2
+        edge += widths[net] + SPINE_SPACE
     rails = {net: pin(first, net).y for net in (vss, pbias, vdd)}
     for net, column in spine.items():
         bias_track = track(bias_part, net)
-        wires.append(metal2(row.left, column, rails[net], net))
-        wires.append(metal2(bias_track.left, column, bias_track.center().y, net))
+        wires.append(metal2(bias_track.right, column, bias_track.center().y, net))
         wires += riser(column, bias_track.center().y, rails[net], net, widths[net])
+        if net != pbias:
+            low = bias_track.center().y
+            wires.append(Shape("Metal3", [column - widths[net] // 2, south, column + widths[net] // 2, low], net))
+            pins.append(Pin(net, "Metal3", column, south + EDGE_PIN))
 
     # vdd strap on Metal3 over the row's rail, stitched in each stage east of its tail, so that
-    # the tails at the row's far end keep their current
+    # the tails at the row's ends keep their current
     strap = rails[vdd] - router.TRUNK_W // 2
-    wires.append(Shape("Metal3", [spine[vdd] - VDD_W // 2, strap, row.right, strap + VDD_W], vdd))
+    wires.append(Shape("Metal3", [row.left + links.EDGE_MARGIN, strap, row.right - links.EDGE_MARGIN,
+                                  strap + VDD_W], vdd))
     tail = next(ring for ring in stage.rings if ring.kind == "nwell" and ring.net == "vdd")
     for k in range(STAGES):
         shift = k * stage_box.width()
@@ -220,11 +268,19 @@ def comparator(path=SCHEMATIC):
     wires += links.stack("ring", vss_x, vss_y, vss)
     wires += riser(vss_x, vss_y, rails[vss], vss)
 
-    # The cell's outline: the row, the parts under it and the spine
+    # The cell's outline: the row and the parts under it
     boundary = row + box_of(trim_part) + box_of(bias_part)
-    boundary.left = spine[vdd] - VDD_W // 2 - links.EDGE_MARGIN
-    return compose.merge(CELL, ports, parts, wires,
-                         boundary=[boundary.left, boundary.bottom, boundary.right, boundary.top])
+    boundary.bottom = south
+
+    # Ports only at the edges: inputs west, outputs east, the rest south
+    for net, part in ((ports[0], first), (ports[1], first), (ports[2], parts[STAGES - 1]),
+                      (ports[3], parts[STAGES - 1])):
+        found = pin(part, net)
+        pins.append(Pin(net, found.layer, found.x, found.y))
+    merged = compose.merge(CELL, ports, parts, wires, boundary=[boundary.left, boundary.bottom, boundary.right,
+                                                                 boundary.top])
+    merged.pins = [p for p in merged.pins if p.net not in ports] + pins
+    return merged
 
 
 if __name__ == "__main__":

@@ -17,16 +17,16 @@ NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
 
 # Sink groups by bit (D is the dummy letter): A holds the two units on sink0, B the four on sink1,
-# C the eight on sink2, E the sixteen on sink3, R the reference's two fingers. Four columns of units
-# between end dummies, eight rows, every group in pairs of slots point-symmetric about the centre.
-# One tie strip runs under the middle rows, because the inner units stand farther than the
-# latch-up distance (LU.b, 20 um) from the ring.
+# C the eight on sink2, E the sixteen on sink3, R the reference's ten fingers. Eight columns between
+# end dummies, five rows, every group in pairs of slots point-symmetric about the centre.
 BITS         = {"A": 0, "B": 1, "C": 2, "E": 3}
-SINK_PATTERN = "DEEEED/DECCED/DEBBED/DCARCD/DCRACD/DEBBED/DECCED/DEEEED"
-SINK_TIES    = [3]
-REFERENCE    = 2     # fingers of the reference, as many as the units on sink0
+SINK_PATTERN = "DEECRRCEED/DECBRRBCED/DEREAAERED/DECBRRBCED/DEECRRCEED"
+SINK_TIES    = []
+REFERENCE    = 10    # fingers of the reference
 
 SWITCH_PATTERN = "SSSSNPI"
+PAIR_GAP       = 700     # o1n to o1p edge to edge, a quarter of the coupling at the metal space
+PAIR_GUARD     = 0       # the next track beside the pair
 
 TrimError = schematic.SchematicError
 
@@ -99,7 +99,8 @@ def switches(devices):
     # ts and tsb lead the track order, so that they take the first track above and below the row, as
     # in the pmos array
     ports = ["ts", "tsb", "o1n", "o1p", "sink0", "sink1", "sink2", "sink3", "t0", "t1", "t2", "t3", "trim", "vss"]
-    return primitives.array("switches", SWITCH_PATTERN, groups, "vss", "ptap", ports, pairs=[("o1n", "o1p")])
+    return primitives.array("switches", SWITCH_PATTERN, groups, "vss", "ptap", ports, pairs=[("o1n", "o1p")],
+                            pair_gap=PAIR_GAP, pair_guard=PAIR_GUARD)
 
 
 def pmos(devices):

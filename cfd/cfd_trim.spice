@@ -3,44 +3,53 @@
 * ----------------------------------------------------------------------
 .subckt cfd_trim iref t0 t1 t2 t3 ts o1p o1n vdd vss
 
-* trim reference, from the bench's current, two fingers
-* Each binary group holds at least two units and the reference two fingers,
-* so that every group shares the array's centre. A unit carries 0.0375 of
-* the reference current, and a code step is two units.
-XN1  iref  iref  vss vss sg13_hv_nmos w=1u l=2u ng=1
-XN2  iref  iref  vss vss sg13_hv_nmos w=1u l=2u ng=1
+* trim reference, ten fingers
+* The reference's fingers are a third of a unit's length, so that short
+* units carry about 1/32 of iref each, and a code step is two units. The
+* length ratio also keeps the step's rise from ff to ss that the long
+* units gave before.
+XN1  iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XN2  iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XN3  iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XN4  iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XN5  iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XN6  iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XN7  iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XN8  iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XN9  iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XN10 iref  iref  vss vss sg13_hv_nmos w=0.6u l=1u ng=1
 
 * trim sinks, binary weighted
-XU1  sink0 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU2  sink0 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU3  sink1 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU4  sink1 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU5  sink1 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU6  sink1 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU7  sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU8  sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU9  sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU10 sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU11 sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU12 sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU13 sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU14 sink2 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU15 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU16 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU17 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU18 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU19 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU20 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU21 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU22 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU23 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU24 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU25 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU26 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU27 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU28 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU29 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
-XU30 sink3 iref vss vss sg13_hv_nmos w=0.6u l=16u ng=1
+XU1  sink0 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU2  sink0 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU3  sink1 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU4  sink1 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU5  sink1 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU6  sink1 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU7  sink2 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU8  sink2 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU9  sink2 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU10 sink2 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU11 sink2 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU12 sink2 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU13 sink2 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU14 sink2 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU15 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU16 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU17 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU18 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU19 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU20 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU21 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU22 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU23 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU24 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU25 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU26 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU27 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU28 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU29 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
+XU30 sink3 iref vss vss sg13_hv_nmos w=0.6u l=3.1u ng=1
 
 * trim switches
 * The code t3..t0 sinks 0 to 15 steps of about 0.6 uA from one output of

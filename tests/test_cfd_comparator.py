@@ -46,7 +46,7 @@ def test_cascade_in_order():
 
 def test_every_device_of_the_blocks_is_placed(record):
     found = Counter(d.name.split("_")[0] for d in record.devices if d.group != "D")
-    assert found == {"Xx1": 21, "Xx2": 21, "Xx3": 21, "Xx4": 21, "Xx5": 21, "Xxbias": 19, "Xxtrim": 40}
+    assert found == {"Xx1": 21, "Xx2": 21, "Xx3": 21, "Xx4": 21, "Xx5": 21, "Xxbias": 19, "Xxtrim": 48}
 
 
 def test_stages_abut_and_inter_stage_nets_are_labelled(record):

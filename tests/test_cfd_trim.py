@@ -71,7 +71,7 @@ def unit_slot_width(record):
     return xs[1] - xs[0]
 
 
-@pytest.mark.parametrize("old, new", [("l=16u", "l=12u"), ("w=0.6u", "w=0.8u")])
+@pytest.mark.parametrize("old, new", [("l=3.1u", "l=2u"), ("w=0.6u", "w=0.8u")])
 def test_unit_edit_moves_the_sinks(tmp_path, record, old, new):
     moved = cfd_trim.trim(edited(tmp_path, r"XU\d+", old, new))
     _, _, w, l = cfd_trim.read_schematic(tmp_path / "cfd_trim.spice")[1]["XU1"]
@@ -82,17 +82,17 @@ def test_unit_edit_moves_the_sinks(tmp_path, record, old, new):
 
 
 def test_reference_edit_moves_the_reference(tmp_path):
-    moved = cfd_trim.trim(edited(tmp_path, r"XN\d", "w=1u l=2u", "w=1.5u l=3u"))
+    moved = cfd_trim.trim(edited(tmp_path, r"XN\d+", "w=0.6u l=1u", "w=1.5u l=3u"))
     assert {(d.params["w"], d.params["l"]) for d in moved.devices if d.group == "R"} == {("1.5u", "3u")}
 
 
 def test_reference_fingers_of_two_sizes_refused(tmp_path):
     with pytest.raises(cfd_trim.TrimError, match="fingers differ in size"):
-        cfd_trim.trim(edited(tmp_path, "XN2", "w=1u l=2u", "w=1.5u l=2u"))
+        cfd_trim.trim(edited(tmp_path, "XN2", "w=0.6u l=1u", "w=1.5u l=1u"))
 
 
 def test_reference_of_one_finger_refused(tmp_path):
-    with pytest.raises(cfd_trim.TrimError, match="drawn as 2 fingers"):
+    with pytest.raises(cfd_trim.TrimError, match="drawn as 10 fingers"):
         cfd_trim.trim(without(tmp_path, "XN2"))
 
 
@@ -120,7 +120,7 @@ def test_schematic_without_ends_fails(tmp_path):
     ("XU7", "sink2 iref", "sink3 iref", "sink2 holds 7 units"),
     ("XU1", "sink0 iref", "sink4 iref", "a unit sink is drawn for"),
     ("XU9", "iref vss vss", "iref vss vdd", "a unit sink is drawn for"),
-    ("XU3", "l=16u", "l=15u", "unit sinks differ in size"),
+    ("XU3", "l=3.1u", "l=3u", "unit sinks differ in size"),
     ("XN1", "iref  iref", "iref  ts", "XN1 is sg13_hv_nmos on iref ts vss vss"),
     ("XS1", "t1 ", "t2 ", "the trim is drawn for"),
     ("XS2", "w=0.6u", "w=0.8u", "switches XS0 to XS3 differ in size"),
@@ -142,7 +142,7 @@ def test_extra_device_refused(tmp_path):
     path = tmp_path / "cfd_trim.spice"
     extra = "XK1  trim  vss  vss  vss sg13_hv_nmos w=0.6u l=0.45u ng=1\n.ends cfd_trim"
     path.write_text(SCHEMATIC.read_text().replace(".ends cfd_trim", extra))
-    with pytest.raises(cfd_trim.TrimError, match="holds 41 devices"):
+    with pytest.raises(cfd_trim.TrimError, match="holds 49 devices"):
         cfd_trim.trim(path)
 
 
@@ -183,12 +183,12 @@ def test_proof_of_the_built_cell(tmp_path, record):
 
 
 def test_proof_sees_two_groups_traded(tmp_path, monkeypatch):
-    # A and R traded in the lower middle row put both of A's units in one column and both of R's in
-    # the next, each half a column pitch from the centre and on opposite sides. The units' centroid
-    # moves 2/30 of that towards A, so R stands 16/30 of a column pitch from the units.
-    monkeypatch.setattr(cfd_trim, "SINK_PATTERN", cfd_trim.SINK_PATTERN.replace("DCRACD", "DCARCD", 1))
+    # One of A's units traded with the R two columns east of it in the middle row puts A's centroid a
+    # column pitch east of the centre, the binary set's largest distance. The reference then stands
+    # 8/30 of a pitch from the units.
+    monkeypatch.setattr(cfd_trim, "SINK_PATTERN", cfd_trim.SINK_PATTERN.replace("DEREAAERED", "DEREAREAED"))
     traded = cfd_trim.trim()
     paths = build(traded, root=str(tmp_path), netlists=str(tmp_path / "netlists"))
     columns = sorted({s.x for s in traded.slots if s.device.startswith("Xsinks_")})
     figures = proof.prove(paths[1], INTENT, paths[2], "cfd_trim")
-    assert figures["centroid_nm"] == proof.snap_nm((columns[1] - columns[0]) * 16 / 30)
+    assert figures["centroid_nm"] == proof.snap_nm(columns[1] - columns[0])

@@ -36,8 +36,9 @@ locked `signoff/*.limits.toml`, never edited here.
   koral.caps NETLIST`
 - `cells/`: one script a primitive; `netlists/`: their generated netlists (the LVS schematics)
 - `cfd/`: the CFD front end's schematics (the designer's SPICE, the LVS reference), the layout
-  scripts of the stage, bias and trim, and the comparator's compiler `cfd/cfd_comparator.py`;
-  `cfd/study/`: the candidates of the comparator study
+  scripts of the stage, bias, trim and attenuator, the comparator's compiler `cfd/cfd_comparator.py`
+  and the front end's `cfd/cfd_frontend.py` (comparator and attenuator in one cell, every port a pin
+  on its edge); `cfd/study/`: the candidates of the comparator study
 - `benches/primitives/`, `benches/cfd/`: ngspice decks; each runs from its own folder, as its header says;
   `benches/cfd/search_check.py` compares the offset runs with `tests/cases/offset_search/fixture.csv`
 - `signoff/`: the sign-off configurations, the locked limits, the pending list; `crossings_primitives.toml`,
