@@ -91,7 +91,7 @@ def frontend(path=SCHEMATIC):
     # Peak and reference out to the west edge
     for net in (pk, ref):
         stub = pin(attenuator_part, net)
-        wires.append(metal2(boundary.left, stub.x, stub.y, net))
+        wires.append(links._metal2(boundary.left, stub.x + router.PAD, stub.y, net))
         pins.append(Pin(net, "Metal2", boundary.left + EDGE_PIN, stub.y))
 
     # Attenuator's ring to the trim's sinks' ring on Metal2
