@@ -204,7 +204,9 @@ the part is not built yet, the step of that plan (section 3) that will.
        the schematic cascade gives 2.125 ns and 1.345 ns at ss and meets both rows at every corner
        and crossing (``comparator_study.py --only E --extracted``, commit 749417c). The whole
        comparator after extraction gives 2.276 ns and 1.458 ns at ss, with side_by_side_pct 92.74 %
-       (commit 08413c5, "Comparator sizing study", section 12).
+       (commit 08413c5, "Comparator sizing study", section 12), and with the trim beside stage 1
+       2.290 ns and 1.468 ns at ss, 92.74 % (``signoff run signoff/cfd.toml``, commit 74b789d,
+       section 14).
        tests/test_router.py (pair gap limits), tests/test_links.py (links, edges, mirrored leaves),
        tests/test_proof_pairs.py (the pair proof).
    * - R17
@@ -236,8 +238,10 @@ the part is not built yet, the step of that plan (section 3) that will.
        fF for the first layout. tests/test_caps.py (a node just past the budget, nets in both
        orders, garbled and missing input). On the whole comparator o2 to o4 carry 12.4 to 12.8 fF
        and o1p, o1n 18.2 fF with the trim's connection, over the budget by 4.2 fF; the delay row is
-       met at 2.276 ns at ss (commit 08413c5, "Comparator sizing study", section 12). Open: o1's
-       load.
+       met at 2.276 ns at ss (commit 08413c5, "Comparator sizing study", section 12). With the trim
+       beside stage 1 o1p and o1n carry 18.57 and 18.46 fF after three recorded layouts (``python
+       -m koral.caps`` on ``signoff extract``, commit 74b789d, section 14), and the dispersion row
+       is met at 1.468 ns at ss. Open: o1's load, over the budget by 4.6 fF.
    * - R19
      - Matched groups of one instance can never share a centroid (the bias mirror XG6, XG7 and XG8
        are one 2u/2u line each), the loads are one 16.5 um line in the schematic and two 8.25 um

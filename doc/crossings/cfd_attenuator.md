@@ -37,4 +37,5 @@ The fraction error at ref + 50 mV and ref + 1 V stays within 1e-4 % of ferr_pct 
 ## 3. Open
 
 The crossings were run on the attenuator alone. The front end's walk bench, which drives the
-attenuator from the peak detector and loads it with the comparator, is not written yet.
+attenuator from an ideal peak detector and loads it with the comparator, is reported in "Front end
+at the corner crossings".

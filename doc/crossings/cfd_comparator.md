@@ -9,28 +9,29 @@ comparator was drawn, kept for comparison.
 ## 1. Extracted comparator
 
 The crossings are defined in `signoff/crossings_cfd.toml`, which includes the locked limits of the
-front end and lists the comparator's layout with RC extraction. The gain, supply, start-up and
-delay benches were run with `signoff sim signoff/crossings_cfd.toml BENCH --corner
-slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res --samples 0 -j 2`, on the layout of
-commit 08413c5 with that configuration as committed at c5c0abe. The three sign-off corners are
-from `bash .ci/run` on a clean clone of commit 08413c5. Delay and dispersion give the two edges,
-the lesser first.
+front end and lists the comparator's and the front end's layouts with RC extraction. The gain,
+supply, start-up and delay benches were run with `signoff sim signoff/crossings_cfd.toml BENCH
+--corner slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res --samples 0` on commit
+74b789d, the layout with the trim beside stage 1 ("Comparator sizing study", section 14). The
+three sign-off corners are from `signoff run signoff/cfd.toml` on the same commit. Delay and
+dispersion give the two edges, the lesser first.
 
 | Corner            | Gain (dB) | Delay 10 mV (ns) | Dispersion (ns) | Supply (mA) | Tail headroom (V) | Start-up error (%) |
 |-------------------|-----------|------------------|-----------------|-------------|-------------------|--------------------|
 | Limit             | 40 or more | 3 or less       | 1.5 or less     | 1.2 or less | -                 | within +-5         |
-| tt                | 47.95     | 1.981 / 2.002    | 1.269 / 1.303   | 0.812       | -                 | -0.0001            |
-| ss                | 45.49     | 2.265 / 2.276    | 1.443 / 1.458   | 0.824       | -                 | 0.0002             |
-| ff                | 50.14     | 1.757 / 1.779    | 1.134 / 1.169   | 0.868       | -                 | 0.0012             |
-| slow_cold         | 47.78     | 2.052 / 2.097    | 1.295 / 1.373   | 0.612       | 0.448             | -0.0006            |
-| fast_hot_low      | 45.15     | 1.898 / 1.900    | 1.209 / 1.218   | 1.063       | 0.556             | 0.0001             |
-| slow_mos_fast_res | 43.30     | 1.904 / 1.909    | 1.197 / 1.201   | 1.090       | 0.392             | 0.0001             |
-| fast_mos_slow_res | 52.08     | 2.071 / 2.101    | 1.343 / 1.391   | 0.665       | 0.890             | 0.0006             |
+| tt                | 47.70     | 1.994 / 2.016    | 1.276 / 1.313   | 0.804       | 0.655             | -0.00005           |
+| ss                | 45.30     | 2.279 / 2.290    | 1.451 / 1.468   | 0.817       | 0.474             | 0.00009            |
+| ff                | 49.84     | 1.770 / 1.792    | 1.142 / 1.177   | 0.858       | 0.847             | 0.00102            |
+| slow_cold         | 47.55     | 2.067 / 2.113    | 1.305 / 1.386   | 0.606       | 0.453             | -0.00096           |
+| fast_hot_low      | 44.91     | 1.910 / 1.912    | 1.216 / 1.225   | 1.052       | 0.565             | 0.00057            |
+| slow_mos_fast_res | 43.09     | 1.916 / 1.921    | 1.203 / 1.208   | 1.080       | 0.401             | 0.00037            |
+| fast_mos_slow_res | 51.82     | 2.086 / 2.116    | 1.352 / 1.402   | 0.658       | 0.896             | -0.00005           |
 
 The least gain and the largest supply current fall at slow_mos_fast_res, as on the schematic. The
 delay and the dispersion are largest at ss and, among the crossings, at fast_mos_slow_res, where the
-loads are slowest; the dispersion keeps 42 ps and 109 ps of margin there. The bias starts from a
-1 us supply ramp at every crossing.
+loads are slowest; the dispersion keeps 32 ps and 98 ps of margin there. The bias starts from a
+1 us supply ramp at every crossing. The layout of commit 08413c5, with the trim under stages 2 to
+5, gave 1.458 ns of dispersion at ss and 1.391 ns at fast_mos_slow_res on the same benches.
 
 ## 2. Schematic, before the layout
 

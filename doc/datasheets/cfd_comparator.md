@@ -13,23 +13,26 @@ in their own datasheets ("cfd_bias: constant-gm bias of the comparator" and "cfd
 of the comparator").
 
 The layout is compiled by `cfd/cfd_comparator.py` from `cfd/cfd_comparator.spice`. The five stages
-abut along x, the trim stands under stages 2 to 5 and the bias under stage 1, and every
-inter-stage net o1p to o4n is labelled ("Comparator sizing study", section 12). The cell measures
-201.3 um by 111.7 um, 22,479 um2 (cfd_comparator.area_um2).
+abut along x. The trim stands under stages 1 and 2, mirrored so that its outputs face stage 1's
+output columns, and the bias east of it. The bias's vss, pbias and vdd meet the row's rails on a
+spine of Metal3 risers that crosses stage 5 in columns free of the stage's own Metal3. Every
+inter-stage net o1p to o4n is labelled ("Comparator sizing study", sections 12 and 14). The cell
+measures 170.6 um by 95.3 um, 16,261 um2 (cfd_comparator.area_um2). The corner west of the trim is
+left free for the attenuator in the front end.
 
 ## 2. Ports
 
-The ports are listed in the order of the subcircuit.
+The ports are listed in the order of the subcircuit, each with the edge that holds its pin.
 
-| Port      | Description                                                                      |
-|-----------|----------------------------------------------------------------------------------|
-| inp, inn  | differential input, common mode vdd/2                                           |
-| outp, outn| differential output of stage 5, high (outp above outn) when inp is above inn     |
-| iref      | trim reference current input, 10 uA sunk into the cell from vdd                  |
-| t0..t3    | trim code, magnitude, a step each of weight 1, 2, 4, 8; high (vdd) selects        |
-| ts        | trim side: high sinks the trim current from o1n, low from o1p                    |
-| vdd       | supply, 3.3 V +- 10 %                                                            |
-| vss       | ground                                                                           |
+| Port      | Edge  | Description                                                                      |
+|-----------|-------|----------------------------------------------------------------------------------|
+| inp, inn  | west  | differential input, common mode vdd/2, on Metal2                                 |
+| outp, outn| east  | differential output of stage 5, high (outp above outn) when inp is above inn     |
+| iref      | south | trim reference current input, 10 uA sunk into the cell from vdd, on Metal3       |
+| t0..t3    | south | trim code, magnitude, a step each of weight 1, 2, 4, 8; high (vdd) selects        |
+| ts        | south | trim side: high sinks the trim current from o1n, low from o1p                    |
+| vdd       | south | supply, 3.3 V +- 10 %, on a 3 um Metal3 riser                                    |
+| vss       | south | ground                                                                           |
 
 ## 3. Operating conditions
 
@@ -46,8 +49,7 @@ The comparator is specified over the conditions below ("Koral: architecture and 
 
 ## 4. Performance
 
-The rows below are from `bash .ci/run` on a clean clone of commit 08413c5, whose `signoff run
-signoff/cfd.toml` runs every row on the comparator's RC-extracted netlist (the table it leaves in
+The rows below are from `signoff run signoff/cfd.toml` on commit 74b789d, which runs every row on the comparator's RC-extracted netlist (the table it leaves in
 spec/table.md, with the corners spread out). Each figure is the worst of the edges, supply points
 and samples at its corner. The offset is the bound of mean +- 3 sigma farther from zero, with its
 sign, over 40 Monte Carlo samples a corner (signoff's 3-sigma statistic), each sample trimmed by the
@@ -56,14 +58,14 @@ sigma.
 
 | Row                         | tt        | ss        | ff        | Limit            |
 |-----------------------------|-----------|-----------|-----------|------------------|
-| Offset, mean +- 3 sigma     | -3.01 mV  | 3.34 mV   | 4.44 mV   | within +-9 mV    |
-| DC gain                     | 47.95 dB  | 45.49 dB  | 50.14 dB  | 40 dB or more    |
-| Delay at 10 mV overdrive    | 2.002 ns  | 2.276 ns  | 1.779 ns  | 3 ns or less     |
-| Dispersion, 5 to 100 mV     | 1.303 ns  | 1.458 ns  | 1.169 ns  | 1.5 ns or less   |
-| Supply current              | 0.812 mA  | 0.824 mA  | 0.868 mA  | 1.2 mA or less   |
-| Delay recomputed (numpy)    | 0.0004 ps | 0.0004 ps | 0.0005 ps | 2 ps or less     |
-| Start-up, settled current   | -0.0001 % | 0.0002 %  | 0.0012 %  | within +-5 %     |
-| Noise, input-referred       | 199.5 uV  | 245.4 uV  | 166.3 uV  | none (stretch)   |
+| Offset, mean +- 3 sigma     | -2.95 mV  | -3.39 mV  | -4.82 mV  | within +-9 mV    |
+| DC gain                     | 47.70 dB  | 45.30 dB  | 49.84 dB  | 40 dB or more    |
+| Delay at 10 mV overdrive    | 2.016 ns  | 2.290 ns  | 1.792 ns  | 3 ns or less     |
+| Dispersion, 5 to 100 mV     | 1.313 ns  | 1.468 ns  | 1.177 ns  | 1.5 ns or less   |
+| Supply current              | 0.804 mA  | 0.817 mA  | 0.858 mA  | 1.2 mA or less   |
+| Delay recomputed (numpy)    | 0.0005 ps | 0.0005 ps | 0.0005 ps | 2 ps or less     |
+| Start-up, settled current   | -0.00005 %| 0.00009 % | 0.00102 % | within +-5 %     |
+| Noise, input-referred       | 201.5 uV  | 247.3 uV  | 168.4 uV  | none (stretch)   |
 
 The delay against overdrive at the three corners is plotted below, from `signoff sim
 signoff/cfd.toml delay --corner tt,ss,ff --samples 0` on the same layout, drawn by
@@ -73,23 +75,23 @@ section).
 ![Delay against overdrive](cfd_comparator_delay.png)
 
 The trimmed offset of 200 Monte Carlo samples at ss is plotted below, from `signoff sim
-signoff/cfd.toml offset --corner ss --samples 200` on the same layout: mean 0.11 mV and sigma 0.98
-mV, abs(mean) + 3 sigma 3.06 mV.
+signoff/cfd.toml offset --corner ss --samples 200` on the same layout: mean 0.05 mV and sigma 1.11
+mV, abs(mean) + 3 sigma 3.39 mV.
 
 ![Trimmed offset at ss](cfd_comparator_offset.png)
 
 ## 5. Trim
 
 The trim step and range are given below, from `signoff sim signoff/study_comparator.toml op_points
---corner tt,ss,ff --samples 0 --at iref=10u` on the schematic at commit 08413c5. The step is the
+--corner tt,ss,ff --samples 0 --at iref=10u` on the schematic at commit 74b789d. The step is the
 current of one code step sunk from o1n, and the input-referred figures divide it by the gm of one
 side of stage 1's pair.
 
 | Corner | Step (uA) | Step, input-referred (mV) | Full scale, input-referred (mV) |
 |--------|-----------|---------------------------|---------------------------------|
-| tt     | 0.603     | 1.68                      | 25.1                            |
-| ss     | 0.686     | 2.24                      | 33.5                            |
-| ff     | 0.520     | 1.23                      | 18.5                            |
+| tt     | 0.624     | 1.74                      | 25.8                            |
+| ss     | 0.733     | 2.40                      | 35.6                            |
+| ff     | 0.492     | 1.17                      | 17.4                            |
 
 The search sets the code at 27 C and 3.3 V and holds it at the corner, so the offset rows of
 section 4 hold the drift of the trimmed offset with temperature and supply.
@@ -98,7 +100,7 @@ section 4 hold the drift of the trimmed offset with temperature and supply.
 
 The comparator's gain, delay, supply and start-up on its extracted netlist at the four corner
 crossings are given in "Comparator at the corner crossings". Every row is met there, the least
-gain 43.30 dB (slow_mos_fast_res) and the largest dispersion 1.391 ns (fast_mos_slow_res).
+gain 43.09 dB (slow_mos_fast_res) and the largest dispersion 1.402 ns (fast_mos_slow_res).
 
 ## 7. Layout and proof
 
@@ -107,8 +109,8 @@ The layout figures are given below, from the run of section 4.
 | Check                                 | Result                                  |
 |---------------------------------------|-----------------------------------------|
 | DRC                                   | no violation                            |
-| LVS (against cfd/cfd_comparator.spice)| 164 devices and 12 ports match          |
-| Extraction                            | 835.1 fF and 3067 resistors of wiring   |
+| LVS (against cfd/cfd_comparator.spice)| 172 devices and 12 ports match          |
+| Extraction                            | 623.1 fF and 2968 resistors of wiring   |
 | Side by side (pairs_side_by_side)     | 92.74 %, at least 90 %                  |
 | Centroids (comparator_centroid)       | 0 nm                                    |
 | Dummies (comparator_dummies)          | 0                                       |
@@ -125,8 +127,8 @@ the run of section 4.
 
 | Fault             | Patch does                                         | Row                | Result             |
 |-------------------|----------------------------------------------------|--------------------|--------------------|
-| wide_input_device | one input device of the stage 30 % wider           | offset             | 73.65 mV, caught   |
-| pair_apart        | o1n brought down to the trim 3 um from o1p         | pairs_side_by_side | 70.13 %, caught    |
-| half_tail         | every tail finger half as wide                     | delay_10mv         | 2.358 ns, not caught |
+| wide_input_device | one input device of the stage 30 % wider           | offset             | 69.42 mV, caught   |
+| pair_apart        | o1n brought down to the trim 3 um from o1p         | pairs_side_by_side | 71.94 %, caught    |
+| half_tail         | every tail finger half as wide                     | delay_10mv         | 2.372 ns, not caught |
 
 half_tail is out of reach with rppd loads ("Comparator sizing study", sections 7 and 9).

@@ -682,14 +682,129 @@ Every row of the gate is met by candidate E on the schematic, and every comparat
 extraction (section 12). The half_tail fault is out of reach: no candidate with rppd loads lets
 half_tail break the delay row (section 7), the three attempts with loads that follow the tail
 current (section 9) each miss the gate where they catch it, and on the extracted comparator it
-leaves the delay at 2.358 ns at ss.
+leaves the delay at 2.372 ns at ss (section 14.3).
 
-The first node of the cascade carries 18.2 fF against the 14 fF budget, because of the trim's
-connection, and the dispersion at ss keeps 42 ps of margin. The comparator alone is 22,479 um2,
-over the 20,000 um2 that the front end's area goal allows for the comparator and the attenuator
-together. The bias and the spine stand 30.7 um west of the row, and the trim's array of 16 um units sets the
-depth under it.
+The first node of the cascade carries 18.6 fF against the 14 fF budget, because of the trim's
+connection, after three recorded layouts (section 14.2), and the dispersion at ss keeps 32 ps of
+margin. The front end measures 16,261 um2, within the 20,000 um2 stretch row but over its 15,000
+um2 goal: the trim's switch row above its sink array and the bias set the depth under the row.
 
-The start-up was not shown to be needed by the start-up bench (section 8), and the offset trim adds
-five control pins that the front end must drive from a static code. The trim's inputs, iref and the
-supply pins are labels inside the cell, not pins on its edge.
+## 14. The front end
+
+The front end (`cfd/cfd_frontend.spice`, drawn by `cfd/cfd_frontend.py`) places the comparator and
+the attenuator in one cell, the attenuator in the comparator's south-west corner with its output
+carried up to the comparator's negative input on a 27 um Metal3 riser. The comparator was compacted
+for it: a shorter trim beside stage 1, the bias east of the trim, and every port a pin on the
+cell's edge (inputs west, outputs east, trim code, iref, vdd and vss south). Every figure in this
+section is from commit 74b789d unless named otherwise.
+
+### 14.1 Trim
+
+The trim of thirty 0.6 um by 16 um units on a reference of two 1 um by 2 um fingers held 8,208 um2.
+Shorter units need a reference divided once, which is a wider or longer-unit ratio between the
+reference and each unit. The candidates below were each put in place of `cfd/cfd_trim.spice` beside
+copies of the other blocks of commit bedcee5 and run with `signoff sim signoff/study_comparator.toml
+op_points --corner tt,ss,ff --samples 0 -D candidate=FOLDER/cfd_comparator.spice`. The step is the
+current of one code step sunk from o1n. Every unit is 0.6 um wide.
+
+| Candidate | Reference fingers | Unit length | Step tt (uA) | Step ss (uA) | Step ff (uA) |
+|-----------|-------------------|-------------|--------------|--------------|--------------|
+| bedcee5   | 2 x 1u/2u         | 16 um       | 0.603        | 0.686        | 0.520        |
+| A         | 2 x 8u/2u         | 2 um        | 1.031        | 0.886        | 1.300        |
+| B         | 27 x 0.6u/2u      | 2 um        | 0.736        | 0.743        | 0.734        |
+| D         | 3 x 6u/2u         | 2 um        | 0.920        | 0.793        | 1.157        |
+| E         | 8 x 0.6u/1u       | 4 um        | 0.553        | 0.674        | 0.417        |
+| F         | 10 x 0.6u/2u      | 6 um        | 0.476        | 0.589        | 0.355        |
+| H         | 6 x 0.6u/1u       | 3 um        | 1.025        | 1.188        | 0.820        |
+| M         | 10 x 0.6u/1u      | 3 um        | 0.651        | 0.760        | 0.518        |
+| Q         | 10 x 0.6u/1u      | 3.2 um      | 0.599        | 0.708        | 0.469        |
+| T, chosen | 10 x 0.6u/1u      | 3.1 um      | 0.624        | 0.733        | 0.492        |
+
+A wide reference against narrow units (A, D) turns the step's spread over the corners around, and
+units of the reference's own size (B) hold it flat. Neither keeps the step within 10 % of the old
+trim at ss and ff, since the old step rose by 14 % from tt to ss and fell by 14 % to ff. Units three
+times the reference's length give that spread back. T keeps step and range within 10 % at every
+corner: the step by +3.5 %, +6.9 % and -5.3 %, the input-referred full scale 25.8, 35.6 and 17.4 mV
+against 25.1, 33.5 and 18.5 mV. The sinks stand in five rows of ten slots (its datasheet, section
+3), and the cell is 2,963 um2. Four rows of twelve slots were drawn first and came to 3,286 um2,
+because the switch row above the array set the width.
+
+### 14.2 Trim beside stage 1
+
+The trim is mirrored under stages 1 and 2, so that its o1p and o1n leave on its west edge just
+east of stage 1's output columns, and they come down those columns on Metal3. The trim code leaves
+west of the trim on Metal2 and goes down to the south edge on Metal3 risers. The first node's load
+after each layout is given below (`python -m koral.caps build/extracted/cfd_comparator.spice` with
+the six pairs, on `signoff extract signoff/cfd.toml cfd_comparator`).
+
+| Layout                                                        | o1p (fF) | o1n (fF) | Pair (fF) | Trim (um2) |
+|---------------------------------------------------------------|----------|----------|-----------|------------|
+| Trim under stages 2 to 5 (commit 08413c5, section 12)         | 18.22    | 18.16    | 5.25      | 8,208      |
+| 1: beside stage 1, code risers at the metal space from o1p    | 20.36    | 19.30    | 5.66      | 2,947      |
+| 2: code risers 1.5 um off, the pair 0.7 um apart, 0.4 um guard | 18.68    | 18.37    | 5.22      | 3,006      |
+| 3: as 2 without the guard (committed)                         | 18.57    | 18.46    | 5.19      | 2,963      |
+
+In the first layout the t0 riser ran 5 um beside o1p's column at the metal space and took 1.20 fF
+of it. The rest of o1p's wiring goes to o1n (5.19 fF), vss (2.9 fF) and the two tails (2.29 and
+1.83 fF). o2p's node carries 12.84 fF with no trim, so the budget leaves 1.16 fF for the trim's
+connection, while its 17.7 um of riser pair and 13 um of Metal2 pair alone hold about 1.9 fF of
+pair coupling. The budget is out of reach with the trim on o1 at any distance that the switch row
+allows, and the node stays over it by 4.6 fF. The rows are met with it: the dispersion at ss is
+1.468 ns against 1.458 ns for the earlier layout, over the 1.40 ns goal and 32 ps under the limit.
+
+### 14.3 Rows after extraction
+
+The comparator's rows on its extracted netlist are given below, from `signoff run
+signoff/cfd.toml`, each the worst over the edges, supply points and samples of a corner.
+
+| Row                          | tt        | ss        | ff        | Limit         |
+|------------------------------|-----------|-----------|-----------|---------------|
+| Offset, mean +- 3 sigma      | -2.95 mV  | -3.39 mV  | -4.82 mV  | within 9 mV   |
+| Gain                         | 47.70 dB  | 45.30 dB  | 49.84 dB  | 40 dB or more |
+| Delay at 10 mV               | 2.016 ns  | 2.290 ns  | 1.792 ns  | 3 ns or less  |
+| Dispersion                   | 1.313 ns  | 1.468 ns  | 1.177 ns  | 1.5 ns or less |
+| Supply                       | 0.804 mA  | 0.817 mA  | 0.858 mA  | 1.2 mA or less |
+| Side by side                 | 92.74 %   |           |           | 90 % or more  |
+
+The front end's area is 16,261 um2 (170.6 um by 95.3 um, the comparator's own outline with the
+attenuator inside it) against the 20,000 um2 stretch row, from `signoff run signoff/cfd.toml --only
+drc,lvs,pex` at commit 075620c. At 74b789d the pk and ref lines reached 145 nm past the west edge,
+and the area was 16,275 um2. LVS matches 176 devices and 13 ports.
+wide_input_device gives 69.42 mV at ss and pair_apart 71.94 %, both caught. half_tail leaves the
+delay at 2.372 ns at ss, not caught (section 7). The front end's proof holds its centroids,
+dummies and rings at 0. Its least side-by-side share is 25.89 %, because dly and att are a declared
+pair only inside stage 1 and att reaches the attenuator alone on its riser. No row bounds it.
+
+### 14.4 Walk
+
+`benches/cfd/walk.sp` drives the extracted front end with the MCP pulse of the CFD paper's Eq. (1)
+at 50, 100, 200 and 500 mV above ref, an ideal 5 ns delay on dly and an ideal peak detector on pk
+(the pulse's running maximum, reset between pulses). The walk is 168.8 ps at tt, 190.9 ps at ss and
+152.0 ps at ff, against the 601 ps goal, both in `signoff run signoff/cfd.toml` at 74b789d and in
+`signoff sim signoff/cfd.toml walk --corner tt,ss,ff --samples 0` at 075620c. The trigger times are listed in "Front end at the corner
+crossings".
+
+The walk was checked by hand against the delay bench's delay versus overdrive at tt. The pulse
+crosses half its height 201.9 ps after it starts, with a slope of 1.870 A per ns (93.5 mV/ns at 50
+mV). A pulse builds up an overdrive of its slope times the comparator's delay, and the delay
+follows that overdrive, so each delay was iterated to a fixed point, interpolating the delay in the
+logarithm of the overdrive. The extracted comparator's rising delays at tt are 2.334, 1.994,
+1.666, 1.284 and 1.058 ns at 5, 10, 20, 50 and 100 mV (`signoff run signoff/cfd.toml`), and 0.956,
+0.895, 0.828 and 0.770 ns at 150, 200, 300 and 500 mV, from the same run's deck with those steps in
+place of 5 to 50 mV, run once by hand in ngspice.
+
+| Amplitude | Slope (mV/ns) | Overdrive (mV) | Delay (ps) | Walk bench (ps) |
+|-----------|---------------|----------------|------------|-----------------|
+| 50 mV     | 93.5          | 99             | 1061       | 1241.9          |
+| 100 mV    | 187.0         | 173            | 926        | 1187.2          |
+| 200 mV    | 374.0         | 308            | 825        | 1135.2          |
+| 500 mV    | 934.9         | 688            | 735        | 1073.1          |
+
+The 500 mV point lies past the table and was extrapolated on its last interval. The estimated
+walk is 326 ps against the bench's 168.8 ps, a ratio of 1.93, within the factor of 2 asked. It
+is 291 ps if the 500 mV pulse is given the 500 mV step's delay. The estimate overstates the walk
+for two reasons. The overdrive of a large pulse stops growing as the pulse nears its peak, 0.72 ns
+after the half-height crossing, while the estimate lets it grow for the whole delay. A large
+pulse also starts from deeper saturation (dly sits A/2 under att before it arrives), while the
+delay bench always starts 100 mV under the trip point. The bench's trigger times lie 181 to 338 ps
+after the estimate, since a ramp reaches a given overdrive later than the delay bench's 50 ps step.
