@@ -5,15 +5,12 @@
 from pathlib import Path
 
 import klayout.db as db
-from spicelib import SpiceEditor
-
 import cfd_bias
 import cfd_stage
 import cfd_trim
-from koral import compose, kit, links, rings, router
+from koral import compose, kit, links, rings, router, schematic
 from koral.build import main
 from koral.record import Pin, Shape
-from koral.schematic import SchematicError
 
 SCHEMATIC = Path(__file__).with_name("cfd_comparator.spice")
 CELL      = "cfd_comparator"
@@ -31,29 +28,14 @@ STITCH      = 2500   # Via2 pitch from the vdd strap down to the row's rail
 EDGE_PIN    = 200    # pin label inside the cell's edge
 CODE_GAP    = 1500   # stage 1's output column to the first trim code riser, edge to edge
 
-CompilerError = SchematicError
+CompilerError = schematic.SchematicError
 
 
 # ---------------------------------------------------------------- schematic
 
 def read_schematic(path=SCHEMATIC):
     """Ports, the stages in cascade order, the bias and the trim, each (instance, nodes)."""
-    try:
-        editor = SpiceEditor(str(path), include_file=True)
-        circuit = editor.get_subcircuit_named(CELL)
-    except (OSError, SyntaxError, KeyError) as error:
-        raise CompilerError(f"{path}: {error}") from None
-    if circuit is None:
-        raise CompilerError(f"{path} holds no subcircuit {CELL}")
-    ports = str(circuit.netlist[0]).split()[2:]
-
-    found = {STAGE: [], BIAS: [], TRIM: []}
-    for name in circuit.get_components():
-        value = str(circuit.get_component_value(name))
-        if not name.upper().startswith("X") or value not in found:
-            raise CompilerError(f"{path}: {name} ({value}) is not a stage, the bias or the trim; the comparator "
-                                f"places drawn blocks only")
-        found[value].append((name, list(circuit.get_component_nodes(name))))
+    ports, found = schematic.blocks(path, CELL, (STAGE, BIAS, TRIM), "a stage, the bias or the trim")
     if len(found[STAGE]) != STAGES or len(found[BIAS]) != 1 or len(found[TRIM]) != 1:
         raise CompilerError(f"{path}: the comparator places {STAGES} stages, one bias and one trim, the schematic "
                             f"has {len(found[STAGE])}, {len(found[BIAS])} and {len(found[TRIM])}")

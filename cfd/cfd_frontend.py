@@ -5,15 +5,12 @@
 from pathlib import Path
 
 import klayout.db as db
-from spicelib import SpiceEditor
-
 import cfd_attenuator
 import cfd_comparator
 from cfd_comparator import box_of, metal2, pin, riser
-from koral import compose, kit, links, rings, router
+from koral import compose, kit, links, rings, router, schematic
 from koral.build import main
 from koral.record import Pin
-from koral.schematic import SchematicError
 
 SCHEMATIC = Path(__file__).with_name("cfd_frontend.spice")
 CELL      = "cfd_frontend"
@@ -24,29 +21,14 @@ COMPARATOR, ATTENUATOR = "cfd_comparator", "cfd_attenuator"
 ABOVE_RISERS = 1000   # stage 1's output route down to the trim, to the attenuator's outline
 EDGE_PIN     = cfd_comparator.EDGE_PIN
 
-FrontendError = SchematicError
+FrontendError = schematic.SchematicError
 
 
 # ---------------------------------------------------------------- schematic
 
 def read_schematic(path=SCHEMATIC):
     """Ports, and the comparator's and the attenuator's instance, each (instance, nodes)."""
-    try:
-        editor = SpiceEditor(str(path), include_file=True)
-        circuit = editor.get_subcircuit_named(CELL)
-    except (OSError, SyntaxError, KeyError) as error:
-        raise FrontendError(f"{path}: {error}") from None
-    if circuit is None:
-        raise FrontendError(f"{path} holds no subcircuit {CELL}")
-    ports = str(circuit.netlist[0]).split()[2:]
-
-    found = {COMPARATOR: [], ATTENUATOR: []}
-    for name in circuit.get_components():
-        value = str(circuit.get_component_value(name))
-        if not name.upper().startswith("X") or value not in found:
-            raise FrontendError(f"{path}: {name} ({value}) is not the comparator or the attenuator; the front end "
-                                f"places drawn blocks only")
-        found[value].append((name, list(circuit.get_component_nodes(name))))
+    ports, found = schematic.blocks(path, CELL, (COMPARATOR, ATTENUATOR), "the comparator or the attenuator")
     if len(found[COMPARATOR]) != 1 or len(found[ATTENUATOR]) != 1:
         raise FrontendError(f"{path}: the front end places one comparator and one attenuator, the schematic has "
                             f"{len(found[COMPARATOR])} and {len(found[ATTENUATOR])}")

@@ -28,8 +28,7 @@ def nm(value):
     return int(length)
 
 
-def read(path, cell):
-    """Ports and devices of a subcircuit: (ports, {name: (model, nodes, w_nm, l_nm)})."""
+def _subcircuit(path, cell):
     try:
         editor = SpiceEditor(str(path), include_file=True)
         circuit = editor.get_subcircuit_named(cell)
@@ -40,7 +39,27 @@ def read(path, cell):
         raise SchematicError(f"{path}: the first line must be a comment (*) or .title") from None
     if circuit is None:
         raise SchematicError(f"{path} holds no subcircuit {cell}")
-    ports = str(circuit.netlist[0]).split()[2:]
+    return circuit, str(circuit.netlist[0]).split()[2:]
+
+
+def blocks(path, cell, kinds, what):
+    """Ports and the instances of a composed cell by subcircuit: (ports, {kind: [(name, nodes)]}).
+
+    Every element must be an X instance of one of kinds; what names the cell in the refusal.
+    """
+    circuit, ports = _subcircuit(path, cell)
+    found = {kind: [] for kind in kinds}
+    for name in circuit.get_components():
+        value = str(circuit.get_component_value(name))
+        if not name.upper().startswith("X") or value not in found:
+            raise SchematicError(f"{path}: {name} ({value}) is not {what}; {cell} places drawn blocks only")
+        found[value].append((name, list(circuit.get_component_nodes(name))))
+    return ports, found
+
+
+def read(path, cell):
+    """Ports and devices of a subcircuit: (ports, {name: (model, nodes, w_nm, l_nm)})."""
+    circuit, ports = _subcircuit(path, cell)
 
     devices = {}
     for name in circuit.get_components():

@@ -784,14 +784,14 @@ at 50, 100, 200 and 500 mV above ref, an ideal 5 ns delay on dly and an ideal pe
 `signoff sim signoff/cfd.toml walk --corner tt,ss,ff --samples 0` at 075620c. The trigger times are listed in "Front end at the corner
 crossings".
 
-The walk was checked by hand against the delay bench's delay versus overdrive at tt. The pulse
+The walk was compared at tt with an estimate from the delay bench's delay versus overdrive. The pulse
 crosses half its height 201.9 ps after it starts, with a slope of 1.870 A per ns (93.5 mV/ns at 50
 mV). A pulse builds up an overdrive of its slope times the comparator's delay, and the delay
 follows that overdrive, so each delay was iterated to a fixed point, interpolating the delay in the
 logarithm of the overdrive. The extracted comparator's rising delays at tt are 2.334, 1.994,
 1.666, 1.284 and 1.058 ns at 5, 10, 20, 50 and 100 mV (`signoff run signoff/cfd.toml`), and 0.956,
 0.895, 0.828 and 0.770 ns at 150, 200, 300 and 500 mV, from the same run's deck with those steps in
-place of 5 to 50 mV, run once by hand in ngspice.
+place of 5 to 50 mV, run once in ngspice outside signoff.
 
 | Amplitude | Slope (mV/ns) | Overdrive (mV) | Delay (ps) | Walk bench (ps) |
 |-----------|---------------|----------------|------------|-----------------|
