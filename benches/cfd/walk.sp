@@ -143,7 +143,13 @@ foreach figure trig_50mv_ps trig_100mv_ps trig_200mv_ps trig_500mv_ps
   let k = k + 1
 end
 
-compose trigger values $&trig_50mv_ps $&trig_100mv_ps $&trig_200mv_ps $&trig_500mv_ps
+* The times go into a vector one by one. compose reads a list of negative
+* values as one difference and gave a walk of zero.
+let trigger = vector(4)
+let trigger[0] = trig_50mv_ps
+let trigger[1] = trig_100mv_ps
+let trigger[2] = trig_200mv_ps
+let trigger[3] = trig_500mv_ps
 let walk_ps = vecmax(trigger) - vecmin(trigger)
 print walk_ps
 .endc

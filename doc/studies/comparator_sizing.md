@@ -781,8 +781,14 @@ pair only inside stage 1 and att reaches the attenuator alone on its riser. No r
 at 50, 100, 200 and 500 mV above ref, an ideal 5 ns delay on dly and an ideal peak detector on pk
 (the pulse's running maximum, reset between pulses). The walk is 168.8 ps at tt, 190.9 ps at ss and
 152.0 ps at ff, against the 601 ps goal, both in `signoff run signoff/cfd.toml` at 74b789d and in
-`signoff sim signoff/cfd.toml walk --corner tt,ss,ff --samples 0` at 075620c. The trigger times are listed in "Front end at the corner
-crossings".
+`signoff sim signoff/cfd.toml walk --corner tt,ss,ff --samples 0` at 075620c. The trigger times are
+listed in "Front end at the corner crossings". tests/test_walk.py runs the bench on an ideal front end
+without delay (tests/cases/walk/ideal_frontend.spice) whose trip point sits 0, 5 or -5 mV above the
+attenuated peak, and holds each trigger time within 0.5 ps of the pulse's own crossing of that
+level. Its first run found that the bench's walk was zero when every trigger time was negative,
+since ngspice's compose read the list as one difference. The bench now fills its vector one value
+at a time; the front end's trigger times are all positive, and its walk is the same before and
+after.
 
 The walk was compared at tt with an estimate from the delay bench's delay versus overdrive. The pulse
 crosses half its height 201.9 ps after it starts, with a slope of 1.870 A per ns (93.5 mV/ns at 50
