@@ -7,10 +7,10 @@ VENV       := .venv
 PY         := $(VENV)/bin/python
 PRIMITIVES := koral_pair koral_mirror koral_string koral_ring_p koral_ring_n
 
-.PHONY: all primitives cfd test signoff clean
+.PHONY: all primitives cfd views test signoff clean
 
 # Virtual environment and every cell
-all: $(VENV)/installed primitives cfd
+all: $(VENV)/installed primitives cfd views
 
 $(VENV)/installed: pyproject.toml
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
@@ -42,6 +42,14 @@ cfd:
 	  PYTHONPATH=$(CURDIR) $(if $(wildcard $(PY)),$(PY),$(PYTHON)) cfd/$$block.py || exit 1; \
 	done
 
+# Behavioural model of the front end, compiled for ngspice
+#
+# views/model.py writes views/cfd_frontend.va from views/model_figures.toml;
+# only the compiled .osdi is built here.
+views:
+	mkdir -p build/views
+	openvaf views/cfd_frontend.va -o build/views/cfd_frontend.osdi
+
 # Unit tests, then both sign-offs with the open items
 #
 # The offset runs of the cfd sign-off are then held to the trim search's
@@ -61,6 +69,8 @@ test: all
 	 $(PY) benches/cfd/search_check.py $(SEARCH_FIXTURE) build/signoff/cfd/spec/offset > build/search_check.txt 2>&1 \
 	   || { cat build/search_check.txt; echo "make test: the trim search differs from its fixture"; status=1; }; \
 	 tail -n 1 build/search_check.txt; \
+	 echo "--- behavioural model against the extracted figures ---"; \
+	 $(PY) views/model_check.py || { echo "make test: the model misses the extracted figures"; status=1; }; \
 	 echo "--- signoff/pending (open items) ---"; cat signoff/pending; \
 	 exit $$status
 

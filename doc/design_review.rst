@@ -305,8 +305,13 @@ the part is not built yet, the step of that plan (section 3) that will.
      - medium
      - Five stages, each with its own tanh ahead of its pole, the time constant fitted to delay and
        dispersion together (section 1.3a).
-     - Not built: the front end's Verilog-A model and its comparison at tt (section 3, step 9).
-       signoff/pending holds handover:cfd_frontend:veriloga.
+     - views/model.py fits the stage time constant (289.2 ps) and tanh limit to the extracted 10
+       mV delay and dispersion together, since a tanh in each stage holds dispersion over delay
+       under about 0.58 against the 0.64 extracted. views/model_check.py in ``make test`` runs the
+       gain, delay and supply decks on the model at tt: delay +4.7 % and +3.6 %, dispersion -3.1 %
+       and -5.8 %, gain and supply within 0.01 (``make test`` at the commit that adds views/model.py). tests/test_model.py: the
+       time constant doubled fails, a missing .osdi or figure fails. signoff/pending keeps
+       handover:cfd_frontend:veriloga for the front-end module, which no deck runs yet.
    * - R25
      - Full scale did not fit the ss supply: with 0.5 pF of storage, 1 pC swings the anode 2 V
        below vref and out 1 V above it. At vref 1.7 V the anode reaches -0.3 V, where an unselected

@@ -42,6 +42,11 @@ def _subcircuit(path, cell):
     return circuit, str(circuit.netlist[0]).split()[2:]
 
 
+def ports(path, cell):
+    """A subcircuit's ports in order."""
+    return _subcircuit(path, cell)[1]
+
+
 def blocks(path, cell, kinds, what):
     """Ports and the instances of a composed cell by subcircuit: (ports, {kind: [(name, nodes)]}).
 

@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from koral import kit
+from koral import kit, schematic
 
 ROOT    = Path(__file__).resolve().parents[1]
 GDS     = ROOT / "build" / "gds"
@@ -30,12 +29,10 @@ class LefError(Exception):
 # ---------------------------------------------------------------- inputs
 
 def ports_of(cell, spice):
-    text = re.sub(r"\n\+", " ", spice.read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise LefError(f"{spice} has no subcircuit {cell}")
+    try:
+        return schematic.ports(spice, cell)
+    except schematic.SchematicError as error:
+        raise LefError(str(error)) from None
 
 
 def top_of(cell, gds):

@@ -4,9 +4,10 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
+
+from koral import schematic
 
 ROOT  = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "cfd"
@@ -38,12 +39,10 @@ class SymbolError(Exception):
 # ---------------------------------------------------------------- ports
 
 def ports_of(cell, spice):
-    text = re.sub(r"\n\s*\+", " ", spice.read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-    raise SymbolError(f"{spice} has no subcircuit {cell}")
+    try:
+        return schematic.ports(spice, cell)
+    except schematic.SchematicError as error:
+        raise SymbolError(str(error)) from None
 
 
 def direction(cell, port):

@@ -10,7 +10,6 @@ from pathlib import Path
 
 OVERDRIVES_MV = [5, 10, 20, 50, 100]
 CORNERS = ["tt", "ss", "ff"]
-LINE = re.compile(r"delay (?P<corner>\w+): (?P<figures>.*)")
 VOS = re.compile(r"(?m)^vos_mv\s*=\s*(\S+)\s*$")
 FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>-?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\.\.-?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)?")
 
@@ -22,30 +21,39 @@ class PlotError(Exception):
 # ----------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------
-def delays(path):
-    """corner -> {edge: [ns at each overdrive]} from the output of `signoff sim ... delay`."""
+def summary(path, bench):
+    """corner -> {figure: value} from the output of `signoff sim ... BENCH`, one line a corner."""
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise PlotError(f"no delay output: {error}") from None
+        raise PlotError(f"no {bench} output: {error}") from None
+    line_of = re.compile(rf"{bench} (?P<corner>\w+): (?P<figures>.*)")
     found = {}
     for line in text.splitlines():
-        match = LINE.fullmatch(line.strip())
+        match = line_of.fullmatch(line.strip())
         if not match:
             continue
         figures = {}
         for pair in match["figures"].split(", "):
             figure = FIGURE.fullmatch(pair)
             if not figure:
-                raise PlotError(f"a delay figure that can't be read ('{pair}'): '{line.strip()}'")
+                raise PlotError(f"a {bench} figure that can't be read ('{pair}'): '{line.strip()}'")
             figures[figure["name"]] = float(figure["value"])
-        try:
-            found[match["corner"]] = {edge: [1e9 * figures[f"tpd_{edge}_{mv}mv"] for mv in OVERDRIVES_MV]
-                                      for edge in ("rise", "fall")}
-        except KeyError as error:
-            raise PlotError(f"the delay run at {match['corner']} gives no {error.args[0]}") from None
+        found[match["corner"]] = figures
     if missing := [corner for corner in CORNERS if corner not in found]:
-        raise PlotError(f"{path} has no delay run at {', '.join(missing)}")
+        raise PlotError(f"{path} has no {bench} run at {', '.join(missing)}")
+    return found
+
+
+def delays(path):
+    """corner -> {edge: [ns at each overdrive]} from the output of `signoff sim ... delay`."""
+    found = {}
+    for corner, figures in summary(path, "delay").items():
+        try:
+            found[corner] = {edge: [1e9 * figures[f"tpd_{edge}_{mv}mv"] for mv in OVERDRIVES_MV]
+                             for edge in ("rise", "fall")}
+        except KeyError as error:
+            raise PlotError(f"the delay run at {corner} gives no {error.args[0]}") from None
     return found
 
 

@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------
+# model_check.py: Verilog-A model against extracted figures at tt
+# ----------------------------------------------------------------------
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parents[1]
+FIGURES = ROOT / "views" / "model_figures.toml"
+OSDI    = ROOT / "build" / "views" / "cfd_frontend.osdi"
+WRAPPER = ROOT / "views" / "cfd_comparator_model.spice"
+BENCHES = ROOT / "benches" / "cfd"
+NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+DECKS   = ["gain", "delay", "supply"]
+TIMEOUT = 120
+NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# figure, printed name, index among its prints, table key, limit, relative
+ROWS = [
+    ("gain",            "gain_db",       0, "gain_db",            1.0,  False),
+    ("delay_10mv_rise", "tpd_10mv_ns",   0, "tpd_10mv_rise_ns",   0.10, True),
+    ("delay_10mv_fall", "tpd_10mv_ns",   1, "tpd_10mv_fall_ns",   0.10, True),
+    ("dispersion_rise", "dispersion_ns", 0, "dispersion_rise_ns", 0.20, True),
+    ("dispersion_fall", "dispersion_ns", 1, "dispersion_fall_ns", 0.20, True),
+    ("supply_below",    "idd_ma",        0, "idd_ma",             0.05, True),
+    ("supply_above",    "idd_ma",        1, "idd_ma",             0.05, True),
+]
+
+
+class CheckError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+def prepare(folder, osdi):
+    """A copy of the decks whose include of the comparator reads the model's wrapper."""
+    (folder / "benches" / "cfd").mkdir(parents=True)
+    (folder / "cfd").mkdir()
+    for deck in DECKS:
+        shutil.copy(BENCHES / f"{deck}.sp", folder / "benches" / "cfd")
+    shutil.copy(BENCHES / "dc_guard.ctl", folder / "benches" / "cfd")
+    shutil.copy(WRAPPER, folder / "cfd" / "cfd_comparator.spice")
+    (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath {NGSPICE / 'models'} )\n"
+                                       f"osdi '{NGSPICE / 'osdi' / 'r3_cmc.osdi'}'\n"
+                                       f"osdi '{osdi.resolve()}'\n")
+
+
+def run_decks(folder):
+    """Every deck at once; the printed lines of each, keyed by deck."""
+    environment = {"PATH": os.environ.get("PATH", "/usr/local/bin:/usr/bin:/bin"), "HOME": str(folder)}
+    started = time.monotonic()
+    runs = {deck: subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=folder / "benches" / "cfd",
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+            for deck in DECKS}
+    outputs = {}
+    for deck, run in runs.items():
+        try:
+            output, _ = run.communicate(timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            run.kill()
+            raise CheckError(f"{deck}: ngspice ran past {TIMEOUT} s")
+        if run.returncode != 0:
+            raise CheckError(f"{deck}: ngspice exit code {run.returncode}\n{output[-2000:]}")
+        outputs[deck] = output
+    return outputs, time.monotonic() - started
+
+
+def printed(outputs):
+    values = {}
+    for output in outputs.values():
+        for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", output):
+            values.setdefault(name, []).append(float(value))
+    return values
+
+
+# ----------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------
+def compare(values, table):
+    """One row per figure: name, model, extracted, miss, limit and pass; None for a missing figure."""
+    rows = []
+    for figure, name, index, key, limit, relative in ROWS:
+        found = values.get(name, [])
+        model = found[index] if index < len(found) else None
+        extracted = table.get(key)
+        if model is None or not isinstance(extracted, (int, float)):
+            rows.append((figure, model, extracted, None, limit, relative, False))
+            continue
+        miss = (model - extracted) / extracted if relative else model - extracted
+        rows.append((figure, model, extracted, miss, limit, relative, abs(miss) <= limit))
+    return rows
+
+
+def report(rows):
+    print(f"{'figure':<18}{'model':>10}{'extracted':>11}{'miss':>11}{'limit':>9}  verdict")
+    for figure, model, extracted, miss, limit, relative, passed in rows:
+        if miss is None:
+            print(f"{figure:<18}{'-':>10}{str(extracted):>11}{'-':>11}{'':>9}  fail: figure missing")
+            continue
+        unit = "%" if relative else "dB"
+        scale = 100 if relative else 1
+        print(f"{figure:<18}{model:>10.4f}{extracted:>11.4f}{miss * scale:>8.2f} {unit:<2}"
+              f"{limit * scale:>6.3g} {unit:<2}  {'pass' if passed else 'fail'}")
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the gain, delay and supply decks on the model at tt.")
+    parser.add_argument("--osdi", type=Path, default=OSDI)
+    parser.add_argument("--figures", type=Path, default=FIGURES)
+    parser.add_argument("--keep", type=Path, help="run in this folder and keep it")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not arguments.osdi.is_file():
+            raise CheckError(f"no compiled model at {arguments.osdi}")
+        table = tomllib.loads(arguments.figures.read_text())["comparator"]
+        if arguments.keep:
+            shutil.rmtree(arguments.keep, ignore_errors=True)
+            arguments.keep.mkdir(parents=True)
+            prepare(arguments.keep, arguments.osdi)
+            outputs, seconds = run_decks(arguments.keep)
+        else:
+            with tempfile.TemporaryDirectory(prefix="model_check_") as folder:
+                prepare(Path(folder), arguments.osdi)
+                outputs, seconds = run_decks(Path(folder))
+    except (CheckError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"model check: {error}", file=sys.stderr)
+        return 1
+
+    rows = compare(printed(outputs), table)
+    report(rows)
+    failed = [row[0] for row in rows if not row[-1]]
+    print(f"decks ran in {seconds:.1f} s")
+    if failed:
+        print("model check: FAIL (" + ", ".join(failed) + ")")
+        return 1
+    print("model check: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

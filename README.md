@@ -41,8 +41,10 @@ locked `signoff/*.limits.toml`, never edited here.
   on its edge); `cfd/study/`: the candidates of the comparator study
 - `benches/primitives/`, `benches/cfd/`: ngspice decks; each runs from its own folder, as its header says;
   `benches/cfd/search_check.py` compares the offset runs with `tests/cases/offset_search/fixture.csv`
-- `views/`: the front end's hand-over views and their generators (`views/lef.py` writes the LEF
-  abstracts from the GDS, which signoff's lef check judges)
+- `views/`: the front end's hand-over views and their generators: xschem symbols (`views/symbols.py`),
+  LEF abstracts from the GDS (`views/lef.py`, judged by signoff's lef check) and the Verilog-A model
+  (`views/model.py`; `make views` compiles it with OpenVAF, and `views/model_check.py` in `make test`
+  holds it to the extracted figures at tt)
 - `signoff/`: the sign-off configurations, the locked limits, the pending list; `crossings_primitives.toml`,
   `crossings_cfd.toml` and `study_comparator.toml` are for `signoff sim` outside CI
 - `doc/`: datasheets, the design review table (design_review.rst), studies and crossing reports
