@@ -115,7 +115,7 @@ written by a generator committed beside it.
 
 | View               | File                    | Generator          | Checked by                              |
 |--------------------|-------------------------|--------------------|-----------------------------------------|
-| Schematic          | cfd/cfd_frontend.spice  | written by hand    | LVS against the layout                  |
+| Schematic          | cfd/cfd_frontend.spice  | none, the designer's SPICE | LVS against the layout          |
 | Layout             | build/gds/cfd_frontend.gds | cfd/cfd_frontend.py (`make cfd`) | DRC and LVS, section 5 |
 | xschem symbol      | views/cfd_frontend.sym  | views/symbols.py   | tests/test_symbols.py netlists a one-instance schematic and compares the pins with the ports |
 | LEF abstract       | views/cfd_frontend.lef  | views/lef.py       | signoff's lef check: 13 pins, every piece of metal under a PIN or OBS |
