@@ -27,6 +27,11 @@ Vb7 b7 0 0
 
 Xdut top bot b0 b1 b2 b3 b4 b5 b6 b7 out vdd 0 thr_dac
 
+* the complements at code 0: from all-zero the whole tree starts on and the
+* .op falls into gmin stepping (20 s at tt, sample 1); with these 0.5 s
+.nodeset v(xdut.b0b)={vdd} v(xdut.b1b)={vdd} v(xdut.b2b)={vdd} v(xdut.b3b)={vdd}
+.nodeset v(xdut.b4b)={vdd} v(xdut.b5b)={vdd} v(xdut.b6b)={vdd} v(xdut.b7b)={vdd}
+
 * ----------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------
