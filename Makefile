@@ -7,7 +7,7 @@ VENV       := .venv
 PY         := $(VENV)/bin/python
 PRIMITIVES := koral_pair koral_mirror koral_string koral_ring_p koral_ring_n
 
-.PHONY: all primitives cfd views test signoff clean
+.PHONY: all primitives cfd dac views test signoff clean
 
 # Virtual environment and every cell
 all: $(VENV)/installed primitives cfd views
@@ -42,6 +42,14 @@ cfd:
 	  PYTHONPATH=$(CURDIR) $(if $(wildcard $(PY)),$(PY),$(PYTHON)) cfd/$$block.py || exit 1; \
 	done
 
+# Threshold DAC
+#
+# Phony like cfd. The DAC is not drawn yet: its rows run on the committed
+# schematic dac/thr_dac.spice, which dac/thr_dac_gen.py writes and which this
+# target does not rewrite, so a planted fault in it stands.
+dac:
+	@echo "make dac: thr_dac has no layout yet; its rows run on dac/thr_dac.spice"
+
 # Behavioural model of the front end, compiled for ngspice
 #
 # views/model.py writes views/cfd_frontend.va from views/model_figures.toml;
@@ -50,7 +58,7 @@ views:
 	mkdir -p build/views
 	openvaf views/cfd_frontend.va -o build/views/cfd_frontend.osdi
 
-# Unit tests, then both sign-offs with the open items
+# Unit tests, then the three sign-offs with the open items
 #
 # The offset runs of the cfd sign-off are then held to the trim search's
 # fixture: the same code and side, and the trip point within 10 uV, on the
@@ -60,7 +68,7 @@ SEARCH_FIXTURE := tests/cases/offset_search/fixture.csv
 test: all
 	$(PY) -m pytest -q tests
 	@status=0; \
-	 for config in primitives cfd; do \
+	 for config in primitives cfd dac; do \
 	   signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
 	   last=$$(tail -n 1 build/signoff-$$config.txt); \
 	   case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: $$config sign-off ended in: $$last"; status=1;; esac; \
@@ -74,9 +82,10 @@ test: all
 	 echo "--- signoff/pending (open items) ---"; cat signoff/pending; \
 	 exit $$status
 
-signoff: primitives cfd
+signoff: primitives cfd dac
 	signoff run signoff/primitives.toml
 	signoff run signoff/cfd.toml
+	signoff run signoff/dac.toml
 
 clean:
 	rm -rf build

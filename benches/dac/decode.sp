@@ -1,12 +1,22 @@
 thr_dac decode: the output against the tap that each code names
 * ----------------------------------------------------------------------
-* decode.sp: all 256 codes in one .dc sweep
+* decode.sp: all 256 codes, one .op a code
 * ----------------------------------------------------------------------
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../../dac/thr_dac.spice
 
 .param vdd = 3.3
+
+* the code's bits, set by the loop below
+.param bit0 = 0
+.param bit1 = 0
+.param bit2 = 0
+.param bit3 = 0
+.param bit4 = 0
+.param bit5 = 0
+.param bit6 = 0
+.param bit7 = 0
 
 * ----------------------------------------------------------------------
 * Circuit
@@ -15,62 +25,79 @@ Vdd  vdd  0  {vdd}
 Vtop top  0  {vdd}
 Vbot bot  0  0
 
-* code voltage, 1 V a code, decoded into b0..b7 at {vdd} or 0
-Vcode code 0 0
-Bb0 b0 0 V = {vdd} * (floor((v(code) + 0.5) / 1)   - 2 * floor((v(code) + 0.5) / 2))
-Bb1 b1 0 V = {vdd} * (floor((v(code) + 0.5) / 2)   - 2 * floor((v(code) + 0.5) / 4))
-Bb2 b2 0 V = {vdd} * (floor((v(code) + 0.5) / 4)   - 2 * floor((v(code) + 0.5) / 8))
-Bb3 b3 0 V = {vdd} * (floor((v(code) + 0.5) / 8)   - 2 * floor((v(code) + 0.5) / 16))
-Bb4 b4 0 V = {vdd} * (floor((v(code) + 0.5) / 16)  - 2 * floor((v(code) + 0.5) / 32))
-Bb5 b5 0 V = {vdd} * (floor((v(code) + 0.5) / 32)  - 2 * floor((v(code) + 0.5) / 64))
-Bb6 b6 0 V = {vdd} * (floor((v(code) + 0.5) / 64)  - 2 * floor((v(code) + 0.5) / 128))
-Bb7 b7 0 V = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+* bits at {vdd} or 0
+Vb0 b0 0 {vdd * bit0}
+Vb1 b1 0 {vdd * bit1}
+Vb2 b2 0 {vdd * bit2}
+Vb3 b3 0 {vdd * bit3}
+Vb4 b4 0 {vdd * bit4}
+Vb5 b5 0 {vdd * bit5}
+Vb6 b6 0 {vdd * bit6}
+Vb7 b7 0 {vdd * bit7}
 
 Xdut top bot b0 b1 b2 b3 b4 b5 b6 b7 out vdd 0 thr_dac
 
-* the complements at code 0, as in the ladder bench
-.nodeset v(xdut.b0b)={vdd} v(xdut.b1b)={vdd} v(xdut.b2b)={vdd} v(xdut.b3b)={vdd}
-.nodeset v(xdut.b4b)={vdd} v(xdut.b5b)={vdd} v(xdut.b6b)={vdd} v(xdut.b7b)={vdd}
+* Sparse 1.3 takes pivots down to 1e-20: at ff, -40 C, the off switches'
+* conductances reorder the matrix at every iteration with the default 1e-13
+* (1.7 s an .op against 0.3 s)
+.option pivtol=1e-20
+
+* the complements of the code's bits
+.nodeset v(xdut.b0b)={vdd * (1 - bit0)} v(xdut.b1b)={vdd * (1 - bit1)}
+.nodeset v(xdut.b2b)={vdd * (1 - bit2)} v(xdut.b3b)={vdd * (1 - bit3)}
+.nodeset v(xdut.b4b)={vdd * (1 - bit4)} v(xdut.b5b)={vdd * (1 - bit5)}
+.nodeset v(xdut.b6b)={vdd * (1 - bit6)} v(xdut.b7b)={vdd * (1 - bit7)}
 
 * ----------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------
 .control
-* A 1 TOhm shunt on every node carries the sweep across each code change,
-* where the old complements leave tree nodes between two off switches; its
-* load on the taps is picoamperes through the on switches (microvolts).
-option rshunt=1e12
+* A .dc sweep of the code falls into gmin stepping at its first point,
+* where the complements' .nodeset is not held (over 100 s at tt), and an .op
+* from another code's .nodeset takes 14 s; each code's .op from its own
+* .nodeset takes 0.1 to 0.3 s, and the reset that sets it about 0.8 s
+* ("Threshold DAC sizing study", section 5).
 setcs sourcepath = ( $sourcepath ../.. )
 set guard_nets = ( top bot out b0 b1 b2 b3 b4 b5 b6 b7 )
-dc Vcode 0 255 1
-rusage time
-source benches/cfd/dc_guard.ctl
 
-* the loop runs in a plot of its own, as in the ladder bench
-set dc_plot = $curplot
-let v_top = v(top)
-let v_bot = v(bot)
-let v_out = v(out)
-let v_code = v(code)
-setplot new
+* worst code, kept in the const plot across the runs
+setplot const
+let err_lsb = -1
+let code_worst = -1
+let codes_run = 0
 
-* point k is code k; out against tap k at that point
-let lsb = ({$dc_plot}.v_top - {$dc_plot}.v_bot) / 512
-let out = {$dc_plot}.v_out
-let code = {$dc_plot}.v_code
-let code_ok = vecmax(abs(code - vector(256))) lt 1e-6
-if code_ok < 0.5
-  echo Error: decode: the sweep did not give the 256 codes in order
-  quit 1
-end
-let err = vector(256)
 let k = 0
 while k < 256
-  let tap = {$dc_plot}.xdut.tap{$&k}
-  let err[k] = abs(out[k] - tap[k]) / lsb[k]
+  let b = 0
+  while b < 8
+    let bit = floor(k / 2^b) - 2 * floor(k / 2^(b + 1))
+    alterparam bit$&b = $&bit
+    let b = b + 1
+  end
+  reset
+  op
+  source benches/cfd/dc_guard.ctl
+
+  * out against tap k of this run
+  let lsb = (v(top) - v(bot)) / 512
+  let err = abs(v(out) - v(xdut.tap$&k)) / lsb
+  if err > const.err_lsb
+    let const.err_lsb = err
+    let const.code_worst = k
+  end
+  let const.codes_run = const.codes_run + 1
+  destroy
+  setplot const
   let k = k + 1
 end
-let err_lsb = vecmax(err)
+rusage time
+
+if codes_run < 256
+  echo Error: decode: the loop ran fewer than 256 codes
+  quit 1
+end
+print codes_run
+print code_worst
 print err_lsb
 .endc
 .end

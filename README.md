@@ -10,10 +10,12 @@ comparator and attenuator of a constant-fraction discriminator for MCP readout.
 ## Commands
 
     make          # creates .venv, installs koral, builds every cell's GDS and netlist under build/
-    make test     # pytest, then `signoff run signoff/primitives.toml` and `signoff run signoff/cfd.toml`,
-                  # then the offset runs against the trim search's fixture; prints signoff/pending last
+    make test     # pytest, then `signoff run` of signoff/primitives.toml, signoff/cfd.toml and
+                  # signoff/dac.toml, then the offset runs against the trim search's fixture and the
+                  # model against the extracted figures; prints signoff/pending last
 
-`make primitives` and `make cfd` rebuild their cells every time they are called. CI runs `bash .ci/run`,
+`make primitives` and `make cfd` rebuild their cells every time they are called; `make dac` builds
+nothing yet (the threshold DAC is not drawn, and its rows run on its schematic). CI runs `bash .ci/run`,
 which calls `make` and then `make test`.
 
 ## Sign-off
@@ -39,7 +41,9 @@ locked `signoff/*.limits.toml`, never edited here.
   scripts of the stage, bias, trim and attenuator, the comparator's compiler `cfd/cfd_comparator.py`
   and the front end's `cfd/cfd_frontend.py` (comparator and attenuator in one cell, every port a pin
   on its edge); `cfd/study/`: the candidates of the comparator study
-- `benches/primitives/`, `benches/cfd/`: ngspice decks; each runs from its own folder, as its header says;
+- `dac/`: the threshold DAC's schematic `dac/thr_dac.spice` (ladder, mux tree, inverters), written by
+  `dac/thr_dac_gen.py` and committed with it
+- `benches/primitives/`, `benches/cfd/`, `benches/dac/`: ngspice decks; each runs from its own folder, as its header says;
   `benches/cfd/search_check.py` compares the offset runs with `tests/cases/offset_search/fixture.csv`
 - `views/`: the front end's hand-over views and their generators: xschem symbols (`views/symbols.py`),
   LEF abstracts from the GDS (`views/lef.py`, judged by signoff's lef check) and the Verilog-A model
