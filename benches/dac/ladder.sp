@@ -27,6 +27,11 @@ Vb7 b7 0 0
 
 Xdut top bot b0 b1 b2 b3 b4 b5 b6 b7 out vdd 0 thr_dac
 
+* Sparse 1.3 takes pivots down to 1e-20: at ff, -40 C, the off switches'
+* conductances reorder the matrix at every iteration with the default 1e-13
+* (1.7 s an .op against 0.3 s)
+.option pivtol=1e-20
+
 * the complements at code 0: from all-zero the whole tree starts on and the
 * .op falls into gmin stepping (20 s at tt, sample 1); with these 0.5 s
 .nodeset v(xdut.b0b)={vdd} v(xdut.b1b)={vdd} v(xdut.b2b)={vdd} v(xdut.b3b)={vdd}
