@@ -237,7 +237,7 @@ def hand_inl_dnl(values):
     taps = volts[256:512]
     inl = max(abs(taps[k] - lsb * (256 + k)) / lsb for k in range(256))
     dnl = max(abs(taps[k + 1] - taps[k] - lsb) / lsb for k in range(255))
-    return inl, dnl, current
+    return inl, dnl, current, (taps[0] - lsb * 256) / lsb
 
 
 def test_ladder_bench_on_the_ideal_ladder(tmp_path):
@@ -255,7 +255,8 @@ def test_ladder_bench_on_the_ideal_ladder(tmp_path):
 ])
 def test_ladder_bench_against_the_chain_by_hand(tmp_path, values):
     figures = ok(tmp_path, "ladder.sp", stand_in(SCHEMATIC.read_text(), values))
-    inl, dnl, current = hand_inl_dnl(values)
+    inl, dnl, current, dev0 = hand_inl_dnl(values)
+    assert figures["tap0_dev_lsb"] == pytest.approx(dev0, abs=1e-4)
     assert figures["inl_lsb"] == pytest.approx(inl, abs=1e-4)
     assert figures["dnl_lsb"] == pytest.approx(dnl, abs=1e-4)
     assert figures["i_ladder_ua"] == pytest.approx(current * 1e6, rel=1e-6)
@@ -269,7 +270,7 @@ def test_ladder_bench_one_element_at_tap_128_is_the_dnl(tmp_path):
 
 def test_ladder_bench_with_the_short_element_patch(tmp_path):
     figures = ok(tmp_path / "run", "ladder.sp", stand_in(apply(tmp_path, "short_element").read_text()))
-    inl, dnl, _ = hand_inl_dnl({384: 0.0})
+    inl, dnl, _, _ = hand_inl_dnl({384: 0.0})
     assert figures["dnl_lsb"] == pytest.approx(dnl, abs=1e-4)
     assert figures["dnl_lsb"] == pytest.approx(1.0, abs=0.01)
     assert figures["inl_lsb"] == pytest.approx(inl, abs=1e-4)
@@ -348,9 +349,9 @@ def one_pole(r_up, r_down):
 @pytest.mark.parametrize("r_up, r_down", [(1e6, 2e6), (2e6, 1e6)])
 def test_settle_bench_takes_the_slower_sense(tmp_path, r_up, r_down):
     figures = ok(tmp_path, "settle.sp", one_pole(r_up, r_down))
-    # 255 LSB to 0.5 LSB: tau ln(510), tau = R 50 fF, from the middle of the 1 ns edge
-    up = r_up * 50e-15 * math.log(510) * 1e9 + 0.5
-    down = r_down * 50e-15 * math.log(510) * 1e9 + 0.5
+    # 255 LSB to 0.5 LSB: tau ln(510), tau = R 50 fF, from the middle of the 0.5 ns edge
+    up = r_up * 50e-15 * math.log(510) * 1e9 + 0.25
+    down = r_down * 50e-15 * math.log(510) * 1e9 + 0.25
     assert figures["t_settle_up_ns"] == pytest.approx(up, rel=0.01)
     assert figures["t_settle_dn_ns"] == pytest.approx(down, rel=0.01)
     assert figures["t_settle_ns"] == pytest.approx(max(up, down), rel=0.01)

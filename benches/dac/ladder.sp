@@ -66,9 +66,11 @@ let ideal = {$op_plot}.v_bot + lsb * (256 + vector(256))
 let inl = abs(tap - ideal) / lsb
 let step = tap[1,255] - tap[0,254]
 let dnl = abs(step - lsb) / lsb
+let tap0_dev_lsb = (tap[0] - ideal[0]) / lsb
 let inl_lsb = vecmax(inl)
 let dnl_lsb = vecmax(dnl)
 let i_ladder_ua = -{$op_plot}.i_top * 1e6
+print tap0_dev_lsb
 print inl_lsb
 print dnl_lsb
 print i_ladder_ua

@@ -8,11 +8,14 @@ thr_dac settle: full-scale code steps, 0 to 255 and back, 50 fF on out
 
 .param vdd = 3.3
 
-* step times; each window is twice the 2000 ns limit
+* step times; each window is twice the 2000 ns limit. The edges are 0.5 ns:
+* with 1 ns, ngspice stops at ff (-40 C) as the code passes 1.08 V
+* (timestep too small at xdut.xladder.n_1), with 1.1 ns and 2 ns too, and
+* at ss both give the same figure ("Threshold DAC sizing study", section 4)
 .param t_up   = 100n
 .param t_down = 4.1u
 .param t_end  = 8.1u
-.param edge   = 1n
+.param edge   = 0.5n
 .csparam t_up   = {t_up}
 .csparam t_down = {t_down}
 .csparam t_end  = {t_end}
