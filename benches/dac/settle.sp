@@ -33,6 +33,10 @@ Vcode code 0 PWL(0 0 {t_up} 0 {t_up + edge} {vdd} {t_down} {vdd} {t_down + edge}
 Xdut top bot code code code code code code code code out vdd 0 thr_dac
 Cload out 0 50f
 
+* pivots down to 1e-20, as in the ladder bench: at ss, -40 C, the initial
+* .op fell into gmin stepping for over 10 minutes with the default 1e-13
+.option pivtol=1e-20
+
 * the complements at code 0, as in the ladder bench
 .nodeset v(xdut.b0b)={vdd} v(xdut.b1b)={vdd} v(xdut.b2b)={vdd} v(xdut.b3b)={vdd}
 .nodeset v(xdut.b4b)={vdd} v(xdut.b5b)={vdd} v(xdut.b6b)={vdd} v(xdut.b7b)={vdd}
