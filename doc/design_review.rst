@@ -265,8 +265,10 @@ the part is not built yet, the step of that plan (section 3) that will.
      - The settling limit is 2000 ns with a goal of 1000 ns, the wiring budget 5 fF or less on each
        tap and tree node with the level-1 switches beside their taps, and a 1 um by 3 um element
        the lever (section 2.1, Threshold DAC).
-     - Not built: the DAC's schematic study and its extracted settling row (section 3, steps 10 and
-       11). signoff/pending holds dac:spec:settling.
+     - The settle bench on the schematic with 0, 3, 5 and 8 fF on every tap and tree node, at ss
+       and the four crossings ("Threshold DAC sizing study", section 4); settling/schematic in
+       ``signoff run signoff/dac.toml`` at tt, ss and ff. The extracted settling row waits for the
+       layout: signoff/pending holds dac:spec:settling.
    * - R21
      - One ``.op`` a code with the shunt went into gmin stepping at 27 C and -40 C, about 13 s a
        point, so a decode bench of 256 ``.op`` would take about 55 minutes at tt and again at ff,
@@ -275,14 +277,21 @@ the part is not built yet, the step of that plan (section 3) that will.
      - Decode is one ``.dc`` sweep of a code voltage decoded into the bits by ideal sources in the
        bench; the ladder's ``.op`` is held under 2 s a sample; settling runs at 1 ns edges;
        ``.ci/run`` is timed on two cores before the DAC lands (sections 1.3b, 2.5).
-     - Not built: the DAC's benches and their CI timing (section 3, steps 10 and 11). The same cost
-       on the offset bench was cut first: with a ``.nodeset`` at the trim reference and the stage
-       outputs, the 60 samples of tests/cases/offset_search/fixture.csv (``signoff sim
-       signoff/cfd.toml offset --corner C --samples 20``) fell into gmin stepping 11 times at
-       commit 049436d, against 417 times with the bench of commit df5e8c8, and gave the same codes
-       and trip points within 0.001 uV. Sample 1 took 5.6, 6.5 and 6.5 s at tt, ss and ff on one
-       core, against 23.8, 13.6 and 22.6 s. benches/cfd/search_check.py holds every CI run to the
-       fixture (``make test``).
+     - The decode bench is not the one ``.dc`` sweep that the fix names: on the committed
+       schematic that sweep fell into gmin stepping at its first point (over 100 s at tt, where the
+       complements' ``.nodeset`` is not held), and an ``.op`` started from another code's solution
+       took 11 to 15 s. benches/dac/decode.sp runs one ``.op`` a code after ``alterparam`` and
+       ``reset`` set that code's bits and the ``.nodeset`` of their complements, without the shunt
+       (which sent every ``.op`` into gmin stepping, as R21 found, and moved err_lsb by 0.0024 LSB):
+       about 5 to 8 minutes a corner ("Threshold DAC sizing study", section 5). The ladder's ``.op``
+       is under 2 s a sample with a ``.nodeset`` of the complements and pivots down to 1e-20;
+       settling runs at 0.5 ns edges, since ngspice stopped at ff with 1 ns. tests/test_dac.py runs
+       the three benches on an ideal stand-in of the schematic. The same cost on the offset bench was
+       cut first: with a ``.nodeset`` at the trim reference and the stage outputs, the 60 samples of
+       tests/cases/offset_search/fixture.csv (``signoff sim signoff/cfd.toml offset --corner C
+       --samples 20``) fell into gmin stepping 11 times at commit 049436d, against 417 times with the
+       bench of commit df5e8c8, and gave the same codes and trip points within 0.001 uV.
+       benches/cfd/search_check.py holds every CI run to the fixture (``make test``).
    * - R22
      - A peak detector study aimed at a loop time constant of about 0.4 ns aims at a design that
        fails: the capture error of the MCP pulse is -8.9 % at 0.4 ns, leaving 1.1 % (0.55 mV at the
@@ -296,8 +305,12 @@ the part is not built yet, the step of that plan (section 3) that will.
        holds it, and shorted it leaves every step at 512/511 LSB, 0.002 LSB against 0.1.
      - high
      - The patch shorts element 384, between tap127 and tap128 (section 1.5).
-     - Not built: the short_element patch and its DNL figure in ``signoff run signoff/dac.toml``
-       (section 3, step 10). signoff/pending holds dac:faults:short_element.
+     - tests/faults/short_element.patch. In ``signoff run signoff/dac.toml`` it gives dnl_lsb = 1
+       LSB in all 40 samples at tt, which signoff's faults check reads as mismatch that does not
+       act, so the fault is not judged there (a tool: row in signoff/pending). tests/test_dac.py
+       runs the patched schematic on the kit at tt (``test_short_element_fails_the_dnl_row_on_the_kit_at_tt``,
+       dnl_lsb 1.0) and on an ideal stand-in against the hand figure
+       (``test_ladder_bench_with_the_short_element_patch``).
    * - R24
      - The Verilog-A check fails on one reading of the model: with five equal poles fitted to the
        extracted 10 mV delay, one tanh ahead of the poles misses the dispersion by -98 %, one after

@@ -376,26 +376,44 @@ def element_ohm(w_um, l_um):
     return RSH_TYP * l_um / (w_um + 0.012) + 2 * RZSPEC / (w_um * 1e-6)
 
 
-def test_ladder_on_the_kit_at_tt(tmp_path):
-    (tmp_path / "benches" / "dac").mkdir(parents=True)
-    (tmp_path / "benches" / "cfd").mkdir(parents=True)
-    (tmp_path / "dac").mkdir()
-    shutil.copy(GUARD, tmp_path / "benches" / "cfd")
-    shutil.copy(BENCHES / "ladder.sp", tmp_path / "benches" / "dac")
-    shutil.copy(SCHEMATIC, tmp_path / "dac")
+def run_on_the_kit(folder, deck, schematic):
+    """A bench from its own folder in a copy of the tree, on the kit's models at tt; returns its figures."""
+    (folder / "benches" / "dac").mkdir(parents=True)
+    (folder / "benches" / "cfd").mkdir(parents=True)
+    (folder / "dac").mkdir(exist_ok=True)
+    shutil.copy(GUARD, folder / "benches" / "cfd")
+    shutil.copy(BENCHES / deck, folder / "benches" / "dac")
+    if schematic != folder / "dac" / SCHEMATIC.name:
+        shutil.copy(schematic, folder / "dac" / SCHEMATIC.name)
     osdi = NGSPICE / "osdi"
-    (tmp_path / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath {NGSPICE / 'models'} )\n"
-                                         f"osdi '{osdi / 'r3_cmc.osdi'}'\nosdi '{osdi / 'psp103.osdi'}'\n"
-                                         f"osdi '{osdi / 'psp103_nqs.osdi'}'\n")
-    done = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=tmp_path / "benches" / "dac", capture_output=True,
-                          text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(tmp_path),
+    (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath {NGSPICE / 'models'} )\n"
+                                       f"osdi '{osdi / 'r3_cmc.osdi'}'\nosdi '{osdi / 'psp103.osdi'}'\n"
+                                       f"osdi '{osdi / 'psp103_nqs.osdi'}'\n")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder / "benches" / "dac", capture_output=True,
+                          text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder),
                                           "OMP_NUM_THREADS": "1"}, timeout=300)
     output = done.stdout + done.stderr
     assert done.returncode == 0 and not re.search(r"(?mi)^error", output), output
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)$", output)}
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)$", output)}
+
+
+def test_ladder_on_the_kit_at_tt(tmp_path):
+    figures = run_on_the_kit(tmp_path, "ladder.sp", SCHEMATIC)
     # 512 elements of 1u x 4u: 1097.7 ohm each
     hand_ua = 3.3 / (512 * element_ohm(1, 4)) * 1e6
     assert hand_ua == pytest.approx(5.872, abs=1e-3)
     assert figures["i_ladder_ua"] == pytest.approx(hand_ua, rel=0.01)
     # nominal: every element equal, no mismatch in this run
     assert figures["inl_lsb"] < 0.01 and figures["dnl_lsb"] < 0.01
+
+
+# signoff's faults check can't judge short_element (signoff/pending): the
+# shorted step is 0 V in every sample, so the dnl row reads 1 LSB in all 40
+# and signoff takes that for mismatch that does not act. This run stands in.
+def test_short_element_fails_the_dnl_row_on_the_kit_at_tt(tmp_path):
+    figures = run_on_the_kit(tmp_path / "run", "ladder.sp", apply(tmp_path, "short_element"))
+    # one step of 0 V: 1 LSB from its ideal, against the row's 0.1 LSB
+    assert figures["dnl_lsb"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["dnl_lsb"] > 0.1
+    # 511 elements carry the current, one element's share more
+    assert figures["i_ladder_ua"] == pytest.approx(3.3 / (511 * element_ohm(1, 4)) * 1e6, rel=0.01)
