@@ -62,7 +62,8 @@ views:
 #
 # The offset runs of the cfd sign-off are then held to the trim search's
 # fixture: the same code and side, and the trip point within 10 uV, on the
-# first 20 samples of each corner.
+# first 20 samples of each corner. The model's gain, delay and supply decks
+# are held to what the cfd sign-off's extracted runs printed at tt.
 SEARCH_FIXTURE := tests/cases/offset_search/fixture.csv
 
 test: all

@@ -9,11 +9,11 @@ import subprocess
 import sys
 import tempfile
 import time
-import tomllib
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
-FIGURES = ROOT / "views" / "model_figures.toml"
+RUN     = ROOT / "build" / "signoff" / "cfd" / "spec"
+CORNER  = "tt"
 OSDI    = ROOT / "build" / "views" / "cfd_frontend.osdi"
 WRAPPER = ROOT / "views" / "cfd_comparator_model.spice"
 BENCHES = ROOT / "benches" / "cfd"
@@ -22,15 +22,15 @@ DECKS   = ["gain", "delay", "supply"]
 TIMEOUT = 120
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# figure, printed name, index among its prints, table key, limit, relative
+# figure, printed name, index among its prints, limit, relative
 ROWS = [
-    ("gain",            "gain_db",       0, "gain_db",            1.0,  False),
-    ("delay_10mv_rise", "tpd_10mv_ns",   0, "tpd_10mv_rise_ns",   0.10, True),
-    ("delay_10mv_fall", "tpd_10mv_ns",   1, "tpd_10mv_fall_ns",   0.10, True),
-    ("dispersion_rise", "dispersion_ns", 0, "dispersion_rise_ns", 0.20, True),
-    ("dispersion_fall", "dispersion_ns", 1, "dispersion_fall_ns", 0.20, True),
-    ("supply_below",    "idd_ma",        0, "idd_ma",             0.05, True),
-    ("supply_above",    "idd_ma",        1, "idd_ma",             0.05, True),
+    ("gain",            "gain_db",       0, 1.0,  False),
+    ("delay_10mv_rise", "tpd_10mv_ns",   0, 0.10, True),
+    ("delay_10mv_fall", "tpd_10mv_ns",   1, 0.10, True),
+    ("dispersion_rise", "dispersion_ns", 0, 0.20, True),
+    ("dispersion_fall", "dispersion_ns", 1, 0.20, True),
+    ("supply_below",    "idd_ma",        0, 0.05, True),
+    ("supply_above",    "idd_ma",        1, 0.05, True),
 ]
 
 
@@ -82,17 +82,29 @@ def printed(outputs):
     return values
 
 
+def extracted(run):
+    """What the same decks printed at tt in the sign-off run of the extracted front end."""
+    logs = {}
+    for deck in DECKS:
+        log = run / deck / CORNER / "run.log"
+        if not log.is_file():
+            raise CheckError(f"no extracted run log at {log}")
+        logs[deck] = log.read_text(errors="replace")
+    return printed(logs)
+
+
 # ----------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------
-def compare(values, table):
+def compare(values, reference):
     """One row per figure: name, model, extracted, miss, limit and pass; None for a missing figure."""
     rows = []
-    for figure, name, index, key, limit, relative in ROWS:
+    for figure, name, index, limit, relative in ROWS:
         found = values.get(name, [])
         model = found[index] if index < len(found) else None
-        extracted = table.get(key)
-        if model is None or not isinstance(extracted, (int, float)):
+        found = reference.get(name, [])
+        extracted = found[index] if index < len(found) else None
+        if model is None or extracted is None or (relative and extracted == 0):
             rows.append((figure, model, extracted, None, limit, relative, False))
             continue
         miss = (model - extracted) / extracted if relative else model - extracted
@@ -116,16 +128,17 @@ def report(rows):
 # Command line
 # ----------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the gain, delay and supply decks on the model at tt.")
+    parser = argparse.ArgumentParser(description="Run the gain, delay and supply decks on the model at tt "
+                                                 "and hold them to the extracted sign-off run's figures.")
     parser.add_argument("--osdi", type=Path, default=OSDI)
-    parser.add_argument("--figures", type=Path, default=FIGURES)
+    parser.add_argument("--run", type=Path, default=RUN, help="the sign-off run's spec folder")
     parser.add_argument("--keep", type=Path, help="run in this folder and keep it")
     arguments = parser.parse_args(argv)
 
     try:
         if not arguments.osdi.is_file():
             raise CheckError(f"no compiled model at {arguments.osdi}")
-        table = tomllib.loads(arguments.figures.read_text())["comparator"]
+        reference = extracted(arguments.run)
         if arguments.keep:
             shutil.rmtree(arguments.keep, ignore_errors=True)
             arguments.keep.mkdir(parents=True)
@@ -135,11 +148,11 @@ def main(argv=None):
             with tempfile.TemporaryDirectory(prefix="model_check_") as folder:
                 prepare(Path(folder), arguments.osdi)
                 outputs, seconds = run_decks(Path(folder))
-    except (CheckError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (CheckError, OSError) as error:
         print(f"model check: {error}", file=sys.stderr)
         return 1
 
-    rows = compare(printed(outputs), table)
+    rows = compare(printed(outputs), reference)
     report(rows)
     failed = [row[0] for row in rows if not row[-1]]
     print(f"decks ran in {seconds:.1f} s")

@@ -48,7 +48,7 @@ locked `signoff/*.limits.toml`, never edited here.
 - `views/`: the front end's hand-over views and their generators: xschem symbols (`views/symbols.py`),
   LEF abstracts from the GDS (`views/lef.py`, judged by signoff's lef check) and the Verilog-A model
   (`views/model.py`; `make views` compiles it with OpenVAF, and `views/model_check.py` in `make test`
-  holds it to the extracted figures at tt)
+  holds it to the figures of the same test's extracted sign-off run at tt)
 - `signoff/`: the sign-off configurations, the locked limits, the pending list; `crossings_primitives.toml`,
   `crossings_cfd.toml` and `study_comparator.toml` are for `signoff sim` outside CI
 - `doc/`: datasheets, the design review table (design_review.rst), studies and crossing reports

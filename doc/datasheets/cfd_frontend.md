@@ -131,8 +131,11 @@ The model holds the attenuator as its fraction, 0.5 (1 + ferr) about ref with fe
 the comparator as its offset (66 uV) and five stages, each a gain of 2.999 limited by its own tanh
 (1.355 V) ahead of one pole of 289.2 ps, with the supply current as a constant. views/model.py fits
 the time constant and the limit to the extracted 10 mV delay and dispersion together, from the
-figures in views/model_figures.toml, which name their runs. The comparison at tt, from
-`.venv/bin/python views/model_check.py` with the model built by `make views`, is given below.
+figures in views/model_figures.toml, which name their runs. In `make test`,
+`.venv/bin/python views/model_check.py` runs the gain, delay and supply decks on the model built by
+`make views` and compares what they print with what the same decks printed at tt in that test's
+`signoff run signoff/cfd.toml` (its logs under build/signoff/cfd/spec). The comparison is given
+below, from `make test` at commit @@MC@@.
 
 | Figure                  | Model     | Extracted | Difference | Limit   |
 |-------------------------|-----------|-----------|------------|---------|
