@@ -60,6 +60,11 @@ views:
 
 # Unit tests, then the three sign-offs with the open items
 #
+# The dac sign-off, mostly one .op a code in its decode runs, runs beside the
+# other two, which leave one of two cores idle for about a quarter of the time;
+# its output is printed after theirs. pytest runs alone first, because its
+# ngspice runs have time-outs.
+#
 # The offset runs of the cfd sign-off are then held to the trim search's
 # fixture: the same code and side, and the trip point within 10 uV, on the
 # first 20 samples of each corner. The model's gain, delay and supply decks
@@ -69,11 +74,15 @@ SEARCH_FIXTURE := tests/cases/offset_search/fixture.csv
 test: all
 	$(PY) -m pytest -q tests
 	@status=0; \
-	 for config in primitives cfd dac; do \
+	 signoff run signoff/dac.toml > build/signoff-dac.txt 2>&1 & dac=$$!; \
+	 for config in primitives cfd; do \
 	   signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
 	   last=$$(tail -n 1 build/signoff-$$config.txt); \
 	   case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: $$config sign-off ended in: $$last"; status=1;; esac; \
 	 done; \
+	 wait $$dac; cat build/signoff-dac.txt; \
+	 last=$$(tail -n 1 build/signoff-dac.txt); \
+	 case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: dac sign-off ended in: $$last"; status=1;; esac; \
 	 echo "--- trim search against $(SEARCH_FIXTURE) ---"; \
 	 $(PY) benches/cfd/search_check.py $(SEARCH_FIXTURE) build/signoff/cfd/spec/offset > build/search_check.txt 2>&1 \
 	   || { cat build/search_check.txt; echo "make test: the trim search differs from its fixture"; status=1; }; \

@@ -10,9 +10,9 @@ comparator and attenuator of a constant-fraction discriminator for MCP readout.
 ## Commands
 
     make          # creates .venv, installs koral, builds every cell's GDS and netlist under build/
-    make test     # pytest, then `signoff run` of signoff/primitives.toml, signoff/cfd.toml and
-                  # signoff/dac.toml, then the offset runs against the trim search's fixture and the
-                  # model against the extracted figures; prints signoff/pending last
+    make test     # pytest, then `signoff run` of signoff/primitives.toml and signoff/cfd.toml with
+                  # signoff/dac.toml beside them, then the offset runs against the trim search's
+                  # fixture and the model against the extracted figures; prints signoff/pending last
 
 `make primitives` and `make cfd` rebuild their cells every time they are called; `make dac` builds
 nothing yet (the threshold DAC is not drawn, and its rows run on its schematic). CI runs `bash .ci/run`,
