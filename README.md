@@ -50,5 +50,5 @@ locked `signoff/*.limits.toml`, never edited here.
   (`views/model.py`; `make views` compiles it with OpenVAF, and `views/model_check.py` in `make test`
   holds it to the figures of the same test's extracted sign-off run at tt)
 - `signoff/`: the sign-off configurations, the locked limits, the pending list; `crossings_primitives.toml`,
-  `crossings_cfd.toml` and `study_comparator.toml` are for `signoff sim` outside CI
+  `crossings_cfd.toml`, `study_comparator.toml` and `study_dac.toml` are for `signoff sim` outside CI
 - `doc/`: datasheets, the design review table (design_review.rst), studies and crossing reports

@@ -135,7 +135,7 @@ figures in views/model_figures.toml, which name their runs. In `make test`,
 `.venv/bin/python views/model_check.py` runs the gain, delay and supply decks on the model built by
 `make views` and compares what they print with what the same decks printed at tt in that test's
 `signoff run signoff/cfd.toml` (its logs under build/signoff/cfd/spec). The comparison is given
-below, from `make test` at commit @@MC@@.
+below, from `make test` at commit 5ea35bd.
 
 | Figure                  | Model     | Extracted | Difference | Limit   |
 |-------------------------|-----------|-----------|------------|---------|

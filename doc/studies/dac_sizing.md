@@ -1,0 +1,242 @@
+# Threshold DAC sizing study
+
+The threshold DAC (thr_dac) is a 512-element rppd ladder tapped at its upper 256 sections through
+an 8-bit binary tree of pmos switches, specified in "Koral: architecture and plan", section 1.3b.
+This study sizes its element and its switch on the schematic, against the gate that the DAC's work
+item (issue 26) sets before any layout, and records how the decode bench was made to run. Every
+figure below was simulated with the kit's models by `signoff sim`, on the schematic, at the commit
+named beside it. Nothing here is extracted: the DAC is not drawn yet.
+
+## 1. Chosen design
+
+The schematic `dac/thr_dac.spice` is written by `dac/thr_dac_gen.py` (sizes from its command line)
+and holds three subcircuits and the top cell. Its devices are listed below.
+
+| Subcircuit | Devices                                | Size                         | Nets                                   |
+|------------|----------------------------------------|------------------------------|----------------------------------------|
+| thr_ladder | XR1 to XR512, in series from bot to top | rppd 1u x 4u, b = 0          | n_(j-1) to n_j, body on vss            |
+| thr_ladder | XD0A to XD15B, two a row of 32          | rppd 1u x 4u                 | all three on vss (dummies)             |
+| thr_mux    | XS1_0A to XS8_0B, 510 switches          | sg13_hv_pmos 1u / 0.4u       | level i gated by b(i-1) (A) or its complement (B), n-well on vdd |
+| thr_inv    | XN, XP, one inverter a bit              | nmos 1u / 0.45u, pmos 2u / 0.45u | in b(i), out b(i)b                 |
+
+Tap k is n_(256+k), so code 0 selects vdd/2. The A switch of each pair passes the lower input and
+is on while its bit is 0; the B switch passes the upper input and is on while the bit is 1.
+
+## 2. Element: INL and DNL
+
+Three elements were run with 200 Monte Carlo samples at each corner. Their netlists come from the
+generator: `dac/thr_dac_gen.py --output build/study/dac/e4.spice` (the chosen element, equal to the
+committed schematic), `--element-l 3u` (e3) and `--element-w 1.5u --element-l 6u` (e6). Each was
+run at commit 24aad57 with
+
+    signoff sim signoff/study_dac.toml ladder --corner tt,ss,ff --samples 200 -j 3 \
+        -D candidate=build/study/dac/E.spice --out build/study/dac/mc_E
+
+The table gives the row statistic (mean + 3 sigma over the 200 samples) of INL and DNL and the
+greatest ladder current of the samples.
+
+| Element     | Area (um2) | Corner | INL (LSB) | DNL (LSB) | Ladder current (uA) |
+|-------------|------------|--------|-----------|-----------|---------------------|
+| e4, 1u x 4u | 4          | tt     | 0.309     | 0.0346    | 5.850               |
+| e4, 1u x 4u | 4          | ss     | 0.326     | 0.0350    | 4.796               |
+| e4, 1u x 4u | 4          | ff     | 0.306     | 0.0342    | 7.072               |
+| e3, 1u x 3u | 3          | tt     | 0.354     | 0.0396    | 7.631               |
+| e3, 1u x 3u | 3          | ss     | 0.366     | 0.0402    | 6.280               |
+| e3, 1u x 3u | 3          | ff     | 0.348     | 0.0389    | 9.192               |
+| e6, 1.5u x 6u | 9        | tt     | 0.198     | 0.0222    | 5.960               |
+| e6, 1.5u x 6u | 9        | ss     | 0.217     | 0.0224    | 4.867               |
+| e6, 1.5u x 6u | 9        | ff     | 0.196     | 0.0220    | 7.233               |
+
+The hand estimate of section 1.3b takes the element's relative sigma s from the kit's rppd
+mismatch (1.5 % of sheet resistance for one square um, 0.01 um of width and of length, diluted by
+the heads' 2 x 35 ohm um / w): the sigma of tap j's deviation is s sqrt(j (512 - j)/512) LSB,
+11.31 s at tap0. The estimates are listed below against the simulated INL at tt.
+
+| Element | s (%) | 3 x 11.31 s (LSB) | INL at tt, simulated (LSB) | Simulated / hand |
+|---------|-------|-------------------|----------------------------|------------------|
+| e4      | 0.871 | 0.296             | 0.309                      | 1.05             |
+| e3      | 0.996 | 0.338             | 0.354                      | 1.05             |
+| e6      | 0.558 | 0.189             | 0.198                      | 1.05             |
+
+The INL row takes the largest deviation over 256 taps, so it lies a little above three sigmas of
+one tap. The sigma itself was checked at tap0: the ladder bench prints tap0's signed deviation
+(`tap0_dev_lsb`), and 200 samples of e4 at tt (`signoff sim signoff/study_dac.toml ladder --corner
+tt --samples 200 -j 2 -D candidate=build/study/dac/e4.spice --out build/study/dac/mc_e4_tap0`,
+commit c17ae20) gave a sigma of 0.0917 LSB and a mean of -0.0014 LSB, against 11.31 x 0.871 % =
+0.0985 LSB from the formula (simulated / hand 0.93).
+
+## 3. Ladder current
+
+The ladder current is greatest at ff (bcs resistors, 3.6 V): 7.07 uA for e4 and 7.23 uA for e6,
+against the gate's 9 uA and the row's 10 uA; e3 draws 9.19 uA and misses the gate (section 2's
+runs). As a hand calculation at tt, an e4 element is 260 ohm/sq x 4 / 1.012 + 2 x 35 ohm um / 1 um = 1097.7 ohm
+(instance width w + 6 nm and the model's xw another 6 nm), so 512 elements draw 3.3 V / 562.0 kohm
+= 5.872 uA, against 5.839 to 5.850 uA over the 200 samples. The same sum is held in CI
+by tests/test_dac.py (`test_ladder_on_the_kit_at_tt`, within 1 %). Without mismatch the bench gives
+5.8718 uA (`signoff sim signoff/dac.toml ladder --corner tt --samples 0`, commit d7f1495).
+
+## 4. Settling
+
+The settle bench steps all bits together from code 0 to 255 and back, 50 fF on out, and reports the
+later of the two settling times to 0.5 LSB. The switch was sized from the step down (255 to 0),
+which is the slower: the charge of out and of the tree is dumped into the ladder's middle and decays
+with its slowest mode (design review R20). Capacitance was added on every tap and tree node and on
+out (`dac/thr_dac_gen.py --wire-cap C`), and a 2 um switch was tried (`--switch-w 2u`). Each
+variant was run at commit d7f1495 with
+
+    signoff sim signoff/study_dac.toml settle \
+        --corner tt,ss,ff,slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res -j 4 \
+        -D candidate=build/study/dac/V.spice --out build/study/dac/settle_V
+
+The table gives t_settle_ns, the later of the two directions, in ns.
+
+| Switch | Added a node | tt | ss | ff | slow_cold | fast_hot_low | slow_mos_fast_res | fast_mos_slow_res |
+|--------|--------------|----|----|----|-----------|--------------|-------------------|-------------------|
+| 1u / 0.4u | 0    | 321.39 | 374.37  | 297.75 | 349.51   | 310.07 | 316.45 | 353.79 |
+| 1u / 0.4u | 3 fF | 583.83 | 664.91  | 533.98 | no value | 552.83 | 556.84 | 639.93 |
+| 1u / 0.4u | 5 fF | 752.10 | 846.83  | 682.34 | 821.95   | 703.78 | 707.08 | 819.07 |
+| 1u / 0.4u | 8 fF | 995.11 | 1114.4  | 899.14 | 1090.2   | 925.34 | 928.91 | 1080.7 |
+| 2u / 0.4u | 0    | 509.39 | 592.22  | 474.98 | 556.57   | 498.62 | 498.37 | 568.29 |
+| 2u / 0.4u | 5 fF | 886.36 | 1033.3  | 838.63 | no value | 868.66 | 865.07 | 1002.0 |
+
+The step up (0 to 255) settles in 8 to 25 ns in every run, because out then joins the top of the
+ladder through switches at 7.2 kohm each. Two runs gave no value at slow_cold (ss, -40 C): with 3 fF
+on the 1 um switches and with 5 fF on the 2 um switches, the transient's initial `.op` failed
+("Transient op failed, timestep too small"), where the same netlists ran at the other six corners
+and the 0, 5 and 8 fF variants ran at slow_cold. They are listed here as not measured.
+
+A 2 um switch halves the on resistance but doubles the junction capacitance on every tap and tree
+node, and settles 58 % slower without wiring; the 1 um switch stays. The settling grows by about
+90 to 100 ns for each fF a node at ss: 5 fF gives 846.83 ns, under the gate's 1000 ns, and 8 fF
+1114.4 ns, over it but under the row's 2000 ns.
+
+**Edges.** The bench's edges are 0.5 ns, not the 1 ns of section 1.3b. With 1 ns, 1.1 ns and 2 ns
+edges ngspice stopped at ff (and at the fast_mos_slow_res crossing) 30 % into the rising edge, as
+the code passed 1.08 V: "Timestep too small; time = 1.003e-07, timestep = 1.25e-20: trouble with
+node xdut.xladder.n_1" (`signoff run signoff/dac.toml` at commit 24aad57, and ngspice run
+directly on its deck with gear integration, itl4 = 100, reltol = 1e-4, vntol = 1e-5, trtol = 7, gmin = 1e-10, chgtol = 1e-12 or
+pivtol = 1e-20; with the shunt it passed the rising edge and stopped on the falling one). At 0.5 ns
+it runs. Where both edges ran, they gave the same figure within 2 %: 372.85 ns (1 ns) against
+374.37 ns (0.5 ns) at ss and 315.43 ns against 321.39 ns at tt (`signoff run signoff/dac.toml` at
+commit 24aad57, and the table above). The pivot tolerance below leaves the figures as they were:
+the same seven corners without it gave the same values at the six that ran.
+
+**Pivots.** The settle, ladder and decode benches set `.option pivtol=1e-20`. At the slow_cold
+crossing the settle bench's initial `.op` was still in gmin stepping after 10 minutes with the
+default pivot tolerance; with 1e-20 the whole run took 10.6 s (ngspice run directly, on one
+core, on the run's deck of commit c17ae20). At ff an `.op` of the DAC at code 0 took 1.7 s with the default
+(38 iterations, 1.0 s of them in factoring) against 0.3 s with 1e-20.
+
+**Hand check.** At ss an element is 1217 ohm (the model's r_dc at 125 C, wcs), so the ladder is
+623 kohm. Each element's ends carry 2 x (90 aF/um2 x 2.43 um2 + 25 aF/um x 5.86 um) = 0.73 fF
+(the kit's rppd area and perimeter terms), and each tap one switch's drain junction and overlap,
+0.34 + 0.17 fF (PSP's cjd and cgdol at ss), about 0.51 pF on the ladder in all. Its slowest mode is
+R C / pi^2 = 31.9 ns. Out (50 fF and the on path, about 57 fF) charges through the ladder's
+middle, R / 4 = 156 kohm, and eight switches at 32.2 kohm each (one 1u / 0.4u switch at 1.5 V,
+gate at 0, ss), 23.6 ns. With the two time constants added, 55.5 ns, a step of 255 LSB settles to
+0.5 LSB in 55.5 ns x ln(510) = 346 ns, against 374.37 ns simulated (simulated / hand 1.08).
+
+## 5. Decode
+
+The decode bench runs one `.op` a code: for each of the 256 codes, `alterparam` writes the code's
+bits and `reset` makes the bits' sources and the `.nodeset` of their complements take them; the DC
+guard checks each solution, and err_lsb is the largest abs(V(out) - V(tap k)) over the codes. The
+figures below are from `signoff sim signoff/dac.toml decode --corner tt,ss,ff` at commit e51d92c
+and `signoff sim signoff/study_dac.toml decode --corner slow_cold,fast_hot_low,slow_mos_fast_res,
+fast_mos_slow_res -j 2 --out build/study/dac/decode_x` at commit d7f1495, nominal devices.
+
+| Corner | err_lsb (LSB) | Worst code | Run time (s) |
+|--------|---------------|------------|--------------|
+| tt                | 4.32e-5  | 255 | 331 |
+| ss                | 0.00894  | 255 | 317 |
+| ff                | 6.62e-5  | 255 | 450 |
+| slow_cold         | no value | -   | 440 (stopped at code 17) |
+| fast_hot_low      | 0.0378   | 255 | 309 |
+| slow_mos_fast_res | 0.00894  | 255 | 292 |
+| fast_mos_slow_res | 6.64e-5  | 255 | 318 |
+
+The run times are wall-clock, three or two runs at a time on a machine with other work. At the
+slow_cold crossing (ss, -40 C) each code's `.op` went into dynamic gmin stepping (24 s a code), and
+at code 17 it failed: dynamic and true gmin stepping, source stepping and the transient `.op` all
+stopped ("Transient op failed, timestep too small"). That code alone was then run with the deck's
+options changed, with ngspice directly: without the pivot tolerance and with gmin = 1e-11 it failed
+the same way; with the shunt it converged (codes 17 and 18, 32 s a code, err_lsb 1.2e-4).
+The whole slow_cold run was then made with the shunt added to the deck (ngspice run directly on the
+deck of commit d7f1495, one core): all 256 codes converged, 17 s a code, and err_lsb is 0.0125 LSB
+at code 255. The shunt adds an error of its own (attempt 4 below), so this figure is the shunt's
+bench, not the row's; without the shunt slow_cold gives no value.
+
+The error is largest hot and with fast transistors (0.0378 LSB at fast_hot_low, ff at 125 C), and
+always at code 255; that points at the leakage of the switches, which flows through the on path,
+but no run here separates the junctions' share from the channels'.
+
+Section 1.3b names one `.dc` sweep of a code voltage decoded into the bits by ideal sources, taking
+25 s for all 256 codes (design review R21). On the committed schematic it did not run, and four
+forms were tried before the one above. Their records follow.
+
+| Attempt | Form                                                                  | Result |
+|---------|-----------------------------------------------------------------------|--------|
+| 1       | one `.dc` sweep of the code voltage, B sources decoding the bits, shunt | the first point was still in gmin stepping after 101 s of CPU at tt (`signoff sim signoff/dac.toml decode --corner tt`, commit 37a4579); run with ngspice directly, an `.op` of the same deck converged in 0.36 s and the same `.dc` went into gmin stepping at its first point with and without the shunt, and with itl2 = 300: the complements' `.nodeset` is not held at a `.dc` sweep's first point |
+| 2       | nested supply ramp (`dc Vdd 0 vdd vdd/10 Vcode 0 255 1`), or a bench source pulling the complements to their ideal values (`dc Vhs 1 0 -0.25 Vcode 0 255 1`), or the codes in Gray order | each fell into gmin stepping at its first points (a singular matrix at the ladder's r3_cmc nodes at 0 V in the supply ramp); stopped after 0.5 to 5 minutes of CPU (ngspice run directly at tt) |
+| 3       | one `.op` a code after `alter` of the bits' sources, no reset          | 11 to 20 s a code at tt and ff: each `.op` starts from the previous code's solution, where a bit's old complement leaves a level with both switches on or both off, and goes into gmin stepping (3 to 5 codes a corner, ngspice run directly on the decks of commit e51d92c) |
+| 4       | one `.op` a code after `reset`, with the shunt (`rshunt = 1e12`)       | every `.op` in gmin stepping, 13.4 s a code at tt and 13.9 s at ff (as R21 found), and err_lsb 0.0024 LSB at tt over 20 codes against 6.5e-6 LSB without (ngspice run directly, commit e51d92c) |
+| 5       | one `.op` a code after `reset`, its own `.nodeset`, no shunt (chosen) | 1.2 to 1.8 s a code; the table above |
+
+A transient staircase (2 us a code) was also tried: 37 points a code, stopped by "timestep too
+small" at 126 us at tt, and 1.1 mV (0.19 LSB) from the tap at code 128 at ss where the `.op` gives
+2 uV; it is no measure of the DC error.
+
+The decode bench therefore misses the cost that the work item sets (about 25 s a corner): it takes
+5 to 8 minutes a corner, and swapped_select repeats it.
+
+## 6. The shunt
+
+The DAC's benches carry no `option rshunt=1e12`, which section 1.2 of "Koral: architecture and
+plan" sets on every bench that solves DC points (for the extracted comparator, R17). In the ladder
+bench the 1 TOhm from every node to ground draws up to 3.3 pA a node, and the ladder's resistance
+turns these currents into an INL of 0.0386 LSB at tt without mismatch (tap0 0.0367 LSB low),
+against 0.00062 LSB without the shunt (`signoff sim signoff/dac.toml ladder --corner tt --samples
+0` at commit d7f1495, and its deck with the shunt line added, run with ngspice directly). As a hand
+calculation, the 511 ladder nodes' currents through the chain's resistance lower tap0 by 0.0092
+LSB, and the two inner nodes of each r3_cmc element triple that to about 0.028 LSB; the mux's
+nodes, which hang on the taps, are left out of that sum. In the decode bench the shunt sends every `.op` into gmin stepping (section 5,
+attempt 4). The DC guard still checks every solution of the ladder and decode benches.
+
+## 7. Gate
+
+The gate is listed below with the figures of sections 2 to 5 for the chosen design (e4, 1u / 0.4u
+switches).
+
+| Gate item                                          | Bound    | Figure                                                  | Met |
+|----------------------------------------------------|----------|---------------------------------------------------------|-----|
+| INL, mean + 3 sigma of 200 samples, tt, ss, ff     | 0.4 LSB  | 0.326 LSB at ss                                         | yes |
+| DNL, mean + 3 sigma of 200 samples, tt, ss, ff     | 0.08 LSB | 0.0350 LSB at ss                                        | yes |
+| Settling at ss with 5 fF on each tap and tree node | 1000 ns  | 846.83 ns                                               | yes |
+| Ladder current at ff                               | 9 uA     | 7.07 uA                                                 | yes |
+| Decode at every corner and crossing                | 0.05 LSB | 0.0378 LSB at fast_hot_low; slow_cold not measured      | no  |
+
+The decode item is missed only in that its bench gives no value at slow_cold; the records of the
+attempts there are in section 5, and the one run that converged (with the shunt) gave 0.0125 LSB.
+It stays open under crossings:thr_dac in signoff/pending.
+
+The wiring budget for the layout is therefore 5 fF or less on each tap and tree node, as section 2.1
+of the plan holds; at 8 fF the settling passes 1000 ns at ss but stays under the 2000 ns limit.
+
+## 8. Cost
+
+The DAC's sign-off was timed in `.ci/run` on a clean clone, on two cores (`taskset -c 0,1`), with the
+other sign-offs. The runs are listed below.
+
+| Commit  | make test                                   | .ci/run, wall | CPU (user + sys) | dac spec | dac faults |
+|---------|---------------------------------------------|---------------|------------------|----------|------------|
+| bd3610c | three sign-offs in turn                     | 55 min 12 s   | 81 min 34 s      | 887 s    | 1087 s     |
+| 5ea35bd | the dac sign-off beside primitives and cfd   | 51 min 29 s   | 90 min 47 s      | 1524 s   | 1231 s     |
+
+Of the DAC's 33 minutes in turn, the decode runs take most: 256 `.op` and resets a corner, at tt,
+ss and ff, and again for swapped_select. The work item asked for about 25 s a corner; section 5
+gives why no form of the bench that ran came near it. In turn, the sign-offs left a quarter of the
+two cores idle (81.6 CPU minutes in 55.2 minutes), so make test now runs the dac sign-off beside
+the other two (its own times then grow, as it shares the cores). That gains about 4 minutes, not
+more: swapped_select runs its three decode corners two at a time, and its ff run, which starts
+when the ss run ends and is the slowest alone (450 s), ends the whole run (14 minutes at 5ea35bd,
+sharing the cores). `.ci/run` stays above the 45 minutes aimed at, under the 60 allowed.
