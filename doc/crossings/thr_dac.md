@@ -36,7 +36,7 @@ the other 27.
 At the two hot crossings tap0 sits 0.027 LSB (fast_hot_low) and 0.022 LSB (slow_mos_fast_res) high
 without any mismatch, against -0.0006 LSB at the cold ones. That points at current leaking from the
 switches' n-wells on vdd into the taps at 125 C; no run here separates it from the rppd's own
-temperature terms. It adds to the INL row when hot: the study gives 0.326 LSB at ss against
+temperature terms. It adds to the INL row when hot: the sizing study gives 0.326 LSB at ss against
 0.309 LSB at tt.
 
 ## 3. Open
@@ -51,5 +51,5 @@ minutes and the transient `.op` was stopped there. With r3_cmc loaded first and 
 it, the same deck converged in 2 s (inl_lsb 0.2682). The order changes only the order in which ngspice loads the devices, so the
 solution at this crossing is on the edge of what the solver resolves, and the crossing's ladder row
 is reported here as not measured. In the decode bench at slow_cold the `.op` of code 17 failed in
-the same way (study, section 5); with the shunt added to that deck every code converged (17 s a code) and gave 0.0125 LSB, a figure of another bench. The crossings are to be run again on the extracted DAC,
+the same way ("Threshold DAC sizing study", section 5); with the shunt added to that deck every code converged (17 s a code) and gave 0.0125 LSB, a figure of another bench. The crossings are to be run again on the extracted DAC,
 and crossings:thr_dac stays in signoff/pending for slow_cold.

@@ -47,7 +47,7 @@ greatest ladder current of the samples.
 | e6, 1.5u x 6u | 9        | ss     | 0.217     | 0.0224    | 4.867               |
 | e6, 1.5u x 6u | 9        | ff     | 0.196     | 0.0220    | 7.233               |
 
-The hand estimate of section 1.3b takes the element's relative sigma s from the kit's rppd
+The hand estimate of the plan's section 1.3b takes the element's relative sigma s from the kit's rppd
 mismatch (1.5 % of sheet resistance for one square um, 0.01 um of width and of length, diluted by
 the heads' 2 x 35 ohm um / w): the sigma of tap j's deviation is s sqrt(j (512 - j)/512) LSB,
 11.31 s at tap0. The estimates are listed below against the simulated INL at tt.
@@ -69,10 +69,10 @@ commit c17ae20) gave a sigma of 0.0917 LSB and a mean of -0.0014 LSB, against 11
 
 The ladder current is greatest at ff (bcs resistors, 3.6 V): 7.07 uA for e4 and 7.23 uA for e6,
 against the gate's 9 uA and the row's 10 uA; e3 draws 9.19 uA and misses the gate (section 2's
-runs). As a hand calculation at tt, an e4 element is 260 ohm/sq x 4 / 1.012 + 2 x 35 ohm um / 1 um = 1097.7 ohm
-(instance width w + 6 nm and the model's xw another 6 nm), so 512 elements draw 3.3 V / 562.0 kohm
-= 5.872 uA, against 5.839 to 5.850 uA over the 200 samples. The same sum is held in CI
-by tests/test_dac.py (`test_ladder_on_the_kit_at_tt`, within 1 %). Without mismatch the bench gives
+runs). As a hand calculation at tt, an e4 element is 260 ohm/sq x 4 / 1.012 + 2 x 35 ohm um / 1 um =
+1097.7 ohm (instance width w + 6 nm and the model's xw another 6 nm), so 512 elements draw 3.3 V / 562.0 kohm
+= 5.872 uA, against 5.839 to 5.850 uA over the 200 samples. The same sum is held in CI by
+tests/test_dac.py (`test_ladder_on_the_kit_at_tt`, within 1 %). Without mismatch the bench gives
 5.8718 uA (`signoff sim signoff/dac.toml ladder --corner tt --samples 0`, commit d7f1495).
 
 ## 4. Settling
@@ -110,7 +110,7 @@ node, and settles 58 % slower without wiring; the 1 um switch stays. The settlin
 90 to 100 ns for each fF a node at ss: 5 fF gives 846.83 ns, under the gate's 1000 ns, and 8 fF
 1114.4 ns, over it but under the row's 2000 ns.
 
-**Edges.** The bench's edges are 0.5 ns, not the 1 ns of section 1.3b. With 1 ns, 1.1 ns and 2 ns
+**Edges.** The bench's edges are 0.5 ns, not the 1 ns of the plan's section 1.3b. With 1 ns, 1.1 ns and 2 ns
 edges ngspice stopped at ff (and at the fast_mos_slow_res crossing) 30 % into the rising edge, as
 the code passed 1.08 V: "Timestep too small; time = 1.003e-07, timestep = 1.25e-20: trouble with
 node xdut.xladder.n_1" (`signoff run signoff/dac.toml` at commit 24aad57, and ngspice run
@@ -170,7 +170,7 @@ The error is largest hot and with fast transistors (0.0378 LSB at fast_hot_low, 
 always at code 255; that points at the leakage of the switches, which flows through the on path,
 but no run here separates the junctions' share from the channels'.
 
-Section 1.3b names one `.dc` sweep of a code voltage decoded into the bits by ideal sources, taking
+The plan's section 1.3b names one `.dc` sweep of a code voltage decoded into the bits by ideal sources, taking
 25 s for all 256 codes (design review R21). On the committed schematic it did not run, and four
 forms were tried before the one above. Their records follow.
 
