@@ -54,8 +54,9 @@ Xdut top bot b0 b1 b2 b3 b4 b5 b6 b7 out vdd 0 thr_dac
 .control
 * A .dc sweep of the code falls into gmin stepping at its first point,
 * where the complements' .nodeset is not held (over 100 s at tt), and an .op
-* from another code's .nodeset takes 14 s; each code's .op from its own
-* .nodeset takes 0.1 to 0.3 s, and the reset that sets it about 0.8 s
+* started from the previous code's solution takes 11 to 20 s; each code's .op
+* from its own .nodeset takes 0.1 to 0.8 s, and the reset that sets it about
+* 0.8 s
 * ("Threshold DAC sizing study", section 5).
 setcs sourcepath = ( $sourcepath ../.. )
 set guard_nets = ( top bot out b0 b1 b2 b3 b4 b5 b6 b7 )
