@@ -324,7 +324,9 @@ the part is not built yet, the step of that plan (section 3) that will.
        gain, delay and supply decks on the model at tt: delay +4.7 % and +3.6 %, dispersion -3.1 %
        and -5.8 %, gain and supply within 0.01 (``make test`` at the commit that adds views/model.py). tests/test_model.py: the
        time constant doubled fails, a missing .osdi or figure fails. signoff/pending keeps
-       handover:cfd_frontend:veriloga for the front-end module, which no deck runs yet.
+       handover:cfd_frontend:veriloga for the front-end module: on walk.sp at tt its walk is
+       -20.4 % and its triggers at 200 and 500 mV +10.2 and +11.8 % from the extracted run's
+       (views/model_check.py, listed misses).
    * - R25
      - Full scale did not fit the ss supply: with 0.5 pF of storage, 1 pC swings the anode 2 V
        below vref and out 1 V above it. At vref 1.7 V the anode reaches -0.3 V, where an unselected

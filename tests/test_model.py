@@ -32,10 +32,16 @@ model_check = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(model_check)
 
 
-def run_logs(folder, drop=None):
+# walk.sp's prints at tt on the extracted front end (signoff run signoff/cfd.toml, commit fcfb830)
+WALK = [("trig_50mv_ps", 1241.88), ("trig_100mv_ps", 1187.22), ("trig_200mv_ps", 1135.21),
+        ("trig_500mv_ps", 1073.12), ("walk_ps", 168.76)]
+
+
+def run_logs(folder, drop=None, walk=WALK):
     """A sign-off run's spec folder whose tt logs print the committed table's figures, as signoff does."""
     table = tomllib.loads(FIGURES.read_text())["comparator"]
     prints = {
+        "walk":   walk,
         "gain":   [("gain_db", table["gain_db"])],
         "delay":  [("tpd_10mv_ns", table["tpd_10mv_rise_ns"]), ("tpd_10mv_ns", table["tpd_10mv_fall_ns"]),
                    ("dispersion_ns", table["dispersion_rise_ns"]), ("dispersion_ns", table["dispersion_fall_ns"])],
@@ -75,6 +81,20 @@ def test_generated_model_passes(osdi, tmp_path):
     assert "model check: PASS" in output
     for figure in ("gain", "delay_10mv_rise", "delay_10mv_fall", "dispersion_rise", "dispersion_fall"):
         assert re.search(rf"(?m)^{figure}\s.*pass$", output), output
+    # the front-end module's walk misses the extracted run's by about 20 %: listed, not failing
+    assert re.search(r"(?m)^walk\s.*miss \(signoff/pending\)$", output), output
+    assert "open misses of the front-end module" in output
+
+
+def test_front_end_rows_within_their_limits_list_no_miss(osdi, tmp_path):
+    # extracted prints equal to what the module itself gives at tt
+    own = [("trig_50mv_ps", 1333.73), ("trig_100mv_ps", 1291.98), ("trig_200mv_ps", 1250.97),
+           ("trig_500mv_ps", 1199.45), ("walk_ps", 134.28)]
+    code, output = check(osdi, run_logs(tmp_path, walk=own))
+    assert code == 0, output
+    for figure in ("trigger_50mv", "trigger_500mv", "walk"):
+        assert re.search(rf"(?m)^{figure}\s.*pass$", output), output
+    assert "open misses" not in output
 
 
 # ----------------------------------------------------------------------
@@ -108,6 +128,19 @@ def test_run_missing_a_figure_fails(osdi, tmp_path):
     assert re.search(r"(?m)^dispersion_fall\s.*figure missing$", output), output
 
 
+def test_run_missing_a_walk_figure_fails(osdi, tmp_path):
+    # a non-gating row still fails when its figure is missing
+    code, output = check(osdi, run_logs(tmp_path, walk=WALK[:-1]))
+    assert code == 1, output
+    assert re.search(r"(?m)^walk\s.*figure missing$", output), output
+
+
+def test_missing_walk_log_fails(osdi, tmp_path):
+    code, output = check(osdi, run_logs(tmp_path, drop="walk"))
+    assert code == 1, output
+    assert "no extracted run log" in output
+
+
 def test_missing_run_log_fails(osdi, tmp_path):
     code, output = check(osdi, run_logs(tmp_path, drop="supply"))
     assert code == 1, output
@@ -130,6 +163,8 @@ def one_row(figure, model, extracted):
     ("delay_10mv_fall", 2.016, 2.016 * 1.099, 2.016 * 1.101), # 10 %
     ("dispersion_rise", 1.276, 1.276 * 0.801, 1.276 * 0.799), # 20 %
     ("supply_above",    0.8035, 0.8035 * 1.049, 0.8035 * 1.051), # 5 %
+    ("trigger_200mv",   1135.2, 1135.2 * 1.099, 1135.2 * 1.101), # 10 %
+    ("walk",            168.76, 168.76 * 0.801, 168.76 * 0.799), # 20 %
 ])
 def test_comparison_just_inside_and_past_each_limit(figure, extracted, inside, outside):
     assert one_row(figure, inside, extracted)[-1] is True

@@ -16,21 +16,32 @@ RUN     = ROOT / "build" / "signoff" / "cfd" / "spec"
 CORNER  = "tt"
 OSDI    = ROOT / "build" / "views" / "cfd_frontend.osdi"
 WRAPPER = ROOT / "views" / "cfd_comparator_model.spice"
+FRONT   = ROOT / "views" / "cfd_frontend_model.spice"
 BENCHES = ROOT / "benches" / "cfd"
 NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-DECKS   = ["gain", "delay", "supply"]
+DECKS   = ["gain", "delay", "supply", "walk"]
 TIMEOUT = 120
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# figure, printed name, index among its prints, limit, relative
+# figure, printed name, index among its prints, limit, relative, gating.
+# The comparator's rows gate. The front-end module's rows (walk.sp on
+# cfd_frontend_model, attenuator included) hold each trigger time to the
+# delay's 10 % and the walk to the dispersion's 20 %; out of them they are
+# misses listed in signoff/pending (handover:cfd_frontend:veriloga), which
+# do not fail the check. A missing figure fails on every row.
 ROWS = [
-    ("gain",            "gain_db",       0, 1.0,  False),
-    ("delay_10mv_rise", "tpd_10mv_ns",   0, 0.10, True),
-    ("delay_10mv_fall", "tpd_10mv_ns",   1, 0.10, True),
-    ("dispersion_rise", "dispersion_ns", 0, 0.20, True),
-    ("dispersion_fall", "dispersion_ns", 1, 0.20, True),
-    ("supply_below",    "idd_ma",        0, 0.05, True),
-    ("supply_above",    "idd_ma",        1, 0.05, True),
+    ("gain",            "gain_db",       0, 1.0,  False, True),
+    ("delay_10mv_rise", "tpd_10mv_ns",   0, 0.10, True,  True),
+    ("delay_10mv_fall", "tpd_10mv_ns",   1, 0.10, True,  True),
+    ("dispersion_rise", "dispersion_ns", 0, 0.20, True,  True),
+    ("dispersion_fall", "dispersion_ns", 1, 0.20, True,  True),
+    ("supply_below",    "idd_ma",        0, 0.05, True,  True),
+    ("supply_above",    "idd_ma",        1, 0.05, True,  True),
+    ("trigger_50mv",    "trig_50mv_ps",  0, 0.10, True,  False),
+    ("trigger_100mv",   "trig_100mv_ps", 0, 0.10, True,  False),
+    ("trigger_200mv",   "trig_200mv_ps", 0, 0.10, True,  False),
+    ("trigger_500mv",   "trig_500mv_ps", 0, 0.10, True,  False),
+    ("walk",            "walk_ps",       0, 0.20, True,  False),
 ]
 
 
@@ -42,13 +53,14 @@ class CheckError(Exception):
 # Runs
 # ----------------------------------------------------------------------
 def prepare(folder, osdi):
-    """A copy of the decks whose include of the comparator reads the model's wrapper."""
+    """A copy of the decks whose includes of the comparator and the front end read the model's wrappers."""
     (folder / "benches" / "cfd").mkdir(parents=True)
     (folder / "cfd").mkdir()
     for deck in DECKS:
         shutil.copy(BENCHES / f"{deck}.sp", folder / "benches" / "cfd")
     shutil.copy(BENCHES / "dc_guard.ctl", folder / "benches" / "cfd")
     shutil.copy(WRAPPER, folder / "cfd" / "cfd_comparator.spice")
+    shutil.copy(FRONT, folder / "cfd" / "cfd_frontend.spice")
     (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath {NGSPICE / 'models'} )\n"
                                        f"osdi '{NGSPICE / 'osdi' / 'r3_cmc.osdi'}'\n"
                                        f"osdi '{osdi.resolve()}'\n")
@@ -97,38 +109,39 @@ def extracted(run):
 # Comparison
 # ----------------------------------------------------------------------
 def compare(values, reference):
-    """One row per figure: name, model, extracted, miss, limit and pass; None for a missing figure."""
+    """One row per figure: name, model, extracted, miss, limit, relative, gating and pass; miss None
+    for a missing figure."""
     rows = []
-    for figure, name, index, limit, relative in ROWS:
+    for figure, name, index, limit, relative, gating in ROWS:
         found = values.get(name, [])
         model = found[index] if index < len(found) else None
         found = reference.get(name, [])
         extracted = found[index] if index < len(found) else None
         if model is None or extracted is None or (relative and extracted == 0):
-            rows.append((figure, model, extracted, None, limit, relative, False))
+            rows.append((figure, model, extracted, None, limit, relative, gating, False))
             continue
         miss = (model - extracted) / extracted if relative else model - extracted
-        rows.append((figure, model, extracted, miss, limit, relative, abs(miss) <= limit))
+        rows.append((figure, model, extracted, miss, limit, relative, gating, abs(miss) <= limit))
     return rows
 
 
 def report(rows):
     print(f"{'figure':<18}{'model':>10}{'extracted':>11}{'miss':>11}{'limit':>9}  verdict")
-    for figure, model, extracted, miss, limit, relative, passed in rows:
+    for figure, model, extracted, miss, limit, relative, gating, passed in rows:
         if miss is None:
             print(f"{figure:<18}{'-':>10}{str(extracted):>11}{'-':>11}{'':>9}  fail: figure missing")
             continue
         unit = "%" if relative else "dB"
         scale = 100 if relative else 1
         print(f"{figure:<18}{model:>10.4f}{extracted:>11.4f}{miss * scale:>8.2f} {unit:<2}"
-              f"{limit * scale:>6.3g} {unit:<2}  {'pass' if passed else 'fail'}")
+              f"{limit * scale:>6.3g} {unit:<2}  {'pass' if passed else 'fail' if gating else 'miss (signoff/pending)'}")
 
 
 # ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the gain, delay and supply decks on the model at tt "
+    parser = argparse.ArgumentParser(description="Run the gain, delay, supply and walk decks on the model at tt "
                                                  "and hold them to the extracted sign-off run's figures.")
     parser.add_argument("--osdi", type=Path, default=OSDI)
     parser.add_argument("--run", type=Path, default=RUN, help="the sign-off run's spec folder")
@@ -154,11 +167,14 @@ def main(argv=None):
 
     rows = compare(printed(outputs), reference)
     report(rows)
-    failed = [row[0] for row in rows if not row[-1]]
+    failed = [row[0] for row in rows if not row[-1] and (row[6] or row[3] is None)]
+    missed = [row[0] for row in rows if not row[-1] and not row[6] and row[3] is not None]
     print(f"decks ran in {seconds:.1f} s")
     if failed:
         print("model check: FAIL (" + ", ".join(failed) + ")")
         return 1
+    if missed:
+        print("model check: open misses of the front-end module, listed in signoff/pending (" + ", ".join(missed) + ")")
     print("model check: PASS")
     return 0
 

@@ -27,7 +27,7 @@ judge (a tool: row); the rows of releases 0.5 and 0.6 stand for blocks that are 
 | Row                              | Reason                                                             |
 |----------------------------------|--------------------------------------------------------------------|
 | cfd:faults:half_tail             | out of reach after three recorded attempts: with rppd loads half_tail lowers gm, not R C, and leaves the 10 mV delay at 2.372 ns at ss against the 3 ns limit ("Comparator sizing study", sections 7, 9 and 14.3) |
-| handover:cfd_frontend:veriloga   | the model's front-end module, with the attenuator, is run by no deck yet, and the model is compared with the figures of an earlier run |
+| handover:cfd_frontend:veriloga   | the model's front-end module, run in the walk deck at tt, misses the extracted walk by -20.4 % against 20 % and the triggers at 200 and 500 mV by +10.2 and +11.8 % against 10 % ("cfd_frontend: front end of the constant-fraction discriminator", section 6.1) |
 
 Besides the pending list, two of the project's own budgets are not met. The comparator's first
 inter-stage node carries 18.6 fF against the 14 fF wiring budget of design review R18, and the

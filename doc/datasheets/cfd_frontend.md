@@ -147,5 +147,24 @@ below, from `make test` at commit 5ea35bd.
 | Supply current          | 0.8035 mA | 0.8035 mA | 0.0 %      | 5 %     |
 
 The model is the same on both edges and ignores the trim code. The decks run the comparator's part
-through views/cfd_comparator_model.spice. The front-end module cfd_frontend_model is run by no
-deck yet.
+through views/cfd_comparator_model.spice. The front-end module cfd_frontend_model, attenuator
+included, runs in the walk deck through views/cfd_frontend_model.spice; each trigger time is held to
+the delay's 10 % and the walk to the dispersion's 20 %. Its rows are given below, from
+`.venv/bin/python views/model_check.py --run DIR` at the commit that adds them, where DIR is the
+spec folder of `signoff run signoff/cfd.toml` in `.ci/run` at commit fcfb830. Three rows miss; they
+are listed in signoff/pending (handover:cfd_frontend:veriloga) and do not fail `make test`, while a
+missing figure does.
+
+| Figure                  | Model      | Extracted  | Difference | Limit   |
+|-------------------------|------------|------------|------------|---------|
+| Trigger at 50 mV        | 1333.7 ps  | 1241.9 ps  | +7.4 %     | 10 %    |
+| Trigger at 100 mV       | 1292.0 ps  | 1187.2 ps  | +8.8 %     | 10 %    |
+| Trigger at 200 mV       | 1251.0 ps  | 1135.2 ps  | +10.2 %    | 10 %    |
+| Trigger at 500 mV       | 1199.5 ps  | 1073.1 ps  | +11.8 %    | 10 %    |
+| Walk                    | 134.3 ps   | 168.8 ps   | -20.4 %    | 20 %    |
+
+The stages' time constant sets the walk almost alone: at tt the module's walk is 133.2 ps with the
+tanh limit at 1.0 V and 133.9 ps at 2.0 V, 126.2 ps with a stage gain of 3.5 and 133.8 ps at 2.5,
+but 107.0 ps with tau at 230 ps and 164.9 ps at 350 ps (ngspice run directly on walk.sp, one
+parameter changed at a time). Five equal poles fitted to step delays answer the pulse's ramp with a
+weaker slope dependence than the extracted comparator; the model stays as the plan specifies it.
