@@ -10,7 +10,7 @@ PRIMITIVES := koral_pair koral_mirror koral_string koral_ring_p koral_ring_n
 .PHONY: all primitives cfd dac views test signoff clean
 
 # Virtual environment and every cell
-all: $(VENV)/installed primitives cfd views
+all: $(VENV)/installed primitives cfd dac views
 
 $(VENV)/installed: pyproject.toml
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
@@ -44,11 +44,16 @@ cfd:
 
 # Threshold DAC
 #
-# Phony like cfd. The DAC is not drawn yet: its rows run on the committed
-# schematic dac/thr_dac.spice, which dac/thr_dac_gen.py writes and which this
-# target does not rewrite, so a planted fault in it stands.
+# Phony like cfd. The ladder is drawn from the committed schematic
+# dac/thr_dac.spice, which dac/thr_dac_gen.py writes and which this target does
+# not rewrite, so a planted fault in it stands and the layout follows it.
+# thr_dac is not drawn yet: its rows run on the schematic.
+DAC_BLOCKS := thr_ladder
+
 dac:
-	@echo "make dac: thr_dac has no layout yet; its rows run on dac/thr_dac.spice"
+	@for block in $(DAC_BLOCKS); do \
+	  PYTHONPATH=$(CURDIR) $(if $(wildcard $(PY)),$(PY),$(PYTHON)) dac/$$block.py || exit 1; \
+	done
 
 # Behavioural model of the front end, compiled for ngspice
 #

@@ -2,6 +2,7 @@
 # thr_dac_gen.py: writes the threshold DAC schematic
 # ----------------------------------------------------------------------
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -106,7 +107,7 @@ def dac():
 # ----------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------
-def netlist(sizes, wire_cap=None):
+def netlist(sizes, wire_cap=None, extracted_ladder=None):
     lines = [
         "* " + "-" * 70,
         "* thr_dac.spice: 8-bit threshold DAC, 512-element ladder",
@@ -119,7 +120,18 @@ def netlist(sizes, wire_cap=None):
     text = "\n".join(lines)
     if wire_cap:
         text = with_wiring(text, wire_cap)
+    if extracted_ladder:
+        text = with_ladder(text, extracted_ladder)
     return text
+
+
+def with_ladder(text, extracted):
+    """A study variant: the extracted thr_ladder subcircuit in place of the schematic's."""
+    found = re.search(r"(?ims)^\.subckt\s+thr_ladder\b.*?^\.ends\b[^\n]*", extracted)
+    if not found:
+        raise ValueError("the extracted netlist holds no thr_ladder subcircuit")
+    mine = re.search(r"(?ms)^\.subckt thr_ladder\b.*?^\.ends thr_ladder", text)
+    return text[:mine.start()] + found.group(0) + text[mine.end():]
 
 
 def with_wiring(text, wire_cap):
@@ -135,11 +147,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the threshold DAC's schematic.")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--wire-cap", help="a study variant with this capacitance on every tap and tree node")
+    parser.add_argument("--ladder", type=Path, help="a study variant with this extracted thr_ladder in place of the schematic's")
     for key, value in DEFAULTS.items():
         parser.add_argument("--" + key.replace("_", "-"), default=value)
     arguments = parser.parse_args(argv)
     sizes = {key: getattr(arguments, key) for key in DEFAULTS}
-    arguments.output.write_text(netlist(sizes, arguments.wire_cap))
+    extracted = arguments.ladder.read_text() if arguments.ladder else None
+    arguments.output.write_text(netlist(sizes, arguments.wire_cap, extracted))
     return 0
 
 

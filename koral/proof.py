@@ -53,9 +53,10 @@ def read_intent(path):
             for part in _parts(group):
                 if not (("net" in part and part.get("terminal") in ("g", "sd", "d", "s")) or
                         (isinstance(part.get("between"), list) and len(part["between"]) == 2) or
+                        (isinstance(part.get("chain"), list) and len(part["chain"]) == 2) or
                         (isinstance(part.get("g"), str) and isinstance(part.get("sd"), list) and len(part["sd"]) == 2)):
                     raise ProofError(f"intent {path}: group {part} needs terminal (g, d, s, sd) and net, between = "
-                                     f"[net, net], or g = net and sd = [net, net]")
+                                     f"[net, net], chain = [net, net], or g = net and sd = [net, net]")
     for ring in intent.get("ring", []):
         if ring.get("kind") not in ("ptap", "nwell") or not isinstance(ring.get("net"), str):
             raise ProofError(f"intent {path}: ring {ring} needs kind 'ptap' or 'nwell' and a net")
@@ -78,7 +79,7 @@ def intent_nets(intent):
     nets = set(intent["rails"])
     for matched in intent.get("matched", []):
         for group in (part for group in matched["groups"] for part in _parts(group)):
-            nets |= set(group.get("between", [])) | ({group["net"]} if "net" in group else set())
+            nets |= set(group.get("between", [])) | set(group.get("chain", [])) | ({group["net"]} if "net" in group else set())
             nets |= set(group.get("sd", [])) | ({group["g"]} if "g" in group else set())
     nets |= {ring["net"] for ring in intent.get("ring", [])}
     nets |= {net for pair in intent.get("pairs", []) for net in pair}
@@ -298,6 +299,10 @@ def members(extracted, group, labelled):
             return [d for d in extracted.devices if d["g"] == net and d["kind"] != "rppd"]
         # Source and drain can't be told apart by geometry, so d, s and sd all match either.
         return [d for d in extracted.devices if net in d["sd"]]
+    if "chain" in group:
+        # every resistor from start to end, across the labelled taps between them
+        start, end = group["chain"]
+        return _series(extracted.devices, start, end, {start, end})
     start, end = group["between"]
     return _series(extracted.devices, start, end, labelled)
 
