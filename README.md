@@ -14,8 +14,9 @@ comparator and attenuator of a constant-fraction discriminator for MCP readout.
                   # signoff/dac.toml beside them, then the offset runs against the trim search's
                   # fixture and the model against the extracted figures; prints signoff/pending last
 
-`make primitives` and `make cfd` rebuild their cells every time they are called; `make dac` builds
-nothing yet (the threshold DAC is not drawn, and its rows run on its schematic). CI runs `bash .ci/run`,
+`make primitives`, `make cfd` and `make dac` rebuild their cells every time they are called. `make dac`
+draws the DAC's ladder (thr_ladder); the DAC as a whole is not drawn yet, and its rows run on its
+schematic. CI runs `bash .ci/run`,
 which calls `make` and then `make test`.
 
 ## Sign-off
@@ -34,7 +35,7 @@ locked `signoff/*.limits.toml`, never edited here.
 ## Layout of the project
 
 - `koral/`: the library (kit, leaves, patterns, record, tiler, router, rings, gds, netlist, primitives,
-  block and its links, compose, schematic, proof, build) and the capacitance report `python -m
+  the folded ladder, block and its links, compose, schematic, proof, build) and the capacitance report `python -m
   koral.caps NETLIST`
 - `cells/`: one script a primitive; `netlists/`: their generated netlists (the LVS schematics)
 - `cfd/`: the CFD front end's schematics (the designer's SPICE, the LVS reference), the layout
@@ -42,7 +43,7 @@ locked `signoff/*.limits.toml`, never edited here.
   and the front end's `cfd/cfd_frontend.py` (comparator and attenuator in one cell, every port a pin
   on its edge); `cfd/study/`: the candidates of the comparator study
 - `dac/`: the threshold DAC's schematic `dac/thr_dac.spice` (ladder, mux tree, inverters), written by
-  `dac/thr_dac_gen.py` and committed with it
+  `dac/thr_dac_gen.py` and committed with it, and the ladder's layout script `dac/thr_ladder.py`
 - `benches/primitives/`, `benches/cfd/`, `benches/dac/`: ngspice decks; each runs from its own folder, as its header says;
   `benches/cfd/search_check.py` compares the offset runs with `tests/cases/offset_search/fixture.csv`
 - `views/`: the front end's hand-over views and their generators: xschem symbols (`views/symbols.py`),

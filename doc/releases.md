@@ -7,14 +7,14 @@ and what keeps it open.
 ## 1. Contents
 
 The releases of "Koral: architecture and plan", section 3, are listed below with their state at
-commit 86b9e69, and release 0.4's at commit 5ea35bd.
+commit 86b9e69, and release 0.4's at commit ab45051.
 
 | Release | Contents                                                                 | State on main                         |
 |---------|--------------------------------------------------------------------------|---------------------------------------|
 | 0.1     | the primitives koral_pair, koral_mirror, koral_string, koral_ring_p and koral_ring_n, their proof and benches | `signoff run signoff/primitives.toml` ends SIGNOFF PASS |
 | 0.2     | the comparator (five stages, bias, trim) and the attenuator on their extracted netlists, the planted faults | every row met; SIGNOFF OPEN with half_tail on the list |
 | 0.3     | the front end cfd_frontend (area and walk after extraction) and its hand-over views | area and walk met; the views as section 2 gives |
-| 0.4     | the threshold DAC, its ladder and mux                                    | schematic, benches and both faults; inl, dnl, decode, settling and ladder_current met on the schematic at tt, ss and ff ("Threshold DAC sizing study", section 7); not drawn, so no extracted row, no proof and no area |
+| 0.4     | the threshold DAC, its ladder and mux                                    | schematic, benches and both faults; inl, dnl, decode, settling and ladder_current met on the schematic at tt, ss and ff ("Threshold DAC sizing study", section 7); the ladder thr_ladder drawn and through drc, lvs, pex and its own proof rows, and its extracted netlist run in the ladder and settle benches ("Threshold DAC sizing study", section 9); the mux and the DAC as a whole not drawn, so no extracted DAC row, no DAC proof and no area |
 | 0.5     | the peak detector with its reset                                         | not built                             |
 | 0.6     | the anode pixel array, its charge amplifier and shift register           | not built                             |
 

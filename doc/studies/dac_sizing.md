@@ -5,7 +5,8 @@ an 8-bit binary tree of pmos switches, specified in "Koral: architecture and pla
 This study sizes its element and its switch on the schematic, against the gate that the DAC's work
 item (issue 26) sets before any layout, and records how the decode bench was made to run. Every
 figure below was simulated with the kit's models by `signoff sim`, on the schematic, at the commit
-named beside it. Nothing here is extracted: the DAC is not drawn yet.
+named beside it. Sections 2 to 8 are on the schematic; section 9 puts the drawn and extracted
+ladder (thr_ladder) in place of the schematic's, with the schematic's mux and inverters.
 
 ## 1. Chosen design
 
@@ -240,3 +241,68 @@ the other two (its own times then grow, as it shares the cores). That gains abou
 more: swapped_select runs its three decode corners two at a time, and its ff run, which starts
 when the ss run ends and is the slowest alone (450 s), ends the whole run (14 minutes at 5ea35bd,
 sharing the cores). `.ci/run` stays above the 45 minutes aimed at, under the 60 allowed.
+
+## 9. Extracted ladder
+
+thr_ladder is drawn by `dac/thr_ladder.py` with Koral's folded ladder (`koral/ladder.py`) from the
+sizes, chain, taps and dummies of the schematic's thr_ladder. Its 16 rows of 32 elements run as a
+serpentine from bot at the lower left, a dummy at each row end and the whole array in a p-tap ring
+on vss. Neighbouring elements are joined on Metal1 bars between their heads, and every row starts and
+ends on bottom heads, so each fold jumper climbs the gap between the row's last element and its
+dummy, 300 nm wide and 6.16 um long, to the next row's first bottom head. Taps are labelled on
+their bars, and a tap at a fold (tap0, tap32 to tap224) at its jumper's middle. In
+`signoff run signoff/dac.toml --only drc,lvs,pex` at commit ab45051 the cell passed drc, lvs (544
+devices and 259 ports) and pex (591.3 fF and 1243 resistors of wiring), in 6803 um2.
+
+The extracted netlist (build/signoff/dac/netlists/thr_ladder.spice) was put in place of the
+schematic's ladder by `dac/thr_dac_gen.py --ladder build/study/thr_ladder_pex.spice --output
+build/study/thr_dac_pex_ladder.spice`, and the ladder bench was run at commit ab45051 with
+
+    signoff sim signoff/study_dac.toml ladder --corner tt,ss,ff --samples 40 -j 3 \
+        -D candidate=build/study/thr_dac_pex_ladder.spice --out build/study/pex_ladder40
+
+and the same without the candidate for the schematic, and with `--samples 0` for both. The figures
+are listed below (mean + 3 sigma of 40 samples, in LSB; nominal without mismatch).
+
+| Ladder    | Corner | INL, 40 samples | DNL, 40 samples | INL, nominal | DNL, nominal | tap0, nominal | Current  |
+|-----------|--------|-----------------|-----------------|--------------|--------------|---------------|----------|
+| schematic | tt     | 0.339           | 0.0351          | 0.00062      | 0.0000048    | -0.00062      | 5.872 uA |
+| extracted | tt     | 0.277           | 0.0330          | 0.00183      | 0.00088      | -0.00068      | 5.862 uA |
+| schematic | ss     | 0.359           | 0.0356          | 0.0290       | 0.00021      | 0.0270        | 4.815 uA |
+| extracted | ss     | 0.293           | 0.0334          | 0.0298       | 0.00088      | 0.0270        | 4.804 uA |
+| schematic | ff     | 0.335           | 0.0347          | 0.00067      | 0.0000050    | -0.00067      | 7.099 uA |
+| extracted | ff     | 0.273           | 0.0326          | 0.0020       | 0.00097      | -0.00074      | 7.090 uA |
+
+Both ladders hold the inl and dnl limits (0.5 and 0.1 LSB) with room. The extracted netlist lists its
+devices in another order than the schematic, so a sample's draws fall on other elements and the two
+40-sample figures differ by sampling (sigma of a 40-sample sigma, about 11 %); the schematic's 200
+samples gave 0.309 to 0.326 LSB (section 2). The nominal runs compare like with like: the drawing
+adds 0.0009 LSB of DNL and up to 0.0013 LSB of INL, and lowers the current by 0.16 %.
+
+The settling at ss with the extracted ladder and the schematic's mux (`signoff sim
+signoff/study_dac.toml settle --corner ss --samples 0 -D candidate=build/study/thr_dac_pex_ladder.spice`,
+commit ab45051) is 360.04 ns (step up 17.19 ns), against 374.37 ns on the schematic. The kit's
+rppd takes off its heads' capacitance and contact resistance when an instance carries postsim = 1,
+as Magic writes it, and Magic's wiring of 0.51 fF on a tap comes in their place, so the ladder's
+node capacitance falls a little.
+
+**Wiring of the taps.** `.venv/bin/python -m koral.caps build/signoff/dac/netlists/thr_ladder.spice
+--budget 5 --node tap0 ... --node tap255` (commit ab45051) gives every tap within the 5 fF budget
+of the plan's section 2.1: 225 taps at 0.51 fF, 23 at 0.53 fF and the 8 taps at folds at 1.20 fF.
+The mux's share of the budget is what is left, 3.8 fF or more a tap.
+
+**Hand check, fold jumper.** Magic splits each tap's net at its label. A tap on a bar between two
+heads reads 5.367 ohm to each head (10.73 ohm in all) and a tap at a fold 6.387 ohm (12.77 ohm),
+both from the extracted netlist above. The bar's Metal1 from head centre to head centre is 2 um by
+300 nm, 6.7 squares, which at Magic's 110 mohm a square (the kit's extraction rules) is 0.73 ohm, so
+the two heads' contacts take 10.0 ohm. The jumper's Metal1 runs 1 um along each stub and 5.86 um up
+the riser, 26.2 squares or 2.88 ohm, against 12.77 - 10.0 = 2.77 ohm extracted (hand over
+extracted 1.04).
+
+**Hand check, DNL at a fold.** A fold tap sits in the middle of its jumper, so each step beside it
+carries half the jumper's excess over a bar, (2.77 - 0.73) / 2 = 1.02 ohm. An element is 1099.5 ohm at
+tt (3.3 V over 5.8622 uA and 512 elements), so a step beside a fold is 1.02 / 1099.5 = 0.00093 LSB
+long. The nominal run at tt, with the step of each tap printed (ngspice run directly on the run's
+deck), gives 0.000875 LSB on the steps beside tap0 and tap32 and 0.00005 LSB on a step inside a
+row such as tap100's; the largest step error, 0.00088 LSB, is beside tap224, a fold.
+
