@@ -302,6 +302,34 @@ def test_decode_bench_on_the_ideal_dac(tmp_path):
     assert figures["err_lsb"] < 1e-4
 
 
+def test_decode_bench_holders_carry_nothing_on_the_ideal_dac(tmp_path):
+    figures = ok(tmp_path, "decode.sp", stand_in(SCHEMATIC.read_text()))
+    assert figures["hold_na"] < 1e-3
+
+
+@pytest.mark.parametrize("bit", [0, 7])
+def test_decode_bench_stops_where_an_inverter_gives_its_bit(tmp_path, bit):
+    # a buffer in place of one inverter: its holder carries 3.3 V over 1 Mohm
+    text = stand_in(SCHEMATIC.read_text()).replace(f"Xinv{bit} b{bit} b{bit}b vdd vss thr_inv",
+                                                   f"Ebuffer{bit} b{bit}b vss b{bit} vss 1")
+    figures, output, failed = run_bench(tmp_path, "decode.sp", text)
+    assert failed and "err_lsb" not in figures
+    assert "holder carries" in output
+
+
+@pytest.mark.parametrize("offset_mv, passes", [(0.9, True), (1.1, False)])
+def test_decode_bench_holder_limit(tmp_path, offset_mv, passes):
+    # every inverter's level off by the offset: offset / 1 Mohm in each holder, against 1 nA
+    text = stand_in(SCHEMATIC.read_text()).replace("EI out vss vdd in 1",
+                                                   f"Voffset offset vss {offset_mv}m\nEI out offset vdd in 1")
+    figures, output, failed = run_bench(tmp_path, "decode.sp", text)
+    if passes:
+        assert not failed, output
+        assert figures["hold_na"] == pytest.approx(offset_mv, rel=1e-3)
+    else:
+        assert failed and "holder carries" in output
+
+
 def test_decode_bench_with_the_swapped_select_patch(tmp_path):
     figures = ok(tmp_path / "run", "decode.sp", stand_in(apply(tmp_path, "swapped_select").read_text()))
     # every code whose b0 and b1 differ is 1 LSB off
