@@ -37,6 +37,13 @@ Vb7 b7 0 {vdd * bit7}
 
 Xdut top bot b0 b1 b2 b3 b4 b5 b6 b7 out vdd 0 thr_dac
 
+* KLU is used in place of Sparse 1.3, which this ngspice takes by default.
+* At slow_cold (ss, -40 C) Sparse sent every code's .op into gmin stepping
+* and lost code 17, and KLU runs all 256 codes without stepping (314 s).
+* Note that KLU sets a .nodeset only on a node that already has a diagonal
+* entry in the matrix.
+.option klu
+
 * Sparse 1.3 takes pivots down to 1e-20: at ff, -40 C, the off switches'
 * conductances reorder the matrix at every iteration with the default 1e-13
 * (1.7 s an .op against 0.3 s)

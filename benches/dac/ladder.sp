@@ -27,6 +27,13 @@ Vb7 b7 0 0
 
 Xdut top bot b0 b1 b2 b3 b4 b5 b6 b7 out vdd 0 thr_dac
 
+* KLU is used in place of Sparse 1.3, which this ngspice takes by default.
+* Sparse lost 13 of 40 samples' .op at slow_cold (ss, -40 C), sample 1 after
+* 168 s of stepping, and KLU solves all 40 without stepping in 0.17 to 0.31 s.
+* Note that KLU sets a .nodeset only on a node that already has a diagonal
+* entry in the matrix.
+.option klu
+
 * Sparse 1.3 takes pivots down to 1e-20: at ff, -40 C, the off switches'
 * conductances reorder the matrix at every iteration with the default 1e-13
 * (1.7 s an .op against 0.3 s)
