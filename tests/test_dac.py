@@ -173,7 +173,9 @@ def test_swapped_select_exchanges_b0_and_b1_at_the_mux(tmp_path):
 # ideal conductances (1 kOhm on, 1 POhm off, on with the gate below vdd/2;
 # ngspice 's' switches crash under the benches' .nodeset), inverters
 # controlled sources. The benches' .lib lines are dropped: no kit device is
-# left.
+# left. Each inverter's output gets a resistor to vss, because under KLU a
+# .nodeset fails ("doAnalyses: out of memory") on a node with no diagonal
+# entry, and a controlled source alone makes none.
 R_UNIT = 1000.0
 
 
@@ -188,7 +190,7 @@ def stand_in(text, values=None):
     text = re.sub(r"(?m)^X(S\d+_\d+[AB])\s+(\S+)\s+(\S+)\s+(\S+)\s+vdd sg13_hv_pmos .*$",
                   r"B\1 \2 \4 I = (v(\2) - v(\4)) * (v(\3) < 1.65 ? 1e-3 : 1e-15)", text)
     text = re.sub(r"(?m)^XN out in vss vss sg13_hv_nmos .*\nXP out in vdd vdd sg13_hv_pmos .*$",
-                  "EI out vss vdd in 1", text)
+                  "EI out vss vdd in 1\nRI out vss 1e6", text)
     assert "rppd" not in text and "sg13_hv" not in text
     return text
 
