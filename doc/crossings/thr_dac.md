@@ -18,27 +18,31 @@ The settle and decode benches were run at the same crossings for the sizing stud
 sizing study", sections 4 and 5), and their figures are repeated here.
 
 At slow_cold the ladder lost 13 of its 40 samples and the decode bench gave no value (section 3).
-Once the ladder and decode benches solved with KLU (commit f48d9be), that crossing was run again at
-commit d80a7d3 with
+Once the ladder and decode benches solved with KLU (commit f48d9be), the ladder was run again at
+slow_cold at commit d80a7d3 with
 
     signoff sim signoff/study_dac.toml ladder supply --corner slow_cold --samples 0 -j 1
     signoff sim signoff/study_dac.toml ladder --corner slow_cold --samples 40 -j 1
-    signoff sim signoff/study_dac.toml decode --corner slow_cold --samples 0 -j 1
+
+and the decode bench, in the form that holds the complements (commit 849a8d6, "Threshold DAC
+sizing study", section 5), at every crossing at commit bf94b35 with
+
+    signoff sim signoff/study_dac.toml decode --corner tt,ss,ff,slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res --samples 0 -j 2
 
 ## 2. Results
 
 The figures are listed below. INL without mismatch comes from one run a crossing; the row figures
 are mean + 3 sigma of 40 samples, computed from the runs' logs with the sample sigma (the same sum
-gives signoff's 0.3095 LSB for the study's 200 samples at tt); the settling and decode figures are
-nominal, from the study's runs at commit d7f1495. The slow_cold row is from the runs of commit
-d80a7d3 given in section 1, except its settling time, which is the study's.
+gives signoff's 0.3095 LSB for the study's 200 samples at tt); the settling figures are nominal,
+from the study's runs at commit d7f1495, and the decode figures from the run of commit bf94b35
+given in section 1. The slow_cold ladder figures are from the runs of commit d80a7d3.
 
 | Crossing          | MOS | rppd | Supply | Temperature | INL, nominal (LSB) | INL row (LSB) | DNL row (LSB) | Ladder current (uA) | Settling (ns) | Decode (LSB) |
 |-------------------|-----|------|--------|-------------|--------------------|---------------|---------------|---------------------|---------------|--------------|
-| slow_cold         | ss  | wcs  | 3.0 V  | -40 C       | 0.00057            | 0.340         | 0.0351        | 4.907               | 349.51        | 3.55e-7      |
+| slow_cold         | ss  | wcs  | 3.0 V  | -40 C       | 0.00057            | 0.340         | 0.0351        | 4.907               | 349.51        | 3.22e-7      |
 | fast_hot_low      | ff  | bcs  | 3.0 V  | 125 C       | 0.0288             | 0.355         | 0.0352        | 5.817               | 310.07        | 0.0378       |
 | slow_mos_fast_res | ss  | bcs  | 3.0 V  | 125 C       | 0.0239             | 0.351         | 0.0352        | 5.817               | 316.45        | 0.00894      |
-| fast_mos_slow_res | ff  | wcs  | 3.6 V  | -40 C       | 0.00068            | 0.340         | 0.0351        | 5.889               | 353.79        | 6.64e-5      |
+| fast_mos_slow_res | ff  | wcs  | 3.6 V  | -40 C       | 0.00068            | 0.340         | 0.0351        | 5.889               | 353.79        | 6.69e-5      |
 
 At the two hot crossings tap0 sits 0.027 LSB (fast_hot_low) and 0.022 LSB (slow_mos_fast_res) high
 without any mismatch, against -0.0006 LSB at the cold ones. That points at current leaking from the
@@ -56,8 +60,8 @@ slow_cold converges without gmin or source stepping.
 The runs at slow_cold before and after the change are compared below. The ladder runs are
 `signoff sim signoff/study_dac.toml ladder --corner slow_cold --samples 40`, with `-j 2` on the
 files of commit d6bee09 and with `-j 1` at commit d80a7d3. The decode run under Sparse is the
-study's ("Threshold DAC sizing study", section 5, commit d7f1495), and the run under KLU is the one
-given in section 1.
+study's ("Threshold DAC sizing study", section 5, commit d7f1495); the run under KLU is the same
+bench (a reset and a `.nodeset` a code) on the files of commit d80a7d3.
 
 | Bench              | Sparse 1.3                                                                                                        | KLU                                              |
 |--------------------|-------------------------------------------------------------------------------------------------------------------|--------------------------------------------------|
@@ -88,9 +92,15 @@ against 331 to 500 s under Sparse (wall-clock, with other runs on the same cores
 The other three crossings were run again under KLU at commit d80a7d3 (`ladder supply --samples 0`
 and `ladder --samples 40`), and their ladder figures in section 2 are unchanged to the digits given.
 
-Both benches keep `.option pivtol=1e-20`, which serves Sparse. Under KLU, sample 1 at slow_cold and
-at fast_mos_slow_res gave the same figures with and without it (ngspice run directly on the decks
-that signoff wrote).
+The pivot tolerance (`.option pivtol=1e-20`), which served Sparse, was then taken out of both
+benches. Under KLU, sample 1 at slow_cold and at fast_mos_slow_res gave the same figures with and
+without it (ngspice run directly on the decks that signoff wrote), and the ladder without it gave
+tap0_dev_lsb -0.00062221 LSB at tt against -0.00062224 LSB with it (`signoff sim signoff/dac.toml
+ladder --corner tt,ss,ff --samples 0`, commit bf94b35 and the study's run at commit ab45051).
+
+The decode bench now holds the complements through 1 Mohm and sets them with the bits by `alter`
+(commit 849a8d6, "Threshold DAC sizing study", section 5). In that form it gives 3.22e-7 LSB at
+slow_cold, 61 s of analysis, where the reset form under KLU gave 3.55e-7 LSB in 306 s.
 
 KLU places a `.nodeset` only on a node that already has a diagonal entry in the matrix. The
 complements are the inverters' drains, so the benches are not affected, but the ideal stand-in of

@@ -139,33 +139,33 @@ gate at 0, ss), 23.6 ns. With the two time constants added, 55.5 ns, a step of 2
 
 ## 5. Decode
 
-The decode bench runs one `.op` a code: for each of the 256 codes, `alterparam` writes the code's
-bits and `reset` makes the bits' sources and the `.nodeset` of their complements take them; the DC
-guard checks each solution, and err_lsb is the largest abs(V(out) - V(tap k)) over the codes. The
-figures below are from `signoff sim signoff/dac.toml decode --corner tt,ss,ff` at commit e51d92c
-and `signoff sim signoff/study_dac.toml decode --corner slow_cold,fast_hot_low,slow_mos_fast_res,
-fast_mos_slow_res -j 2 --out build/study/dac/decode_x` at commit d7f1495, nominal devices.
+The decode bench runs one `.op` a code. For each of the 256 codes, `alter` sets the bits' sources
+and, with them, eight bench sources that hold each complement toward the level its inverter must
+give, through 1 Mohm. No reset is needed between codes. The DC guard checks each solution, a
+holder that carries more than 1 nA stops the run (its inverter then gives another level), and
+err_lsb is the largest abs(V(out) - V(tap k)) over the codes. The bench solves with KLU. The figures
+below are from `signoff sim signoff/study_dac.toml decode --corner
+tt,ss,ff,slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res --samples 0 -j 2 --out
+build/study/decode_final` at commit bf94b35, nominal devices.
 
-| Corner | err_lsb (LSB) | Worst code | Run time (s) |
-|--------|---------------|------------|--------------|
-| tt                | 4.32e-5  | 255 | 331 |
-| ss                | 0.00894  | 255 | 317 |
-| ff                | 6.62e-5  | 255 | 450 |
-| slow_cold         | no value | -   | 440 (stopped at code 17) |
-| fast_hot_low      | 0.0378   | 255 | 309 |
-| slow_mos_fast_res | 0.00894  | 255 | 292 |
-| fast_mos_slow_res | 6.64e-5  | 255 | 318 |
+| Corner            | err_lsb (LSB) | Worst code | Largest holder current (nA) | Analysis time (s) |
+|-------------------|---------------|------------|-----------------------------|-------------------|
+| tt                | 4.49e-5       | 255        | 7.2e-7                      | 41.8              |
+| ss                | 0.00894       | 255        | 8.3e-5                      | 38.8              |
+| ff                | 6.70e-5       | 255        | 3.7e-6                      | 56.6              |
+| slow_cold         | 3.22e-7       | 255        | 2.5e-8                      | 60.8              |
+| fast_hot_low      | 0.0378        | 255        | 4.9e-4                      | 43.1              |
+| slow_mos_fast_res | 0.00894       | 255        | 8.3e-5                      | 42.8              |
+| fast_mos_slow_res | 6.69e-5       | 255        | 3.7e-6                      | 67.6              |
 
-The run times are wall-clock, three or two runs at a time on a machine with other work. At the
-slow_cold crossing (ss, -40 C) each code's `.op` went into dynamic gmin stepping (24 s a code), and
-at code 17 it failed: dynamic and true gmin stepping, source stepping and the transient `.op` all
-stopped ("Transient op failed, timestep too small"). That code alone was then run with the deck's
-options changed, with ngspice directly: without the pivot tolerance and with gmin = 1e-11 it failed
-the same way; with the shunt it converged (codes 17 and 18, 32 s a code, err_lsb 1.2e-4).
-The whole slow_cold run was then made with the shunt added to the deck (ngspice run directly on the
-deck of commit d7f1495, one core): all 256 codes converged, 17 s a code, and err_lsb is 0.0125 LSB
-at code 255. The shunt adds an error of its own (attempt 4 below), so this figure is the shunt's
-bench, not the row's; without the shunt slow_cold gives no value.
+The seven runs took 5 min 57 s of wall-clock time, two at a time. Against the form that reset the
+circuit a code (attempt 5 below, at commit e51d92c and d7f1495) the figures agree within 1.7e-6 LSB
+where both ran (4.32e-5 at tt, 0.00894 at ss, 6.62e-5 at ff). The holders carry 0.5 pA at most,
+0.5 uV across 1 Mohm, so they move no figure. At slow_cold (ss, -40 C) the reset form under Sparse
+1.3 failed at code 17 after dynamic and true gmin stepping, source stepping and the transient
+`.op` ("Transient op failed, timestep too small"), 24 s a code; under KLU every code converges with
+no stepping ("Threshold DAC at the corner crossings", section 3). The shunt, with which the reset
+form had run at slow_cold (0.0125 LSB, 17 s a code), adds an error of its own (attempt 4 below).
 
 The error is largest hot and with fast transistors (0.0378 LSB at fast_hot_low, ff at 125 C), and
 always at code 255; that points at the leakage of the switches, which flows through the on path,
@@ -181,14 +181,15 @@ forms were tried before the one above. Their records follow.
 | 2       | nested supply ramp (`dc Vdd 0 vdd vdd/10 Vcode 0 255 1`), or a bench source pulling the complements to their ideal values (`dc Vhs 1 0 -0.25 Vcode 0 255 1`), or the codes in Gray order | each fell into gmin stepping at its first points (a singular matrix at the ladder's r3_cmc nodes at 0 V in the supply ramp); stopped after 0.5 to 5 minutes of CPU (ngspice run directly at tt) |
 | 3       | one `.op` a code after `alter` of the bits' sources, no reset          | 11 to 20 s a code at tt and ff: each `.op` starts from the previous code's solution, where a bit's old complement leaves a level with both switches on or both off, and goes into gmin stepping (3 to 5 codes a corner, ngspice run directly on the decks of commit e51d92c) |
 | 4       | one `.op` a code after `reset`, with the shunt (`rshunt = 1e12`)       | every `.op` in gmin stepping, 13.4 s a code at tt and 13.9 s at ff (as R21 found), and err_lsb 0.0024 LSB at tt over 20 codes against 6.5e-6 LSB without (ngspice run directly, commit e51d92c) |
-| 5       | one `.op` a code after `reset`, its own `.nodeset`, no shunt (chosen) | 1.2 to 1.8 s a code; the table above |
+| 5       | one `.op` a code after `reset`, its own `.nodeset`, no shunt           | 1.2 to 1.8 s a code, of which the reset takes about 0.8 s (subcircuit and parameter expansion); 331 s at tt, 317 s at ss, 450 s at ff, and no value at slow_cold (code 17); the form in CI from commit e51d92c to ab45051 |
+| 6       | one `.op` a code after `alter` of the bits and of sources that hold the complements through 1 Mohm, no reset, KLU (chosen) | 0.15 to 0.26 s a code; the table above. With Sparse in place of KLU, 71.5 s at tt and the first `.op` lost at slow_cold; with 10 kohm holders 71.5 s at tt as well; without holders under KLU, 5 to 8 s a code in gmin stepping, with one code lost (ngspice run directly on decks of commit ab45051 at tt and slow_cold) |
 
 A transient staircase (2 us a code) was also tried: 37 points a code, stopped by "timestep too
 small" at 126 us at tt, and 1.1 mV (0.19 LSB) from the tap at code 128 at ss where the `.op` gives
 2 uV; it is no measure of the DC error.
 
-The decode bench therefore misses the cost that the work item sets (about 25 s a corner): it takes
-5 to 8 minutes a corner, and swapped_select repeats it.
+The decode bench still takes longer than the work item's 25 s a corner, about 100 s a corner with
+its start-up, against 5 to 8 minutes in the reset form; swapped_select repeats it.
 
 ## 6. The shunt
 
@@ -214,11 +215,10 @@ switches).
 | DNL, mean + 3 sigma of 200 samples, tt, ss, ff     | 0.08 LSB | 0.0350 LSB at ss                                        | yes |
 | Settling at ss with 5 fF on each tap and tree node | 1000 ns  | 846.83 ns                                               | yes |
 | Ladder current at ff                               | 9 uA     | 7.07 uA                                                 | yes |
-| Decode at every corner and crossing                | 0.05 LSB | 0.0378 LSB at fast_hot_low; slow_cold not measured      | no  |
+| Decode at every corner and crossing                | 0.05 LSB | 0.0378 LSB at fast_hot_low                              | yes |
 
-The decode item is missed only in that its bench gives no value at slow_cold; the records of the
-attempts there are in section 5, and the one run that converged (with the shunt) gave 0.0125 LSB.
-It stays open under crossings:thr_dac in signoff/pending.
+The decode item was open until the bench gave a value at slow_cold (3.22e-7 LSB at commit bf94b35,
+section 5); every gate item is now met on the schematic.
 
 The wiring budget for the layout is therefore 5 fF or less on each tap and tree node, as section 2.1
 of the plan holds; at 8 fF the settling passes 1000 ns at ss but stays under the 2000 ns limit.
