@@ -267,8 +267,11 @@ the part is not built yet, the step of that plan (section 3) that will.
        the lever (section 2.1, Threshold DAC).
      - The settle bench on the schematic with 0, 3, 5 and 8 fF on every tap and tree node, at ss
        and the four crossings ("Threshold DAC sizing study", section 4); settling/schematic in
-       ``signoff run signoff/dac.toml`` at tt, ss and ff. The extracted settling row waits for the
-       layout: signoff/pending holds dac:spec:settling.
+       ``signoff run signoff/dac.toml`` at tt, ss and ff. The drawn ladder's taps carry 0.51 to
+       1.20 fF of wiring (koral.caps on its extracted netlist), and the extracted ladder with the
+       schematic's mux settles in 360.04 ns at ss ("Threshold DAC sizing study", section 9). The
+       extracted DAC's settling row waits for the mux's layout: signoff/pending holds
+       dac:spec:settling.
    * - R21
      - One ``.op`` a code with the shunt went into gmin stepping at 27 C and -40 C, about 13 s a
        point, so a decode bench of 256 ``.op`` would take about 55 minutes at tt and again at ff,
@@ -280,11 +283,13 @@ the part is not built yet, the step of that plan (section 3) that will.
      - The decode bench is not the one ``.dc`` sweep that the fix names: on the committed
        schematic that sweep fell into gmin stepping at its first point (over 100 s at tt, where the
        complements' ``.nodeset`` is not held), and an ``.op`` started from another code's solution
-       took 11 to 15 s. benches/dac/decode.sp runs one ``.op`` a code after ``alterparam`` and
-       ``reset`` set that code's bits and the ``.nodeset`` of their complements, without the shunt
-       (which sent every ``.op`` into gmin stepping, as R21 found, and moved err_lsb by 0.0024 LSB):
-       about 5 to 8 minutes a corner ("Threshold DAC sizing study", section 5). The ladder's ``.op``
-       is under 2 s a sample with a ``.nodeset`` of the complements and pivots down to 1e-20;
+       took 11 to 15 s. benches/dac/decode.sp runs one ``.op`` a code after ``alter`` sets that
+       code's bits and eight bench sources that hold the complements toward their levels through 1
+       Mohm, without a reset a code and without the shunt (which sent every ``.op`` into gmin
+       stepping, as R21 found, and moved err_lsb by 0.0024 LSB), and solves with KLU: 39 to 68 s of
+       analysis a corner, against 5 to 8 minutes with a reset and a ``.nodeset`` a code ("Threshold
+       DAC sizing study", section 5). A holder current over 1 nA stops the run. The ladder's ``.op``
+       is under 2 s a sample with a ``.nodeset`` of the complements and KLU;
        settling runs at 0.5 ns edges, since ngspice stopped at ff with 1 ns. tests/test_dac.py runs
        the three benches on an ideal stand-in of the schematic. The same cost on the offset bench was
        cut first: with a ``.nodeset`` at the trim reference and the stage outputs, the 60 samples of
