@@ -14,7 +14,7 @@ import pytest
 ROOT  = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "cfd"
 VIEWS = ROOT / "views"
-CELLS = ["cfd_frontend", "cfd_comparator", "cfd_attenuator"]
+CELLS = ["cfd_frontend", "cfd_comparator", "cfd_attenuator", "thr_dac"]
 
 OUTPUTS  = {"outp", "outn", "out"}
 SUPPLIES = {"vdd", "vss"}
@@ -26,8 +26,8 @@ symbols = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(symbols)
 
 
-def ports(cell, spice=SPICE):
-    return symbols.ports_of(cell, spice / f"{cell}.spice")
+def ports(cell):
+    return symbols.ports_of(cell, symbols.source(cell))
 
 
 def pins_of(text):
@@ -144,7 +144,7 @@ def test_an_unknown_port_is_refused(tmp_path):
 
 # ---------------------------------------------------------------- committed symbols
 
-def stale(views, spice=SPICE):
+def stale(views, spice=None):
     found = []
     for cell in CELLS:
         path = views / f"{cell}.sym"
@@ -161,7 +161,7 @@ def test_committed_symbols_are_generated_now():
 
 def test_a_changed_port_list_leaves_the_symbol_stale(tmp_path):
     for cell in CELLS:
-        shutil.copy(SPICE / f"{cell}.spice", tmp_path)
+        shutil.copy(symbols.source(cell), tmp_path)
     schematic = tmp_path / "cfd_attenuator.spice"
     schematic.write_text(schematic.read_text().replace(".subckt cfd_attenuator in out ref vss",
                                                        ".subckt cfd_attenuator in ref out vss"))

@@ -46,7 +46,8 @@ locked `signoff/*.limits.toml`, never edited here.
   `dac/thr_dac_gen.py` and committed with it, and the ladder's layout script `dac/thr_ladder.py`
 - `benches/primitives/`, `benches/cfd/`, `benches/dac/`: ngspice decks; each runs from its own folder, as its header says;
   `benches/cfd/search_check.py` compares the offset runs with `tests/cases/offset_search/fixture.csv`
-- `views/`: the front end's hand-over views and their generators: xschem symbols (`views/symbols.py`),
+- `views/`: the front end's hand-over views and their generators: xschem symbols (`views/symbols.py`,
+  the threshold DAC's too),
   LEF abstracts from the GDS (`views/lef.py`, judged by signoff's lef check) and the Verilog-A model
   (`views/model.py`; `make views` compiles it with OpenVAF, and `views/model_check.py` in `make test`
   holds it to the figures of the same test's extracted sign-off run at tt)
