@@ -181,7 +181,7 @@ forms were tried before the one above. Their records follow.
 | 2       | nested supply ramp (`dc Vdd 0 vdd vdd/10 Vcode 0 255 1`), or a bench source pulling the complements to their ideal values (`dc Vhs 1 0 -0.25 Vcode 0 255 1`), or the codes in Gray order | each fell into gmin stepping at its first points (a singular matrix at the ladder's r3_cmc nodes at 0 V in the supply ramp); stopped after 0.5 to 5 minutes of CPU (ngspice run directly at tt) |
 | 3       | one `.op` a code after `alter` of the bits' sources, no reset          | 11 to 20 s a code at tt and ff: each `.op` starts from the previous code's solution, where a bit's old complement leaves a level with both switches on or both off, and goes into gmin stepping (3 to 5 codes a corner, ngspice run directly on the decks of commit e51d92c) |
 | 4       | one `.op` a code after `reset`, with the shunt (`rshunt = 1e12`)       | every `.op` in gmin stepping, 13.4 s a code at tt and 13.9 s at ff (as R21 found), and err_lsb 0.0024 LSB at tt over 20 codes against 6.5e-6 LSB without (ngspice run directly, commit e51d92c) |
-| 5       | one `.op` a code after `reset`, its own `.nodeset`, no shunt           | 1.2 to 1.8 s a code, of which the reset takes about 0.8 s (subcircuit and parameter expansion); 331 s at tt, 317 s at ss, 450 s at ff, and no value at slow_cold (code 17); the form in CI from commit e51d92c to ab45051 |
+| 5       | one `.op` a code after `reset`, its own `.nodeset`, no shunt           | 1.2 to 1.8 s a code, of which the reset takes about 0.8 s (subcircuit and parameter expansion); 331 s at tt, 317 s at ss, 450 s at ff, and no value at slow_cold (code 17); the form in CI from commit e51d92c until commit 849a8d6 |
 | 6       | one `.op` a code after `alter` of the bits and of sources that hold the complements through 1 Mohm, no reset, KLU (chosen) | 0.15 to 0.26 s a code; the table above. With Sparse in place of KLU, 71.5 s at tt and the first `.op` lost at slow_cold; with 10 kohm holders 71.5 s at tt as well; without holders under KLU, 5 to 8 s a code in gmin stepping, with one code lost (ngspice run directly on decks of commit ab45051 at tt and slow_cold) |
 
 A transient staircase (2 us a code) was also tried: 37 points a code, stopped by "timestep too
