@@ -302,10 +302,12 @@ def run_deck(folder, schematic):
     shutil.copy(GUARD, folder / "benches" / "cfd")
     if schematic != folder / "cfd" / SCHEMATIC.name:
         shutil.copy(schematic, folder / "cfd" / SCHEMATIC.name)
-    (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath {NGSPICE / 'models'} )\n"
+    (folder / ".spiceinit").write_text("set num_threads=1\n"
+                                       f"setcs sourcepath = ( $sourcepath {NGSPICE / 'models'} )\n"
                                        f"osdi '{NGSPICE / 'osdi' / 'r3_cmc.osdi'}'\n")
     done = subprocess.run(["ngspice", "-b", "fraction.sp"], cwd=folder / "benches" / "cfd", capture_output=True,
-                          text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder)}, timeout=60)
+                          text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder),
+                                          "OMP_NUM_THREADS": "1"}, timeout=60)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert not re.search(r"(?mi)^error", output), output

@@ -43,9 +43,10 @@ def deck_for(case):
 def run_case(folder, case):
     (folder / "case.sp").write_text(deck_for(case))
     # the project's root on the source path, as signoff's start-up file has it
-    (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
     return subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder)}, timeout=60)
+                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder), "OMP_NUM_THREADS": "1"},
+                          timeout=60)
 
 
 # ----------------------------------------------------------------------

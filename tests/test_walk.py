@@ -44,9 +44,10 @@ def run(folder, vos_mv, include=None):
     text = text.replace(INCLUDE, f".include {include or standin}")
     text = re.sub(r"(?m)^\.lib .*$", "", text)
     (folder / "walk.sp").write_text(text)
-    (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
     done = subprocess.run(["ngspice", "-b", "walk.sp"], cwd=folder, capture_output=True, text=True,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder)}, timeout=120)
+                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder), "OMP_NUM_THREADS": "1"},
+                          timeout=120)
     figures = {}
     for name, value in re.findall(r"(?m)^(trig_\d+mv_ps|walk_ps)\s*=\s*(\S+)\s*$", done.stdout):
         figures[name] = float(value)

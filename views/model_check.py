@@ -61,14 +61,17 @@ def prepare(folder, osdi):
     shutil.copy(BENCHES / "dc_guard.ctl", folder / "benches" / "cfd")
     shutil.copy(WRAPPER, folder / "cfd" / "cfd_comparator.spice")
     shutil.copy(FRONT, folder / "cfd" / "cfd_frontend.spice")
-    (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath {NGSPICE / 'models'} )\n"
+    # one thread a run: ngspice's OpenMP threads, one a core, spin against each other on two cores
+    (folder / ".spiceinit").write_text("set num_threads=1\n"
+                                       f"setcs sourcepath = ( $sourcepath {NGSPICE / 'models'} )\n"
                                        f"osdi '{NGSPICE / 'osdi' / 'r3_cmc.osdi'}'\n"
                                        f"osdi '{osdi.resolve()}'\n")
 
 
 def run_decks(folder):
     """Every deck at once; the printed lines of each, keyed by deck."""
-    environment = {"PATH": os.environ.get("PATH", "/usr/local/bin:/usr/bin:/bin"), "HOME": str(folder)}
+    environment = {"PATH": os.environ.get("PATH", "/usr/local/bin:/usr/bin:/bin"), "HOME": str(folder),
+                   "OMP_NUM_THREADS": "1"}
     started = time.monotonic()
     runs = {deck: subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=folder / "benches" / "cfd",
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
