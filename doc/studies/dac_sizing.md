@@ -232,6 +232,8 @@ other sign-offs. The runs are listed below.
 |---------|---------------------------------------------|---------------|------------------|----------|------------|
 | bd3610c | three sign-offs in turn                     | 55 min 12 s   | 81 min 34 s      | 887 s    | 1087 s     |
 | 5ea35bd | the dac sign-off beside primitives and cfd   | 51 min 29 s   | 90 min 47 s      | 1524 s   | 1231 s     |
+| bb8fd45 | as 5ea35bd, thr_ladder drawn                 | 59 min 39 s   | not recorded     | 1702 s   | 1325 s     |
+| cc1c444 | as bb8fd45, decode in its holder form        | 48 min 19 s   | 87 min 22 s      | 711 s    | 600 s      |
 
 Of the DAC's 33 minutes in turn, the decode runs take most: 256 `.op` and resets a corner, at tt,
 ss and ff, and again for swapped_select. The work item asked for about 25 s a corner; section 5
@@ -241,6 +243,15 @@ the other two (its own times then grow, as it shares the cores). That gains abou
 more: swapped_select runs its three decode corners two at a time, and its ff run, which starts
 when the ss run ends and is the slowest alone (450 s), ends the whole run (14 minutes at 5ea35bd,
 sharing the cores). `.ci/run` stays above the 45 minutes aimed at, under the 60 allowed.
+
+The run at bb8fd45 shared the machine with the study's runs on two other cores and is no measure of
+the change. From cc1c444 the decode bench holds the complements and needs no reset a code (section
+5), which halves the dac sign-off's spec and fault times. The same run showed where the rest went:
+pytest took 630 s, of which test_model.py took about 450 s, because the model check started its
+decks without a thread limit and ngspice's OpenMP threads, one a core of the machine, spun against
+each other on the two cores (526 s for test_model.py alone on two cores, 3 s with one thread a run;
+the make test model check's decks 131 s against 0.4 s). Commit 9d6aa78 sets one thread in every
+ngspice run that the tests and the model check start.
 
 ## 9. Extracted ladder
 
