@@ -234,6 +234,7 @@ other sign-offs. The runs are listed below.
 | 5ea35bd | the dac sign-off beside primitives and cfd   | 51 min 29 s   | 90 min 47 s      | 1524 s   | 1231 s     |
 | bb8fd45 | as 5ea35bd, thr_ladder drawn                 | 59 min 39 s   | not recorded     | 1702 s   | 1325 s     |
 | cc1c444 | as bb8fd45, decode in its holder form        | 48 min 19 s   | 87 min 22 s      | 711 s    | 600 s      |
+| deb6c2a | as cc1c444, one thread a ngspice run in tests | 32 min 58 s   | 58 min 13 s      | 663 s    | 553 s      |
 
 Of the DAC's 33 minutes in turn, the decode runs take most: 256 `.op` and resets a corner, at tt,
 ss and ff, and again for swapped_select. The work item asked for about 25 s a corner; section 5
@@ -251,7 +252,8 @@ pytest took 630 s, of which test_model.py took about 450 s, because the model ch
 decks without a thread limit and ngspice's OpenMP threads, one a core of the machine, spun against
 each other on the two cores (526 s for test_model.py alone on two cores, 3 s with one thread a run;
 the make test model check's decks 131 s against 0.4 s). Commit 9d6aa78 sets one thread in every
-ngspice run that the tests and the model check start.
+ngspice run that the tests and the model check start, and at deb6c2a pytest took 79 s and the
+whole of `.ci/run` 32 min 58 s, under the 45 minutes aimed at.
 
 ## 9. Extracted ladder
 
