@@ -289,8 +289,10 @@ the part is not built yet, the step of that plan (section 3) that will.
        stepping, as R21 found, and moved err_lsb by 0.0024 LSB), and solves with KLU: 39 to 68 s of
        analysis a corner, against 5 to 8 minutes with a reset and a ``.nodeset`` a code ("Threshold
        DAC sizing study", section 5). A holder current over 1 nA stops the run. The ladder's ``.op``
-       is under 2 s a sample with a ``.nodeset`` of the complements and KLU;
-       settling runs at 0.5 ns edges, since ngspice stopped at ff with 1 ns. tests/test_dac.py runs
+       is under 2 s a sample with a ``.nodeset`` of the complements and KLU; settling runs at 0.5
+       ns edges, since ngspice stopped at ff with 1 ns. ``.ci/run`` on two cores took 32 min 58 s
+       at commit deb6c2a, the dac sign-off beside the other two ("Threshold DAC sizing study",
+       section 8). tests/test_dac.py runs
        the three benches on an ideal stand-in of the schematic. The same cost on the offset bench was
        cut first: with a ``.nodeset`` at the trim reference and the stage outputs, the 60 samples of
        tests/cases/offset_search/fixture.csv (``signoff sim signoff/cfd.toml offset --corner C
