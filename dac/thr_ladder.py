@@ -35,7 +35,7 @@ def read_ladder(path=SCHEMATIC):
     (every terminal on the rail) number two a row. An element drawn in the schematic as a 0 V
     source VRk comes back in the shorted list.
     """
-    circuit, ports = schematic._subcircuit(path, CELL)
+    circuit, ports = schematic.subcircuit(path, CELL)
     if ports[:2] != ["top", "bot"] or ports[-1] != RAIL:
         raise LadderError(f"{path}: {CELL} ports {' '.join(ports)}: top, bot, the taps and {RAIL} expected")
 

@@ -28,7 +28,7 @@ def nm(value):
     return int(length)
 
 
-def _subcircuit(path, cell):
+def subcircuit(path, cell):
     try:
         editor = SpiceEditor(str(path), include_file=True)
         circuit = editor.get_subcircuit_named(cell)
@@ -44,7 +44,7 @@ def _subcircuit(path, cell):
 
 def ports(path, cell):
     """A subcircuit's ports in order."""
-    return _subcircuit(path, cell)[1]
+    return subcircuit(path, cell)[1]
 
 
 def blocks(path, cell, kinds, what):
@@ -52,7 +52,7 @@ def blocks(path, cell, kinds, what):
 
     Every element must be an X instance of one of kinds; what names the cell in the refusal.
     """
-    circuit, ports = _subcircuit(path, cell)
+    circuit, ports = subcircuit(path, cell)
     found = {kind: [] for kind in kinds}
     for name in circuit.get_components():
         value = str(circuit.get_component_value(name))
@@ -64,7 +64,7 @@ def blocks(path, cell, kinds, what):
 
 def read(path, cell):
     """Ports and devices of a subcircuit: (ports, {name: (model, nodes, w_nm, l_nm)})."""
-    circuit, ports = _subcircuit(path, cell)
+    circuit, ports = subcircuit(path, cell)
 
     devices = {}
     for name in circuit.get_components():

@@ -120,6 +120,24 @@ def test_wire_cap_variant_loads_every_tap_and_tree_node(tmp_path):
     assert len({line.split()[1] for line in caps}) == 511
 
 
+def test_extracted_ladder_variant_replaces_the_ladder_only(tmp_path):
+    extracted = tmp_path / "thr_ladder.spice"
+    extracted.write_text("* thr_ladder, extracted\n.subckt thr_ladder top bot vss\nR1 top bot 1k\n.ends thr_ladder\n")
+    out = tmp_path / "thr_dac.spice"
+    assert thr_dac_gen.main(["--output", str(out), "--ladder", str(extracted)]) == 0
+    text = out.read_text()
+    assert subckt(text, "thr_ladder").splitlines()[1] == "R1 top bot 1k"
+    assert subckt(text, "thr_mux") == subckt(SCHEMATIC.read_text(), "thr_mux")
+    assert subckt(text, "thr_dac") == subckt(SCHEMATIC.read_text(), "thr_dac")
+
+
+def test_extracted_ladder_variant_without_a_ladder_fails(tmp_path):
+    extracted = tmp_path / "other.spice"
+    extracted.write_text("* other\n.subckt other a b\nR1 a b 1k\n.ends other\n")
+    with pytest.raises(ValueError, match="no thr_ladder subcircuit"):
+        thr_dac_gen.main(["--output", str(tmp_path / "out.spice"), "--ladder", str(extracted)])
+
+
 def test_sizes_from_the_command_line(tmp_path):
     out = tmp_path / "thr_dac.spice"
     thr_dac_gen.main(["--output", str(out), "--element-l", "3u", "--switch-w", "2u"])
