@@ -47,8 +47,8 @@ cfd:
 # Phony like cfd. The ladder is drawn from the committed schematic
 # dac/thr_dac.spice, which dac/thr_dac_gen.py writes and which this target does
 # not rewrite, so a planted fault in it stands and the layout follows it.
-# thr_dac is not drawn yet: its rows run on the schematic.
-DAC_BLOCKS := thr_ladder
+# thr_dac is drawn, but its rows still run on the schematic (signoff/pending).
+DAC_BLOCKS := thr_ladder thr_sel thr_dac
 
 dac:
 	@for block in $(DAC_BLOCKS); do \

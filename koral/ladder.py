@@ -45,7 +45,7 @@ def _heads(leaf):
 
 
 def ladder(cell, count, per_row, taps=(), w=1000, l=4000, top="top", bot="bot", rail="vss",
-           gap_x=GAP_X_RPPD, gap_y=GAP_Y, shorted=(), kit_name=kit.KIT):
+           gap_x=GAP_X_RPPD, gap_y=GAP_Y, shorted=(), room=None, ring_margin=RING_MARGIN, kit_name=kit.KIT):
     """Series rppd ladder folded into rows, in a p-tap ring on the rail, sizes in nm.
 
     Element k runs from node k to node k + 1, node 0 being bot and node count top; taps lists
@@ -56,6 +56,9 @@ def ladder(cell, count, per_row, taps=(), w=1000, l=4000, top="top", bot="bot", 
 
     shorted lists elements (1 to count) that a schematic draws as a wire: each stays in place with a
     Metal1 strap from head to head, and the node above it takes the net of the node below.
+
+    room maps a row to extra height (nm) left empty above it inside the ring, for the switches of a
+    mux; the fold jumpers climb across it.
     """
     check_cell_name(cell)
     kit.check_kit(kit_name)
@@ -88,8 +91,16 @@ def ladder(cell, count, per_row, taps=(), w=1000, l=4000, top="top", bot="bot", 
         if value % kit.GRID:
             raise PatternError(f"{what} {value} nm is off the {kit.GRID} nm grid")
 
+    room = dict(room or {})
+    for row, height in room.items():
+        if not isinstance(row, int) or not 0 <= row < rows:
+            raise PatternError(f"room above row {row!r}: rows are 0 to {rows - 1}")
+        if not isinstance(height, int) or height < 0 or height % kit.GRID:
+            raise PatternError(f"room of {height!r} nm above row {row}: a height on the {kit.GRID} nm grid, 0 or more")
+    lift = [sum(room.get(k, 0) for k in range(row)) for row in range(rows + 1)]
+
     def origin(row, col):
-        return col * pitch_x - core.left, row * pitch_y - core.bottom
+        return col * pitch_x - core.left, row * pitch_y + lift[row] - core.bottom
 
     record = Record(cell=cell, kit=kit_name, pattern=f"ladder {count} in rows of {per_row}, dummies at the row ends",
                     ports=[top, bot] + [name for name, _ in taps] + [rail])
@@ -160,9 +171,12 @@ def ladder(cell, count, per_row, taps=(), w=1000, l=4000, top="top", bot="bot", 
         drawn.insert(core.moved(device.x, device.y))
     for shape in record.wires:
         drawn.insert(db.Box(*shape.box))
+    for row, height in room.items():
+        _, y = origin(row, 0)
+        drawn.insert(db.Box(0, y + core.top, core.width(), y + core.top + height))
     box = drawn.bbox()
-    hole = [kit.snap(v) for v in (box.left - RING_MARGIN, box.bottom - RING_MARGIN,
-                                  box.right + RING_MARGIN, box.top + RING_MARGIN)]
+    hole = [kit.snap(v) for v in (box.left - ring_margin, box.bottom - ring_margin,
+                                  box.right + ring_margin, box.top + ring_margin)]
     record.rings.append(rings.ring("ptap", rail, hole, thick_oxide=False))
     for row in range(rows):
         for col, edge in ((0, hole[0]), (per_row + 1, hole[2])):

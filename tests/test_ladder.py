@@ -262,3 +262,24 @@ def test_chain_of_one_net_refused(tmp_path):
     with pytest.raises(proof.ProofError) as caught:
         proof.read_intent(intent)
     assert "chain = [net, net]" in str(caught.value)
+
+
+# ---------------------------------------------------------------- room for a mux
+
+def test_room_lifts_the_rows_above_and_the_jumper_climbs_it():
+    plain, roomy = small(), small(room={0: 3000})
+    assert slot_of(roomy)["XR5"].y - slot_of(plain)["XR5"].y == 3000
+    assert slot_of(roomy)["XR1"].y == slot_of(plain)["XR1"].y
+    jumper = max(wires_of(roomy, "t4"), key=lambda b: b.height())
+    assert jumper.height() == max(wires_of(plain, "t4"), key=lambda b: b.height()).height() + 3000
+    assert roomy.rings[0].hole[3] - plain.rings[0].hole[3] == 3000
+
+
+def test_room_above_the_top_row_stays_inside_the_ring():
+    assert small(room={1: 2000}).rings[0].hole[3] - small().rings[0].hole[3] == 2000
+
+
+@pytest.mark.parametrize("room", [{2: 1000}, {0: 1002}, {0: -5}])
+def test_room_refused(room):
+    with pytest.raises(PatternError):
+        small(room=room)

@@ -15,8 +15,9 @@ comparator and attenuator of a constant-fraction discriminator for MCP readout.
                   # fixture and the model against the extracted figures; prints signoff/pending last
 
 `make primitives`, `make cfd` and `make dac` rebuild their cells every time they are called. `make dac`
-draws the DAC's ladder (thr_ladder); the DAC as a whole is not drawn yet, and its rows run on its
-schematic. CI runs `bash .ci/run`,
+draws the DAC's ladder (thr_ladder), its select inverters (thr_sel) and the whole DAC (thr_dac: the
+ladder with a strip of mux switches above each tapped row, the last three levels in a column beside
+it); the DAC's rows still run on its schematic until they are timed on its extraction. CI runs `bash .ci/run`,
 which calls `make` and then `make test`.
 
 ## Sign-off
@@ -43,7 +44,8 @@ locked `signoff/*.limits.toml`, never edited here.
   and the front end's `cfd/cfd_frontend.py` (comparator and attenuator in one cell, every port a pin
   on its edge); `cfd/study/`: the candidates of the comparator study
 - `dac/`: the threshold DAC's schematic `dac/thr_dac.spice` (ladder, mux tree, inverters), written by
-  `dac/thr_dac_gen.py` and committed with it, and the ladder's layout script `dac/thr_ladder.py`
+  `dac/thr_dac_gen.py` and committed with it, and the layout scripts `dac/thr_ladder.py`, `dac/thr_sel.py`
+  and `dac/thr_dac.py`
 - `benches/primitives/`, `benches/cfd/`, `benches/dac/`: ngspice decks; each runs from its own folder, as its header says;
   `benches/cfd/search_check.py` compares the offset runs with `tests/cases/offset_search/fixture.csv`
 - `views/`: the front end's hand-over views and their generators: xschem symbols (`views/symbols.py`,
