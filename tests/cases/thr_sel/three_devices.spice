@@ -1,4 +1,6 @@
-* thr_sel test case: thr_inv with a second nmos
+* ----------------------------------------------------------------------
+* three_devices.spice: thr_inv with a second nmos
+* ----------------------------------------------------------------------
 .subckt thr_inv in out vdd vss
 XN out in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XN2 out in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
