@@ -29,8 +29,8 @@ The ports are listed in the order of the subcircuit, each with the edge that hol
 | inp, inn  | west  | differential input, common mode vdd/2, on Metal2                                 |
 | outp, outn| east  | differential output of stage 5, high (outp above outn) when inp is above inn     |
 | iref      | south | trim reference current input, 10 uA sunk into the cell from vdd, on Metal3       |
-| t0..t3    | south | trim code, magnitude, a step each of weight 1, 2, 4, 8; high (vdd) selects        |
-| ts        | south | trim side: high sinks the trim current from o1n, low from o1p                    |
+| t0..t3    | south | trim code, magnitude, a step each of weight 1, 2, 4, 8; high (vdd) selects; set on each die for the offset row to hold (section 5) |
+| ts        | south | trim side: high sinks the trim current from o1n, low from o1p; set on each die with t0..t3 |
 | vdd       | south | supply, 3.3 V +- 10 %, on a 3 um Metal3 riser                                    |
 | vss       | south | ground                                                                           |
 
@@ -53,12 +53,12 @@ The rows below are from `signoff run signoff/cfd.toml` on commit 74b789d, which 
 spec/table.md, with the corners spread out). Each figure is the worst of the edges, supply points
 and samples at its corner. The offset is the bound of mean +- 3 sigma farther from zero, with its
 sign, over 40 Monte Carlo samples a corner (signoff's 3-sigma statistic), each sample trimmed by the
-bench's search at 27 C and 3.3 V and then measured at the corner. Its magnitude is abs(mean) + 3
+search of section 5 at 27 C and 3.3 V and then measured at the corner. Its magnitude is abs(mean) + 3
 sigma.
 
 | Row                         | tt        | ss        | ff        | Limit            |
 |-----------------------------|-----------|-----------|-----------|------------------|
-| Offset, mean +- 3 sigma     | -2.95 mV  | -3.39 mV  | -4.82 mV  | within +-9 mV    |
+| Offset, trimmed, mean +- 3 sigma | -2.95 mV | -3.39 mV | -4.82 mV | within +-9 mV |
 | DC gain                     | 47.70 dB  | 45.30 dB  | 49.84 dB  | 40 dB or more    |
 | Delay at 10 mV overdrive    | 2.016 ns  | 2.290 ns  | 1.792 ns  | 3 ns or less     |
 | Dispersion, 5 to 100 mV     | 1.313 ns  | 1.468 ns  | 1.177 ns  | 1.5 ns or less   |
@@ -93,8 +93,10 @@ side of stage 1's pair.
 | ss     | 0.733     | 2.40                      | 35.6                            |
 | ff     | 0.492     | 1.17                      | 17.4                            |
 
-The search sets the code at 27 C and 3.3 V and holds it at the corner, so the offset rows of
-section 4 hold the drift of the trimmed offset with temperature and supply.
+The code is set on each die at 27 C and 3.3 V with the inputs at vdd/2: ts by the sign of the
+output at code 0 (low where outp is above outn), then t3 to t0 in turn, each set and kept unless it
+flips the sign of the output. The code is then held at every temperature and supply, so the offset
+rows of section 4 hold the drift of the trimmed offset (`benches/cfd/offset.sp`).
 
 ## 6. Corner crossings
 

@@ -24,7 +24,7 @@ The ports are listed in the order of the subcircuit, each with the edge that hol
 | ref        | west  | the attenuator's reference node, the preamplifier's rest level, Metal2 |
 | outp, outn | east  | the comparator's outputs, high (outp above outn) on a trigger          |
 | iref       | south | trim reference current, 10 uA sunk into the cell from vdd, Metal3      |
-| t0..t3, ts | south | trim code and side, static, high (vdd) selects, Metal3                 |
+| t0..t3, ts | south | trim code and side, static, high (vdd) selects, Metal3; set on each die for the offset row to hold (section 4.2) |
 | vdd        | south | supply, 3.3 V +- 10 %, Metal3                                          |
 | vss        | south | ground, Metal3                                                         |
 
@@ -76,11 +76,15 @@ the 4.8 mV bound of the comparator's offset row at ff.
 
 The blocks' rows are listed below. Each figure is the worst of the edges, supply points and
 samples at its corner. The offset and the fraction error are the bound of mean +- 3 sigma
-farther from zero, with its sign, over 40 Monte Carlo samples a corner.
+farther from zero, with its sign, over 40 Monte Carlo samples a corner. The offset row holds once
+the trim code has been set on each die ("cfd_comparator: five-stage comparator of the CFD front
+end", section 5). With the code at zero, abs(mean) + 3 sigma is 13.3 to 14.2 mV at tt, ss and ff,
+past the 9 mV limit (200 samples a corner on the schematic, `.venv/bin/python
+doc/studies/comparator_study.py` at commit f72a239, "Comparator sizing study", sections 3 and 6).
 
 | Row                          | tt        | ss        | ff        | Limit           |
 |------------------------------|-----------|-----------|-----------|-----------------|
-| Offset, mean +- 3 sigma      | -2.95 mV  | -3.39 mV  | -4.82 mV  | within +-9 mV   |
+| Offset, trimmed, mean +- 3 sigma | -2.95 mV | -3.39 mV | -4.82 mV | within +-9 mV   |
 | DC gain                      | 47.70 dB  | 45.30 dB  | 49.84 dB  | 40 dB or more   |
 | Delay at 10 mV overdrive     | 2.016 ns  | 2.290 ns  | 1.792 ns  | 3 ns or less    |
 | Dispersion, 5 to 100 mV      | 1.313 ns  | 1.468 ns  | 1.178 ns  | 1.5 ns or less  |
