@@ -38,7 +38,8 @@ LABEL_PURPOSE = 25   # net labels sit on their metal's layer with this datatype
 # ---------------------------------------------------------------- rules
 
 # Only the rules the generators need, in nm, named as in "SG13G2 Layout Rules".
-# The kit's DRC deck, run by signoff, checks the full set.
+# The kit's DRC deck, run by signoff, checks the full set, but its Mn.e passed cfd_bias at commit
+# 1bbf7b9 with four separate Metal3 lines 210 nm from 400 nm risers: links.check_spacing holds Mn.e.
 RULES = {
     "Act.b":  210,  # Activ space
     "Gat.c":  180,  # GatPoly extension over Activ (end cap)
@@ -57,6 +58,7 @@ RULES = {
     "Mn.a":   200,  # Metal2/3 width
     "Mn.b":   210,  # Metal2/3 space
     "Mn.c1":  50,   # Metaln end-of-line enclosure of Via(n-1)
+    "Mn.e":   240,  # Metal2/3 space beside a line wider than 390 nm, over a run of more than 1 um
     "NW.c1":  620,  # NWell enclosure of p+ Activ (thick oxide)
     "NW.e1":  620,  # NWell enclosure of n+ Activ tie (thick oxide)
     "NW.d1":  620,  # NWell space to n+ Activ outside (thick oxide)

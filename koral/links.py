@@ -16,6 +16,10 @@ EDGE_MARGIN = 900    # array outline to the cell edge, half the gap between sepa
 METAL_SPACE = {"Metal1": kit.RULES["M1.b"], "Metal2": kit.RULES["Mn.b"], "Metal3": kit.RULES["Mn.b"],
                "Via1": kit.RULES["V1.b"], "Via2": 220}     # V2.b
 METALS      = ("Metal1", "Metal2", "Metal3")
+WIDE_LINE   = 390    # Metal2/3 lines wider than this, side by side over more than WIDE_RUN, keep Mn.e
+WIDE_RUN    = 1000
+WIDE_SPACE  = kit.RULES["Mn.e"]
+RISER_SPACE = WIDE_SPACE if EXIT_W > WIDE_LINE else METAL_SPACE["Metal3"]   # Metal3 beside a riser
 SIDES       = ("west", "east")
 
 
@@ -100,11 +104,12 @@ def stack(kind, x, y, net):
 
 
 def free_column(blocked, starts, bottom, top, cell, net, pitch=EXIT_PITCH):
-    """The rightmost grid column whose risers, pitch apart, keep Metal3 space to all that is blocked."""
+    """The rightmost grid column whose risers, pitch apart, keep Metal3 space to all that is blocked:
+    RISER_SPACE beside them, Mn.b beyond their ends."""
     low = max(span[0] - k * pitch for k, (_, _, span, _) in enumerate(starts))
     high = min(span[1] - k * pitch for k, (_, _, span, _) in enumerate(starts))
     space = METAL_SPACE["Metal3"]
-    keep = space + EXIT_W // 2
+    keep = RISER_SPACE + EXIT_W // 2
 
     # Open intervals of the first column that a blocked box forbids
     taken = []
@@ -454,10 +459,19 @@ def _pair_order(together, found, side):
 
 # ---------------------------------------------------------------- spacing
 
+WIDE_LAYERS = ("Metal2", "Metal3")
+
+
+def _wide(region):
+    # The parts of a region wider than WIDE_LINE, as the kit's deck sizes them
+    return region.sized(-(WIDE_LINE // 2)).sized(WIDE_LINE // 2)
+
+
 def check_spacing(record):
-    # Shapes of different nets on one metal or via layer must keep the layer's space, and the vias
-    # of all nets must stay square and apart. A route that breaks either would be a short or a DRC
-    # error, so the block is refused before anything is written.
+    # Shapes of different nets on one metal or via layer must keep the layer's space (on Metal2 and
+    # Metal3 Mn.e's beside a wide line), and the vias of all nets must stay square and apart. A route
+    # that breaks either would be a short or a DRC error, so the block is refused before anything is
+    # written.
     by_layer = {}
     for shape in record.wires + [s for ring in record.rings for s in ring.shapes]:
         if shape.layer in METAL_SPACE and shape.net:
@@ -477,6 +491,15 @@ def check_spacing(record):
                 where = touching.bbox() if not touching.is_empty() else close.bbox()
                 raise BlockError(f"{record.cell}: {layer} of net {net} comes within {space} nm of another net "
                                 f"near {text(where)}")
+            if layer in WIDE_LAYERS:
+                wide = db.EdgePairs()
+                for near, far in ((_wide(mine), others), (mine, _wide(others))):
+                    wide += near.separation_check(far, WIDE_SPACE, False, db.Metrics.Euclidian, None,
+                                                  WIDE_RUN + 1, None)
+                if not wide.is_empty():
+                    raise BlockError(f"{record.cell}: {layer} of net {net} runs within {WIDE_SPACE} nm of another "
+                                     f"net, one of them wider than {WIDE_LINE} nm, for more than {WIDE_RUN} nm "
+                                     f"(Mn.e) near {text(wide.bbox())}")
 
         # Vias of every net together
         if layer.startswith("Via"):

@@ -368,9 +368,9 @@ def test_vias_of_one_net(offset, words):
         block._check_spacing(record)
 
 
-@pytest.mark.parametrize("left, column", [(5000 + 410, 5000), (5000 + 405, 4995), (5000 - 405, None)])
+@pytest.mark.parametrize("left, column", [(5000 + 440, 5000), (5000 + 435, 4995), (5000 - 435, None)])
 def test_free_column_keeps_metal3_space(left, column):
-    # A riser 400 nm wide keeps 210 nm to a blocked box: centre at most 410 nm left of it.
+    # A riser 400 nm wide, over Mn.e's 390, keeps 240 nm to a blocked box beside it: centre at most 440 nm left of it.
     starts = [("trunk", "a", (4000, 5000), 0)]
     blocked = [db.Box(left, -1000, left + 400, 1000)]
     if column is None:
@@ -379,6 +379,24 @@ def test_free_column_keeps_metal3_space(left, column):
             block._free_column(blocked, starts, -145, 2000, "t", "a")
     else:
         assert block._free_column(blocked, starts, -145, 2000, "t", "a") == column
+
+
+@pytest.mark.parametrize("layer", ["Metal2", "Metal3"])
+@pytest.mark.parametrize("widths, space, run, refused", [
+    ((400, 400), 240, 2000, False), ((400, 400), 235, 2000, True),     # space
+    ((390, 390), 210, 2000, False), ((395, 300), 210, 2000, True),     # width
+    ((300, 395), 210, 2000, True),
+    ((400, 400), 210, 1000, False), ((400, 400), 210, 1005, True),     # parallel run
+])
+def test_wide_line_space_between_nets(layer, widths, space, run, refused):
+    # Mn.e: 240 nm beside a line wider than 390 nm over a run of more than 1 um, either net the wide one
+    (wa, wb), start = widths, 3000 - run
+    record = _record((layer, [0, 0, wa, 3000], "a"), (layer, [wa + space, start, wa + space + wb, 3000 + start], "b"))
+    if refused:
+        with pytest.raises(BlockError, match=f"{layer} of net a runs within 240 nm .* wider than 390 nm.*Mn.e"):
+            block._check_spacing(record)
+    else:
+        block._check_spacing(record)
 
 
 def test_free_column_ignores_boxes_out_of_height():

@@ -8,9 +8,10 @@ from collections import Counter
 from fractions import Fraction
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from koral import proof
+from koral import kit, links, proof
 from koral.build import build
 
 import edits
@@ -82,6 +83,19 @@ def test_reference_finger_on_the_axis_of_the_loop_side():
     assert len(reference) == 1 and len(side) == 4
     assert Fraction(sum(d.x for d in side), len(side)) == reference[0].x
     assert {d.y for d in side} == {reference[0].y}
+
+
+def test_risers_keep_the_wide_line_space(monkeypatch):
+    # Metal3 risers 400 nm wide keep Mn.e's 240 nm to their neighbours; at Mn.b's 210 nm, as
+    # drawn at commit 1bbf7b9, the bias is refused
+    record = cfd_bias.bias()
+    risers = [db.Box(*s.box) for s in record.wires if s.layer == "Metal3"]
+    gaps = [b.left - a.right for a in risers for b in risers
+            if 0 <= b.left - a.right < 240 and min(a.top, b.top) - max(a.bottom, b.bottom) > 1000]
+    assert gaps == []
+    monkeypatch.setattr(links, "RISER_SPACE", kit.RULES["Mn.b"])
+    with pytest.raises(links.BlockError, match=r"Metal3 of net nb runs within 240 nm .*\(Mn.e\)"):
+        cfd_bias.bias()
 
 
 # ---------------------------------------------------------------- edits of the schematic move the layout
