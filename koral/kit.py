@@ -38,8 +38,8 @@ LABEL_PURPOSE = 25   # net labels sit on their metal's layer with this datatype
 # ---------------------------------------------------------------- rules
 
 # Only the rules the generators need, in nm, named as in "SG13G2 Layout Rules".
-# The kit's DRC deck, run by signoff, checks the full set, but its Mn.e passed cfd_bias at commit
-# 1bbf7b9 with four separate Metal3 lines 210 nm from 400 nm risers: links.check_spacing holds Mn.e.
+# The kit's DRC deck, run by signoff, checks the full set, but reports no Mn.e between two separate
+# lines: links.check_spacing holds Mn.e.
 RULES = {
     "Act.b":  210,  # Activ space
     "Gat.c":  180,  # GatPoly extension over Activ (end cap)

@@ -12,20 +12,20 @@ The crossings are defined in `signoff/crossings_cfd.toml`, which includes the lo
 front end and lists the comparator's and the front end's layouts with RC extraction. The gain,
 supply, start-up and delay benches were run with `signoff sim signoff/crossings_cfd.toml BENCH
 --corner slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res --samples 0` on commit
-74b789d, the layout with the trim beside stage 1 ("Comparator sizing study", section 14). The
+dac54cb, the layout with the trim beside stage 1 ("Comparator sizing study", section 14). The
 three sign-off corners are from `signoff run signoff/cfd.toml` on the same commit. Delay and
 dispersion give the two edges, the lesser first.
 
 | Corner            | Gain (dB) | Delay 10 mV (ns) | Dispersion (ns) | Supply (mA) | Tail headroom (V) | Start-up error (%) |
 |-------------------|-----------|------------------|-----------------|-------------|-------------------|--------------------|
 | Limit             | 40 or more | 3 or less       | 1.5 or less     | 1.2 or less | -                 | within +-5         |
-| tt                | 47.70     | 1.994 / 2.016    | 1.276 / 1.313   | 0.804       | 0.655             | -0.00005           |
-| ss                | 45.30     | 2.279 / 2.290    | 1.451 / 1.468   | 0.817       | 0.474             | 0.00009            |
-| ff                | 49.84     | 1.770 / 1.792    | 1.142 / 1.177   | 0.858       | 0.847             | 0.00102            |
-| slow_cold         | 47.55     | 2.067 / 2.113    | 1.305 / 1.386   | 0.606       | 0.453             | -0.00096           |
+| tt                | 47.70     | 1.994 / 2.016    | 1.276 / 1.313   | 0.804       | 0.655             | -0.00001           |
+| ss                | 45.30     | 2.279 / 2.290    | 1.451 / 1.468   | 0.817       | 0.474             | 0.00010            |
+| ff                | 49.84     | 1.770 / 1.792    | 1.142 / 1.178   | 0.858       | 0.847             | 0.00085            |
+| slow_cold         | 47.55     | 2.067 / 2.113    | 1.305 / 1.386   | 0.606       | 0.453             | 0.00041            |
 | fast_hot_low      | 44.91     | 1.910 / 1.912    | 1.216 / 1.225   | 1.052       | 0.565             | 0.00057            |
 | slow_mos_fast_res | 43.09     | 1.916 / 1.921    | 1.203 / 1.208   | 1.080       | 0.401             | 0.00037            |
-| fast_mos_slow_res | 51.82     | 2.086 / 2.116    | 1.352 / 1.402   | 0.658       | 0.896             | -0.00005           |
+| fast_mos_slow_res | 51.82     | 2.086 / 2.116    | 1.352 / 1.402   | 0.658       | 0.896             | 0.00073            |
 
 The least gain and the largest supply current fall at slow_mos_fast_res, as on the schematic. The
 delay and the dispersion are largest at ss and, among the crossings, at fast_mos_slow_res, where the

@@ -8,7 +8,7 @@ crossing. These runs are not part of CI.
 ## 1. Runs
 
 The crossings are defined in `signoff/crossings_cfd.toml`, which lists the front end's layout with
-RC extraction and the walk bench. It was run on commit 74b789d with
+RC extraction and the walk bench. It was run on commit dac54cb with
 
     signoff sim signoff/crossings_cfd.toml walk --corner slow_cold,fast_hot_low,slow_mos_fast_res,fast_mos_slow_res --samples 0
 

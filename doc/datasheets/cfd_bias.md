@@ -66,8 +66,14 @@ The cell measures 55.9 um by 39.9 um. Its layout figures are given in the follow
 |------------------------------|---------------------------------|
 | DRC                          | no violation                    |
 | LVS                          | 19 devices and 3 ports match    |
-| Extraction                   | 114.5 fF of wiring              |
+| Extraction                   | 112.4 fF of wiring              |
 | Area (cfd_bias.area_um2)     | 2229.1 um2                      |
+
+The DRC row is the kit's deck, which signoff's drc runs. It does not report M3.e (240 nm beside a
+Metal3 line wider than 0.39 um over more than 1 um) between two separate lines: the kit's
+run_drc.py (table metaln) passes two 400 nm lines 210 nm apart over 4 um. Koral's route check
+(check_spacing in koral/links.py) refuses any block or composed cell whose Metal2 or Metal3 of two
+nets breaks that space, and the bias's 400 nm risers keep 240 nm or more beside one another.
 
 ## 4. Proof
 
@@ -84,6 +90,6 @@ below.
 
 ## 5. Runs
 
-The layout and proof figures are from `bash .ci/run` on a clean clone of commit 08413c5, which ends
+The layout and proof figures are from `bash .ci/run` on a clean clone of commit dac54cb, which ends
 in `signoff run signoff/cfd.toml`. The start-up of the extracted bias in the schematic comparator is
 given in "Comparator sizing study", section 11.

@@ -49,8 +49,9 @@ The comparator is specified over the conditions below ("Koral: architecture and 
 
 ## 4. Performance
 
-The rows below are from `signoff run signoff/cfd.toml` on commit 74b789d, which runs every row on the comparator's RC-extracted netlist (the table it leaves in
-spec/table.md, with the corners spread out). Each figure is the worst of the edges, supply points
+The rows below are from `signoff run signoff/cfd.toml` in `bash .ci/run` on a clean clone of
+commit dac54cb, which runs every row on the comparator's RC-extracted netlist (the table it leaves
+in spec/table.md, with the corners spread out). Each figure is the worst of the edges, supply points
 and samples at its corner. The offset is the bound of mean +- 3 sigma farther from zero, with its
 sign, over 40 Monte Carlo samples a corner (signoff's 3-sigma statistic), each sample trimmed by the
 search of section 5 at 27 C and 3.3 V and then measured at the corner. Its magnitude is abs(mean) + 3
@@ -61,21 +62,21 @@ sigma.
 | Offset, trimmed, mean +- 3 sigma | -2.95 mV | -3.39 mV | -4.82 mV | within +-9 mV |
 | DC gain                     | 47.70 dB  | 45.30 dB  | 49.84 dB  | 40 dB or more    |
 | Delay at 10 mV overdrive    | 2.016 ns  | 2.290 ns  | 1.792 ns  | 3 ns or less     |
-| Dispersion, 5 to 100 mV     | 1.313 ns  | 1.468 ns  | 1.177 ns  | 1.5 ns or less   |
+| Dispersion, 5 to 100 mV     | 1.313 ns  | 1.468 ns  | 1.178 ns  | 1.5 ns or less   |
 | Supply current              | 0.804 mA  | 0.817 mA  | 0.858 mA  | 1.2 mA or less   |
 | Delay recomputed (numpy)    | 0.0005 ps | 0.0005 ps | 0.0005 ps | 2 ps or less     |
-| Start-up, settled current   | -0.00005 %| 0.00009 % | 0.00102 % | within +-5 %     |
+| Start-up, settled current   | -0.00001 %| 0.00010 % | 0.00085 % | within +-5 %     |
 | Noise, input-referred       | 201.5 uV  | 247.3 uV  | 168.4 uV  | none (stretch)   |
 
 The delay against overdrive at the three corners is plotted below, from `signoff sim
-signoff/cfd.toml delay --corner tt,ss,ff --samples 0` on the same layout, drawn by
+signoff/cfd.toml delay --corner tt,ss,ff --samples 0` on commit 74b789d, drawn by
 `.venv/bin/python doc/datasheets/cfd_comparator_plots.py` (which writes both plots of this
 section).
 
 ![Delay against overdrive](cfd_comparator_delay.png)
 
 The trimmed offset of 200 Monte Carlo samples at ss is plotted below, from `signoff sim
-signoff/cfd.toml offset --corner ss --samples 200` on the same layout: mean 0.05 mV and sigma 1.11
+signoff/cfd.toml offset --corner ss --samples 200` on commit 74b789d: mean 0.05 mV and sigma 1.11
 mV, abs(mean) + 3 sigma 3.39 mV.
 
 ![Trimmed offset at ss](cfd_comparator_offset.png)
@@ -112,11 +113,15 @@ The layout figures are given below, from the run of section 4.
 |---------------------------------------|-----------------------------------------|
 | DRC                                   | no violation                            |
 | LVS (against cfd/cfd_comparator.spice)| 172 devices and 12 ports match          |
-| Extraction                            | 623.1 fF and 2968 resistors of wiring   |
+| Extraction                            | 621.1 fF and 3004 resistors of wiring   |
 | Side by side (pairs_side_by_side)     | 92.74 %, at least 90 %                  |
 | Centroids (comparator_centroid)       | 0 nm                                    |
 | Dummies (comparator_dummies)          | 0                                       |
 | Rings (comparator_rings)              | 0                                       |
+
+The DRC row is the kit's deck, which does not report M3.e between two separate lines; Koral's
+route check holds M3.e on the comparator, as "cfd_bias: constant-gm bias of the comparator", section
+3, gives.
 
 The intent `cfd/cfd_comparator.proof.toml` declares the six pairs (inp/inn, o1p/o1n to o4p/o4n,
 outp/outn), the input pair and loads of each stage, the bias's two sets and the trim's two sets,

@@ -44,7 +44,7 @@ The front end is specified over the conditions below ("Koral: architecture and p
 
 ## 4. Performance
 
-Every figure in this section is from `bash .ci/run` on a clean clone of commit 86b9e69, whose
+Every figure in this section is from `bash .ci/run` on a clean clone of commit dac54cb, whose
 `signoff run signoff/cfd.toml` runs each row on the extracted netlist of its cell at tt, ss and ff.
 
 ### 4.1 Walk
@@ -103,10 +103,14 @@ section 4.
 |--------------------------------|-----------------------------------------|
 | DRC                            | no violation                            |
 | LVS (against cfd/cfd_frontend.spice) | 176 devices and 13 ports match    |
-| Extraction                     | 663.2 fF and 3105 resistors of wiring   |
+| Extraction                     | 661.1 fF and 3147 resistors of wiring   |
 | Area (cfd_frontend.area_um2)   | 16,261 um2 (170.6 um by 95.3 um), at most 20,000 um2 |
 | Centroids, dummies, rings      | 0, 0, 0 (frontend_centroid, frontend_dummies, frontend_rings) |
 | Least pair side by side        | 25.89 % (printed)                       |
+
+The DRC row is the kit's deck, which does not report M3.e between two separate lines; Koral's
+route check holds M3.e on the front end, as "cfd_bias: constant-gm bias of the comparator", section
+3, gives.
 
 The intent `cfd/cfd_frontend.proof.toml` declares the comparator's pairs, matched sets and rings
 under the front end's net names, the attenuator's halves and its ring. The side-by-side share is
